@@ -1,0 +1,19 @@
+* Misquad tap switches and clamps, fast corner (ff, 1.98 V, 85 C, passives low)
+.param mc_mm_switch=0 mc_pr_switch=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_ff.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_low.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_low.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_global.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_bjt.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_diodes.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_resistors.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_capacitors.spice
+.include /opt/pdk/sky130A/libs.tech/combined/corners/ff.spice
+.include /opt/pdk/sky130A/libs.tech/combined/corners/ff/specialized_cells.spice
+.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_low__cap_low.spice
+.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_low__cap_low__lin.spice
+.param vdd=1.98
+.temp 85
+.include switches_ron_body.sp
+.end

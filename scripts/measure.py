@@ -1,0 +1,243 @@
+#!/usr/bin/env python3
+"""Waveform measurements for the Misquad benches.
+
+Each bench writes its waveforms with ngspice's wrdata (one shared time column,
+vector names on the first line) into its run folder, and this script turns
+them into the figures that the bench prints as `name = value`. Any missing
+file, missing column, unparsed line or undecided measurement is an error with
+a non-zero exit, so a run that cannot be measured never reads as a pass.
+"""
+
+import argparse
+import math
+import os
+import sys
+
+
+class MeasureError(Exception):
+    pass
+
+
+# Reading wrdata files
+
+def read_wrdata(path):
+    """Return {name: [values]} from an ngspice wrdata file with wr_vecnames and wr_singlescale."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such waveform file")
+    with open(path) as handle:
+        lines = [line for line in handle if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two samples")
+    names = lines[0].split()
+    if not names or names[0] != "time":
+        raise MeasureError(f"{path}: first line must name the columns, starting with time")
+    columns = {name: [] for name in names}
+    if len(columns) != len(names):
+        raise MeasureError(f"{path}: a column name repeats")
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {line.strip()}")
+        for name, value in zip(names, values):
+            if not math.isfinite(value):
+                raise MeasureError(f"{path}:{number}: {name} is not finite")
+            columns[name].append(value)
+    time = columns["time"]
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time does not increase")
+    return columns
+
+
+def column(columns, name, path="waveform"):
+    if name not in columns:
+        raise MeasureError(f"{path}: no column {name} (has {', '.join(columns)})")
+    return columns[name]
+
+
+# Settling
+
+def tail_mean(time, values, span):
+    """Mean of the values over the last `span` seconds."""
+    start = time[-1] - span
+    picked = [value for when, value in zip(time, values) if when >= start]
+    if len(picked) < 2:
+        raise MeasureError("the tail window holds fewer than two samples")
+    return sum(picked) / len(picked)
+
+
+def settle_time(time, values, start, final, tolerance):
+    """Seconds from `start` until `values` stays within `tolerance` of `final` (0 if always)."""
+    if tolerance <= 0:
+        raise MeasureError("the settling tolerance must be positive")
+    if start < time[0] or start > time[-1]:
+        raise MeasureError("the start of settling lies outside the waveform")
+    if abs(values[-1] - final) > tolerance:
+        raise MeasureError("the waveform ends outside its settling band")
+    last_out = None
+    for when, value in zip(time, values):
+        if when >= start and abs(value - final) > tolerance:
+            last_out = when
+    if last_out is None:
+        return 0.0
+    index = time.index(last_out)
+    # interpolate the re-entry into the band between this sample and the next
+    t0, t1 = time[index], time[index + 1]
+    e0, e1 = abs(values[index] - final), abs(values[index + 1] - final)
+    if e0 == e1:
+        return t1 - start
+    fraction = (e0 - tolerance) / (e0 - e1)
+    return t0 + min(max(fraction, 0.0), 1.0) * (t1 - t0) - start
+
+
+# Harmonics
+
+def uniform(time, values):
+    steps = [later - earlier for earlier, later in zip(time, time[1:])]
+    step = sum(steps) / len(steps)
+    if max(steps) - min(steps) > 1e-6 * step + 1e-18:
+        raise MeasureError("the waveform is not on a uniform time grid (linearize it first)")
+    return step
+
+
+def harmonic_amplitude(time, values, frequency, order, periods):
+    """Amplitude of one harmonic by a coherent DFT over the last whole `periods`."""
+    step = uniform(time, values)
+    span = periods / frequency
+    count = int(round(span / step))
+    if count < 8 * order or count > len(values):
+        raise MeasureError("the waveform is too short or too coarse for this harmonic")
+    t_end = time[-1]
+    window_t = time[-count:]
+    window_v = values[-count:]
+    mean = sum(window_v) / count
+    omega = 2 * math.pi * frequency * order
+    real = sum((v - mean) * math.cos(omega * (t - t_end)) for t, v in zip(window_t, window_v))
+    imag = sum((v - mean) * math.sin(omega * (t - t_end)) for t, v in zip(window_t, window_v))
+    return 2 * math.hypot(real, imag) / count
+
+
+def harmonic_dbc(time, values, frequency, order=3, periods=10):
+    fundamental = harmonic_amplitude(time, values, frequency, 1, periods)
+    if fundamental <= 0:
+        raise MeasureError("no fundamental in the waveform")
+    harmonic = harmonic_amplitude(time, values, frequency, order, periods)
+    if harmonic <= 0:
+        return -300.0
+    return 20 * math.log10(harmonic / fundamental)
+
+
+# Ring-down
+
+def half_cycle_peaks(time, values):
+    """(time, value) of the largest excursion between each pair of zero crossings."""
+    found = []
+    best = None
+    for when, value in zip(time, values):
+        if best is not None and value * best[1] < 0:
+            found.append(best)
+            best = None
+        if value != 0 and (best is None or abs(value) > abs(best[1])):
+            best = (when, value)
+    # the last lobe is still open, so it is left out
+    return found
+
+
+def decay_per_cycle(time, values, start, final, floor_fraction=0.02):
+    """Mean decay in neper per cycle of the ring after `start`, about `final`.
+
+    Extrema alternate in sign about the final value, so the ratio of every
+    second peak is one cycle. Peaks below `floor_fraction` of the first one
+    are left out, where numerical noise would dominate.
+    """
+    offsets = [(when, value - final) for when, value in zip(time, values) if when >= start]
+    if len(offsets) < 8:
+        raise MeasureError("too few samples after the step")
+    ring = half_cycle_peaks([when for when, _ in offsets], [value for _, value in offsets])
+    amplitudes = [abs(value) for _, value in ring]
+    if len(amplitudes) < 3:
+        raise MeasureError("fewer than three ring-down peaks")
+
+    # skip the tiny lobes of numerical noise before the ring starts
+    largest = max(amplitudes)
+    first_index = next(index for index, amplitude in enumerate(amplitudes) if amplitude >= 0.1 * largest)
+    kept = []
+    for amplitude in amplitudes[first_index:]:
+        if amplitude < floor_fraction * amplitudes[first_index]:
+            break
+        kept.append(amplitude)
+    if len(kept) < 3:
+        raise MeasureError("fewer than three ring-down peaks above the noise floor")
+    ratios = [math.log(kept[index] / kept[index + 2]) for index in range(len(kept) - 2)]
+    return sum(ratios) / len(ratios)
+
+
+# Command line
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    sub = parser.add_subparsers(dest="measure", required=True)
+
+    settle = sub.add_parser("settle", help="settling time in us of a column after a start time")
+    settle.add_argument("file")
+    settle.add_argument("--column", required=True)
+    settle.add_argument("--start", type=float, required=True, help="start time in s")
+    settle.add_argument("--tolerance", type=float, required=True, help="absolute band")
+    settle.add_argument("--relative", action="store_true", help="band as a share of the final value")
+    settle.add_argument("--tail", type=float, default=0.2e-6, help="span in s averaged for the final value")
+    settle.add_argument("--final", type=float, help="final value (default: mean of the tail)")
+    settle.add_argument("--name", required=True)
+
+    hd = sub.add_parser("harmonic", help="harmonic level in dBc of a column")
+    hd.add_argument("file")
+    hd.add_argument("--column", required=True)
+    source = hd.add_mutually_exclusive_group(required=True)
+    source.add_argument("--frequency", type=float, help="tone frequency in Hz")
+    source.add_argument("--frequency-column", help="column holding the tone frequency")
+    hd.add_argument("--order", type=int, default=3)
+    hd.add_argument("--periods", type=int, default=10)
+    hd.add_argument("--name", required=True)
+
+    ring = sub.add_parser("decay", help="ring-down decay in Np per cycle of a column")
+    ring.add_argument("file")
+    ring.add_argument("--column", required=True)
+    ring.add_argument("--start", type=float, required=True)
+    ring.add_argument("--tail", type=float, default=1e-6)
+    ring.add_argument("--name", required=True)
+
+    args = parser.parse_args(argv)
+    try:
+        columns = read_wrdata(args.file)
+        time = columns["time"]
+        values = column(columns, args.column, args.file)
+        if args.measure == "settle":
+            final = args.final if args.final is not None else tail_mean(time, values, args.tail)
+            band = args.tolerance * abs(final) if args.relative else args.tolerance
+            if band <= 0:
+                raise MeasureError("the relative band is zero because the final value is zero")
+            result = settle_time(time, values, args.start, final, band) * 1e6
+        elif args.measure == "harmonic":
+            frequency = args.frequency
+            if args.frequency_column:
+                frequencies = column(columns, args.frequency_column, args.file)
+                if max(frequencies) - min(frequencies) > 1e-9 * abs(frequencies[0]):
+                    raise MeasureError(f"{args.file}: column {args.frequency_column} is not constant")
+                frequency = frequencies[0]
+            if not frequency or frequency <= 0:
+                raise MeasureError("the tone frequency must be positive")
+            result = harmonic_dbc(time, values, frequency, args.order, args.periods)
+        else:
+            final = tail_mean(time, values, args.tail)
+            result = decay_per_cycle(time, values, args.start, final)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 2
+    print(f"{args.name} = {result:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,120 @@
+* misquad_bias: constant-gm bias, start-up, power-down, z reference and bias-good
+
+.subckt misquad_bias VDD VSS en en_b vbn vbcn vbp vbcp vzref ready
+
+* beta multiplier core
+* K = 16 gives gm R_B = 2.0, the flattest gm R_B over the corners of K = 4, 8 and 16, and less offset error than K = 8.
+xcore_ref n1 n1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm reference device
+xcore_k1 p1 n1 rb VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ K = 16, unit 1
+xcore_k2 p1 n1 rb VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ K = 16, unit 2
+xcore_k3 p1 n1 rb VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ K = 16, unit 3
+xcore_k4 p1 n1 rb VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ K = 16, unit 4
+xcore_k5 p1 n1 rb VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ K = 16, unit 5
+xcore_k6 p1 n1 rb VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ K = 16, unit 6
+xcore_k7 p1 n1 rb VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ K = 16, unit 7
+xcore_k8 p1 n1 rb VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ K = 16, unit 8
+xcore_k9 p1 n1 rb VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ K = 16, unit 9
+xcore_k10 p1 n1 rb VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ K = 16, unit 10
+xcore_k11 p1 n1 rb VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ K = 16, unit 11
+xcore_k12 p1 n1 rb VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ K = 16, unit 12
+xcore_k13 p1 n1 rb VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ K = 16, unit 13
+xcore_k14 p1 n1 rb VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ K = 16, unit 14
+xcore_k15 p1 n1 rb VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ K = 16, unit 15
+xcore_k16 p1 n1 rb VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ K = 16, unit 16
+xcore_rb rb VSS VSS sky130_fd_pr__res_high_po w=1.41 l=127.5 $ sets I_U = 3.5 uA at tt
+xcore_pdiode p1 p1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ long for mirror accuracy
+xcore_pmirror n1 p1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matches core diode
+
+* core power-down
+xcore_off_p p1 en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small park switch
+xcore_off_n n1 en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small park switch
+
+* start-up
+* The pull-up gate is tied to vbcn. It is strong while the core is off and nearly off once vbcn is up (2 nA at tt, 60 nA at fast).
+xstart_pull_en pull en_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weaker than the sense device
+xstart_pull_bias kick vbcn pull VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weaker than the sense device
+xstart_sense kick n1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ full I_U overpowers the pull-up
+xstart_off kick en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds kick low when off
+xstart_kick p1 kick VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ limits the start-up overshoot
+
+* vbn
+xvbn_copy vbn p1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ one I_U
+xvbn_cascode vbn vbcn vbn_sink VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit
+xvbn_diode vbn_sink vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit
+xvbn_off vbn en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ park switch
+
+* vbcn
+xvbcn_copy vbcn p1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half I_U, one core finger
+xvbcn_cascode vbcn vbcn cnm VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half-width cascode replica
+xvbcn_triode cnm vbcn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ triode, sets sink headroom
+xvbcn_off vbcn en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ park switch
+
+* vbp
+* The sink is a cascoded vbn unit, so the sources get the same current as the sinks at every corner.
+xvbp_sink_cascode vbp vbcn vbp_sink VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ two cascode units
+xvbp_sink vbp_sink vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ two I_U for the heavy load
+xvbp_cascode vbp vbcp vbp_source VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ two cascode units
+xvbp_diode vbp_source vbp VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two source units
+xvbp_off vbp en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ park switch
+
+* vbcp
+* vbcp gets twice I_U because it cascodes the vbp diode and must settle ahead of vbp during wake-up.
+xvbcp_copy vbcp n1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two I_U
+xvbcp_triode cpm vbcp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ triode, sets source headroom
+xvbcp_cascode vbcp vbcp cpm VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ two cascode units
+xvbcp_off vbcp en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ park switch
+
+* bias-good detector
+xgood_source good vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one source unit
+xgood_sink good n1 VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.5 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 0.8 of the core current
+xgood_hold good kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ no ready while kicking
+xgood_off good en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ park switch
+
+* starved inverter and output inverter
+xgood_inv_p good_b good VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds good_b high until good
+xgood_inv_n good_b good starve VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small logic
+xgood_starve starve vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ limits crowbar to I_U
+xready_p ready good_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives a few logic inputs
+xready_n ready good_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives a few logic inputs
+
+* z reference divider
+xzref_on ztop en_b VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ wide, keeps ratio error small
+xzref_t1 ztop zt1 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 9 above vzref
+xzref_t2 zt1 zt2 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 9 above vzref
+xzref_t3 zt2 zt3 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 9 above vzref
+xzref_t4 zt3 zt4 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 9 above vzref
+xzref_t5 zt4 zt5 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 9 above vzref
+xzref_t6 zt5 zt6 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 9 above vzref
+xzref_t7 zt6 zt7 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 9 above vzref
+xzref_t8 zt7 zt8 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 9 above vzref
+xzref_t9 zt8 vzref VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 9 above vzref
+xzref_b1 vzref zb1 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 20 below vzref
+xzref_b2 zb1 zb2 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 20 below vzref
+xzref_b3 zb2 zb3 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 20 below vzref
+xzref_b4 zb3 zb4 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 20 below vzref
+xzref_b5 zb4 zb5 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 20 below vzref
+xzref_b6 zb5 zb6 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 20 below vzref
+xzref_b7 zb6 zb7 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 20 below vzref
+xzref_b8 zb7 zb8 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 20 below vzref
+xzref_b9 zb8 zb9 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 20 below vzref
+xzref_b10 zb9 zb10 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 20 below vzref
+xzref_b11 zb10 zb11 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 20 below vzref
+xzref_b12 zb11 zb12 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 20 below vzref
+xzref_b13 zb12 zb13 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 20 below vzref
+xzref_b14 zb13 zb14 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 20 below vzref
+xzref_b15 zb14 zb15 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 20 below vzref
+xzref_b16 zb15 zb16 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 20 below vzref
+xzref_b17 zb16 zb17 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 20 below vzref
+xzref_b18 zb17 zb18 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 20 below vzref
+xzref_b19 zb18 zb19 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 20 below vzref
+xzref_b20 zb19 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 20 below vzref
+
+* estimated wire loads
+* About 300 um of minimum-width metal to the two VDBAs at 0.1 fF/um.
+cwire_vbn vbn VSS 30f
+cwire_vbcn vbcn VSS 30f
+cwire_vbp vbp VSS 30f
+cwire_vbcp vbcp VSS 30f
+cwire_vzref vzref VSS 30f
+
+.ends misquad_bias

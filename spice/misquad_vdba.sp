@@ -1,0 +1,20 @@
+* misquad_vdba: one VDBA cell, transconductor, CMFB and output followers
+.include misquad_ota.sp
+.include misquad_cmfb.sp
+.include misquad_follower.sp
+.subckt misquad_vdba inp inn zp zn wp wn vbn vbcn vbp vbcp vzref en en_b clamp VDD VSS
+
+xota inp inn zp zn cmc vbn vbcn vbp vbcp VDD VSS misquad_ota
+xcmfb wp wn vzref cmc clamp vbn vbcn vbp vbcp en en_b VDD VSS misquad_cmfb
+xfol zp zn wp wn vbn VDD VSS misquad_follower
+
+* estimated wire loads, at 0.1 fF per um of metal2 over the expected route lengths
+cw_inp inp VSS 10f
+cw_inn inn VSS 10f
+cw_zp zp VSS 15f
+cw_zn zn VSS 15f
+cw_wp wp VSS 10f
+cw_wn wn VSS 10f
+cw_cmc cmc VSS 10f
+
+.ends misquad_vdba

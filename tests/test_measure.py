@@ -1,0 +1,189 @@
+"""Tests of the waveform measurements, on signals with known answers."""
+
+import math
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+
+import measure  # noqa: E402
+
+CASES = os.path.join(HERE, "cases", "measure")
+
+
+def grid(stop, step):
+    count = int(round(stop / step)) + 1
+    return [index * step for index in range(count)]
+
+
+def write(path, time, **columns):
+    names = ["time"] + list(columns)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for index, when in enumerate(time):
+            row = [when] + [columns[name][index] for name in columns]
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def run_cli(*args):
+    return subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "measure.py"), *args],
+                          capture_output=True, text=True)
+
+
+class SettleTest(unittest.TestCase):
+    def test_rising_exponential(self):
+        tau = 100e-9
+        time = grid(3e-6, 1e-9)
+        start = 0.5e-6
+        values = [0.0 if t < start else 1 - math.exp(-(t - start) / tau) for t in time]
+        result = measure.settle_time(time, values, start, 1.0, 0.02)
+        self.assertAlmostEqual(result, tau * math.log(50), delta=0.005 * tau * math.log(50))
+
+    def test_falling_exponential(self):
+        tau = 250e-9
+        time = grid(4e-6, 1e-9)
+        values = [0.5 + 0.3 * math.exp(-t / tau) for t in time]
+        result = measure.settle_time(time, values, 0.0, 0.5, 0.01)
+        self.assertAlmostEqual(result, tau * math.log(30), delta=0.005 * tau * math.log(30))
+
+    def test_excursion_before_start_is_ignored(self):
+        time = grid(2e-6, 1e-9)
+        values = [5.0 if t < 1e-6 else 1.0 for t in time]
+        self.assertEqual(measure.settle_time(time, values, 1.1e-6, 1.0, 0.01), 0.0)
+
+    def test_late_excursion_counts(self):
+        time = grid(2e-6, 1e-9)
+        values = [1.2 if 1.4e-6 <= t <= 1.5e-6 else 1.0 for t in time]
+        result = measure.settle_time(time, values, 1.0e-6, 1.0, 0.01)
+        self.assertAlmostEqual(result, 0.5e-6, delta=2e-9)
+
+    def test_unsettled_end_fails(self):
+        time = grid(1e-6, 1e-9)
+        values = [t * 1e6 for t in time]
+        with self.assertRaises(measure.MeasureError):
+            measure.settle_time(time, values, 0.0, 0.5, 0.01)
+
+    def test_cli_relative_band(self):
+        tau = 100e-9
+        time = grid(3e-6, 1e-9)
+        values = [20e-6 * (1 - math.exp(-t / tau)) for t in time]
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "w.dat")
+            write(path, time, current=values)
+            done = run_cli("settle", path, "--column", "current", "--start", "0",
+                           "--tolerance", "0.02", "--relative", "--name", "bias_settle_us")
+        self.assertEqual(done.returncode, 0, done.stderr)
+        name, value = done.stdout.split("=")
+        self.assertEqual(name.strip(), "bias_settle_us")
+        self.assertAlmostEqual(float(value), 0.1 * math.log(50), delta=0.005)
+
+
+class HarmonicTest(unittest.TestCase):
+    def tone(self, second_dbc, third_dbc, frequency=0.95e6):
+        step = 1 / (frequency * 200)
+        time = grid(12 / frequency, step)
+        a2 = 10 ** (second_dbc / 20)
+        a3 = 10 ** (third_dbc / 20)
+        values = [0.1 + 0.2 * (math.sin(2 * math.pi * frequency * t)
+                               + a2 * math.sin(4 * math.pi * frequency * t + 0.3)
+                               + a3 * math.sin(6 * math.pi * frequency * t + 1.1)) for t in time]
+        return time, values, frequency
+
+    def test_third_is_picked_not_second(self):
+        time, values, frequency = self.tone(-30, -50)
+        self.assertAlmostEqual(measure.harmonic_dbc(time, values, frequency, 3), -50, delta=0.2)
+        self.assertAlmostEqual(measure.harmonic_dbc(time, values, frequency, 2), -30, delta=0.2)
+
+    def test_other_order(self):
+        time, values, frequency = self.tone(-50, -30)
+        self.assertAlmostEqual(measure.harmonic_dbc(time, values, frequency, 3), -30, delta=0.2)
+        self.assertAlmostEqual(measure.harmonic_dbc(time, values, frequency, 2), -50, delta=0.2)
+
+    def test_factor_of_two(self):
+        time, values, frequency = self.tone(-80, -46.02)
+        self.assertAlmostEqual(measure.harmonic_dbc(time, values, frequency, 3), -46.02, delta=0.2)
+
+    def test_cli_frequency_column(self):
+        time, values, frequency = self.tone(-60, -42)
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "hd3.dat")
+            write(path, time, bpd=values, freq=[frequency] * len(time))
+            done = run_cli("harmonic", path, "--column", "bpd", "--frequency-column", "freq",
+                           "--name", "hd3_dbc")
+            wrong = run_cli("harmonic", path, "--column", "bpd", "--frequency", str(frequency * 2),
+                            "--name", "hd3_dbc")
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertAlmostEqual(float(done.stdout.split("=")[1]), -42, delta=0.2)
+        # at twice the tone frequency the second harmonic is taken as the fundamental
+        self.assertEqual(wrong.returncode, 0, wrong.stderr)
+        self.assertLess(float(wrong.stdout.split("=")[1]), -60)
+
+    def test_nonuniform_grid_fails(self):
+        time = [0, 1e-9, 3e-9, 4e-9] * 1
+        with self.assertRaises(measure.MeasureError):
+            measure.harmonic_dbc(time, [0, 1, 0, -1], 1e6)
+
+
+class DecayTest(unittest.TestCase):
+    def ring(self, quality, growing=False, frequency=0.95e6):
+        omega = 2 * math.pi * frequency
+        sigma = omega / (2 * quality) * (-1 if growing else 1)
+        step = 1 / (frequency * 100)
+        time = grid(15 / frequency, step)
+        start = 1 / frequency
+        values = [0.3 if t < start else
+                  0.3 + 0.05 * math.exp(-sigma * (t - start)) * math.sin(omega * (t - start)) for t in time]
+        return time, values, start, sigma * 2 * math.pi / omega
+
+    def test_known_decay(self):
+        for quality in (2, 5, 10):
+            time, values, start, expected = self.ring(quality)
+            result = measure.decay_per_cycle(time, values, start, 0.3)
+            self.assertAlmostEqual(result, expected, delta=0.02 * expected)
+
+    def test_growing_ring_is_negative(self):
+        time, values, start, expected = self.ring(10, growing=True)
+        result = measure.decay_per_cycle(time, values, start, 0.3)
+        self.assertLess(result, 0)
+        self.assertAlmostEqual(result, expected, delta=0.02 * abs(expected))
+
+    def test_no_ring_fails(self):
+        time = grid(5e-6, 1e-8)
+        with self.assertRaises(measure.MeasureError):
+            measure.decay_per_cycle(time, [0.3] * len(time), 1e-6, 0.3)
+
+
+class InputTest(unittest.TestCase):
+    def check_fails(self, path, column="v(a)"):
+        done = run_cli("settle", path, "--column", column, "--start", "0",
+                       "--tolerance", "0.01", "--name", "x")
+        self.assertEqual(done.returncode, 2)
+        self.assertIn("measure:", done.stderr)
+        self.assertEqual(done.stdout, "")
+
+    def test_missing_file(self):
+        self.check_fails(os.path.join(CASES, "absent.dat"))
+
+    def test_garbled_number(self):
+        self.check_fails(os.path.join(CASES, "garbled.dat"))
+
+    def test_no_header(self):
+        self.check_fails(os.path.join(CASES, "noheader.dat"))
+
+    def test_short_row(self):
+        self.check_fails(os.path.join(CASES, "short_row.dat"))
+
+    def test_time_backwards(self):
+        self.check_fails(os.path.join(CASES, "backwards.dat"))
+
+    def test_missing_column(self):
+        self.check_fails(os.path.join(CASES, "short_row.dat"), column="v(zz)")
+
+
+if __name__ == "__main__":
+    unittest.main()
