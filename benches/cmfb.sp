@@ -11,8 +11,9 @@ xdut VDD VSS inp inn pd qsel0 qsel1 bpp bpn lpp lpn misquad_probe inject1={injec
 vpd pd_src 0 0
 vq0 q0_src 0 0
 vq1 q1_src 0 0
-vinp inp_src 0 0.5
-vinn inn_src 0 0.5
+vinp inp_src 0 {vincm}
+vinn inn_src 0 {vincm}
+.param vincm=0.5
 
 .control
 set num_threads=1
@@ -34,7 +35,11 @@ foreach vdba 1 2
     echo "not measured: bias-good is low at the operating point, so the part is not live"
   else
   ac dec 50 10 1g
-  let loop = -v(xdut.xvdba$vdba.cmc)/v(xdut.xvdba$vdba.cmc_ota)
+  if $vdba = 1
+    let loop = -v(xdut.xvdba1.cmc)/v(xdut.xvdba1.cmc_ota)
+  else
+    let loop = -v(xdut.xvdba2.cmc)/v(xdut.xvdba2.cmc_ota)
+  end
   let loop_db = db(loop)
   let loop_deg = cph(loop)*180/pi
   meas ac unity_hz when loop_db=0 fall=1

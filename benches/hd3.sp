@@ -29,7 +29,8 @@ meas ac f_low when bp=$&level rise=1
 meas ac f_high when bp=$&level fall=1
 let f0 = sqrt(f_low*f_high)
 meas ac gain find bp at=$&f0
-echo "f0_mhz = $&f0"
+let f0_mhz = f0/1e6
+echo "f0_mhz = $&f0_mhz"
 
 * 0.2 V peak differential at the pins, half of the input on each side
 let amplitude = 0.1/gain
@@ -37,12 +38,13 @@ echo "input_amplitude_v = $&amplitude"
 alter @vinp[sin] = [ 0.5 $&amplitude $&f0 ]
 alter @vinn[sin] = [ 0.5 $&amplitude $&f0 0 0 180 ]
 let step = 1/(f0*200)
+set tone = "$&f0"
 tran $&step 25u 0 $&step
 linearize
 let bpd = v(bpp)-v(bpn)
 set wr_singlescale
 set wr_vecnames
-let freq = bpd*0 + f0
+let freq = bpd*0 + $tone
 wrdata hd3.dat bpd freq
 end
 .endc

@@ -7,8 +7,9 @@ xdut VDD VSS inp inn pd qsel0 qsel1 bpp bpn lpp lpn misquad
 vpd pd_src 0 pwl(0 {vdd*pdstart} 1u {vdd*pdstart} 1.005u 0)
 vq0 q0_src 0 {qcode==1 ? vdd : 0}
 vq1 q1_src 0 {qcode==2 ? vdd : 0}
-vinp inp_src 0 0.5
-vinn inn_src 0 0.5
+vinp inp_src 0 {vincm}
+vinn inn_src 0 {vincm}
+.param vincm=0.5
 
 .control
 set num_threads=1
@@ -32,15 +33,15 @@ set live_ready = "$&live_ready"
 * wake from power-down at Q = 2, where R2 loads z2 most
 alterparam pdstart=1
 reset
-tran 2n 8u
+tran 2n 14u
 let bpcm = (v(bpp)+v(bpn))/2
 let lpcm = (v(lpp)+v(lpn))/2
 let ibias = -v(xdut.xbias.rb)*i(vcal)
 let ready = v(xdut.ready)/v(VDD)
-meas tran end_bias avg ibias from=7.5u to=8u
-meas tran end_bp avg bpcm from=7.5u to=8u
-meas tran end_lp avg lpcm from=7.5u to=8u
-meas tran end_ready find ready at=8u
+meas tran end_bias avg ibias from=13.5u to=14u
+meas tran end_bp avg bpcm from=13.5u to=14u
+meas tran end_lp avg lpcm from=13.5u to=14u
+meas tran end_ready find ready at=14u
 meas tran ready_rise when ready=0.5 rise=1
 let end_bias_ua = end_bias*1e6
 let ready_us = ready_rise*1e6 - 1
