@@ -30,7 +30,7 @@ sim: all
 	$(SIGNOFF) sim signoff/misquad.toml ac --corner tt
 
 test:
-	$(PYTHON) -m unittest discover -s tests -t . -v
+	$(PYTHON) -m unittest discover -s tests -p "test_*.py" -v
 
 signoff: all
 	@set -e; for config in $(CONFIGS); do \

@@ -1,4 +1,4 @@
-misquad_bias start-up on a 10 us supply ramp with en held high
+* misquad_bias start-up on a 10 us supply ramp with en held high
 .param vdd=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/misquad_bias.sp
@@ -31,7 +31,7 @@ vrb_copy rb_copy 0 0.08
 
 .control
 set num_threads=1
-save v(xbias.rb) v(ready) i(vrb_copy)
+save v(xbias.rb) v(ready) v(vdd) i(vrb_copy)
 option method=gear
 tran 5n 14u 0 5n
 let n = length(time) - 1
@@ -45,7 +45,14 @@ if bias_settle_us < 0
 end
 let bias_final_ua = i_final*1e6
 let ready_v = v(ready)[n]
-print bias_settle_us bias_final_ua ready_v
+print bias_final_ua ready_v
+
+* a cell that never started would settle at once, so it is measured only if it ends biased and ready
+if ready_v < 0.9*v(vdd)[n] or bias_final_ua < 1
+  echo "not measured: the bias cell ends without current or without bias-good"
+else
+  print bias_settle_us
+end
 .endc
 
 .end
