@@ -3,8 +3,10 @@
 .include ../build/bench/misquad_probe.sp
 .include fixture.sp
 
-* the loop is broken where the CMFB output meets the OTA sink gates, a pure
-* gate load, so one series voltage source gives the loop gain
+* The loop is broken where the CMFB output meets the OTA sink gates. That
+* load is a gate, so one series voltage source reads the loop gain, as long
+* as the gate capacitance stays light against the CMFB output. Above about
+* 10 MHz it does not, and the reading rises again, well past the crossover.
 .param inject1=1 inject2=0
 xdut VDD VSS inp inn pd qsel0 qsel1 bpp bpn lpp lpn misquad_probe inject1={inject1} inject2={inject2}
 

@@ -39,8 +39,8 @@ it. A finding whose test is not built yet says so, and its part stands in
        a 1 MHz unity gain has only 40 to 50 uS, so the z2 common mode moves
        by 0.2 to 0.4 V.
      - serious
-     - PI CMFB with a DC transconductance of 1 mS or more. OTA output branch
-       of 31.5 uA a side (see S-5).
+     - PI CMFB, whose DC transconductance measured 4.3 mS on the block
+       bench. The OTA output branch carries about 30 uA a side (see S-5).
      - ``ac`` bench prints z2 common mode minus vzref at each qsel setting.
    * - DR-4
      - Transmission-gate tap switches at a 0.9 V input common mode have tens
@@ -66,7 +66,9 @@ it. A finding whose test is not built yet says so, and its part stands in
    * - DR-7
      - Three CMFB poles at 4x the unity gain give 48 deg, not 65 deg.
      - minor
-     - Every non-dominant pole at 7x the fast-corner unity gain or more.
+     - Every non-dominant pole well above the crossover. The crossover was
+       later raised to 2.1 to 3.4 MHz to meet the wake-up time (S-2), and the
+       margin was kept at 64 deg or more over the corners and samples.
      - ``cmfb`` bench, row cmfb_pm with 8 samples, and its unity-gain
        frequency.
    * - DR-8
@@ -101,9 +103,13 @@ it. A finding whose test is not built yet says so, and its part stands in
    * - S-2
      - The PI CMFB winds up behind the clamps and cannot settle in 2 us.
      - serious
-     - The CMFB takes the clamp signal (hold) and keeps its integrator preset
-       while the clamps are closed.
-     - row wake_cm.
+     - The CMFB takes the clamp signal (hold). While it is high, the
+       integrator capacitor is emptied and returns to the balanced node g3, so
+       the loop starts from its final state once the bias is up. The loop was
+       made faster (crossover 2.1 to 3.4 MHz, PI zero near a quarter of it).
+       The worst case is now 1.22 us.
+     - row wake_cm at every corner with 8 samples, and row
+       wake_cm_input_cm_low.
    * - S-3
      - The stock flow buffers every input port, so a buffer sits ahead of
        each qsel NOR2 and draws crowbar current with qsel floating.
@@ -122,7 +128,10 @@ it. A finding whose test is not built yet says so, and its part stands in
      - At 0.3 V input common mode and the slow corner, OTA2's sinks run out
        of current at Q = 2.
      - moderate
-     - Output branch raised to 31.5 uA a side, with 2 of 9 sink units fixed
-       and 7 under CMFB control.
-     - Runs of ``ac`` at Q = 2 with a 0.3 V input common mode are not built
-       yet (pending).
+     - The folding sources carry 15 units (about 52 uA) so that the output
+       branch keeps about 30 uA a side. Two sink units are fixed and seven
+       are under CMFB control, and the CMFB can drive the controlled units to
+       twice their balanced current.
+     - own rows function_input_cm_low, wake_cm_input_cm_low and
+       cmfb_pm_input_cm_low run ``ac``, ``wake`` and ``cmfb`` with a 0.3 V
+       input common mode at every corner, without mismatch.

@@ -25,5 +25,48 @@ through the vbp branch whose sink is on vbn, lowered vbp by 30 mV. The
 bias-good comparator compares a vbp source with 0.8 of the core current, so it
 stayed low, the clamps stayed closed and the preset stayed on. The operating
 point at Q = 5 and Q = 10 found this state at tt (ready low, z nodes at
-15 mV, 3.5 uA of core current), while Q = 2 found the live one. The preset
-must hold cmc on a replica of its own and never load a shared bias line.
+15 mV, 3.5 uA of core current), while Q = 2 found the live one. The switch
+was removed, and the CMFB loads no shared bias line. The benches now check
+that bias-good is high at every operating point they measure, and the wake
+bench compares the end of its transient with the live operating point.
+
+Slow common-mode wake-up
+------------------------
+
+The first CMFB settled the output common mode in 2.3 us (bp) and 4.1 us (lp)
+at tt against the 2 us limit. Two causes were found. The integrator capacitor
+went to VSS, so when the clamps opened it started empty, about 0.8 V below its
+balanced level, and was charged by about 1 uA. And the sink control of the
+first VDBA ran into its end, so z1 could only be pulled down at about
+0.3 V/us. The integrator capacitor is now a 1.27 pF MIM from the zero resistor
+to the balanced node g3, so it starts from the balanced state. The sink
+reference carries two units, so the controlled sinks can reach twice their
+balanced current. The loop crossover went from 0.83 MHz to 2.1 to 3.4 MHz
+with the PI zero near a quarter of it. Six steps were tried on single runs
+before the one that was kept. The ``wake`` bench now gives 0.49 us (bp) and
+0.90 us (lp) at tt and a worst case of 1.22 us over every corner and
+8 mismatch samples.
+
+Common-mode offset under mismatch
+---------------------------------
+
+Under the fixed-seed mismatch samples the z common mode spread from 1.10 to
+1.33 V at tt, although the loop gain was ample. The PMOS error amplifier has
+two separate tails bridged by its degeneration resistors, so half the
+difference of the tail currents flows through the bridge and appears as an
+input offset of dI R/2. With small tails (W=2 L=0.5) and 2 x 255 kOhm this was
+about 58 mV per sigma. The level-shift sinks of the sense and reference paths
+added more through the 43 kOhm sense resistance. The tails are now W=16 L=2
+and the shift sinks W=4.5 L=4, and the bridge is 2 x 110 kOhm. The spread at
+tt is 1.224 to 1.249 V over 8 samples.
+
+Wrong operating point at Q = 10
+-------------------------------
+
+With the first CMFB, slow mismatch sample 3 found an operating point at Q = 10
+with z1 at 1.55 V and z2 at 0.21 V, and its ring-down grew (-0.075 Np per
+cycle). The sample resolves at every Q with the present CMFB (z1 1.07 V,
+z2 1.09 V), and every ring-down decays by 0.32 Np per cycle or more. The
+mechanism was not isolated. The large common-mode offset above is the likely
+cause, since it took z1 and z2 to the ends of their windows at the slow
+corner.

@@ -23,6 +23,20 @@ With w0 = sqrt(Gm1 Gm2 / C1 C2), the bandpass output is z2 = (s / R2 C2) / (s^2 
 
 RESULTS_TABLE
 
+## Design at a glance
+
+| Block | File | Main figures at tt (block benches in benches/blocks/, schematic) |
+|---|---|---|
+| Bias | spice/misquad_bias.sp | constant-gm beta multiplier, K = 16, R_B 29.6 kOhm of res_high_po, I_U = 3.5 uA, vzref = 0.69 VDD, 31 uA in all |
+| OTA | spice/misquad_ota.sp | NMOS-input folded cascode, input pair W=16 L=0.5 at 14.4 uA, bridged 2Rs of 2 x 19 kOhm, Gm 38.2 uS, about 30 uA per output branch |
+| CMFB | spice/misquad_cmfb.sp | resistive sense of the follower outputs with a 0.15 V level shift, replica follower reference, degenerated PMOS error amplifier, PI integrator preset while the clamps are closed |
+| Followers | spice/misquad_follower.sp | NMOS source followers, W=16 L=0.5 at 13.6 uA |
+| Switches | spice/misquad_switches.sp | NMOS tap switches W=96 L=0.15 (about 12 Ohm), NMOS z clamps W=4 L=0.5 |
+| Top level | spice/misquad.sp | 2 x 3.07 pF MIM per z node, R2 strings of res_high_po w=1.41 |
+| Control | rtl/misquad_ctrl.sv | 13 kit cells, qsel gated by NOR2 with pd |
+
+Some plan budgets are not met yet, although every binding row that has a bench is. The output resistance at z is 7.7 MOhm against a budget of 20 MOhm (block bench benches/blocks/vdba_ac.sp, schematic, tt), and Q at the Q = 5 setting reads 4.90 at tt, inside 4.4 to 5.6. The bias draws 31 uA against 30 uA (benches/blocks/bias_op.sp, schematic, tt). The CMFB crosses over at 2.1 to 3.4 MHz rather than 0.7 to 1.2 MHz, because the faster loop is what brings the wake-up under 2 us. The design notes in doc/notes.rst explain each change.
+
 ## Pins
 
 | Pin | Direction | Description |
