@@ -70,3 +70,18 @@ z2 1.09 V), and every ring-down decays by 0.32 Np per cycle or more. The
 mechanism was not isolated. The large common-mode offset above is the likely
 cause, since it took z1 and z2 to the ends of their windows at the slow
 corner.
+
+Output noise far above the plan
+-------------------------------
+
+The ``noise`` bench reads 910 uV at tt (799 uV slow, 1009 uV fast) against the
+300 uV stretch target and the plan's 220 uV. A ranking of the .noise
+contributions on a copy of the bench put about 98% of it in the OTA current
+sources: the controlled output sinks (50%), the tail sinks (20%), the folding
+sources (16%) and the fixed sinks (13%). Flicker noise is 57% of the total,
+because a W=2 L=1 nfet unit of this kit has its flicker corner near 5 MHz at
+3.5 uA. The plan assumed degenerated current sources, and none of them are
+degenerated yet. On copies, 0.2 V of degeneration on the NMOS sinks and tails,
+0.15 V on the PMOS sources and larger controlled sinks brought the figure to
+about 330 uV at tt. That needs a degenerated vbn reference and shifted cascode
+biases in the bias cell, so it waits for a change of the bias interface.

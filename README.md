@@ -21,7 +21,34 @@ With w0 = sqrt(Gm1 Gm2 / C1 C2), the bandpass output is z2 = (s / R2 C2) / (s^2 
 
 ## Results
 
-RESULTS_TABLE
+Every figure comes from one `signoff run signoff/misquad.toml` on the schematic netlists (no layout is extracted yet), at the commit that added this table. "Typical" is the tt corner without mismatch, or the worst of the 8 fixed-seed mismatch samples at tt where the row is judged with mismatch only. "Worst" covers tt, slow (ss, 1.62 V, -40 C, R and C high) and fast (ff, 1.98 V, 85 C, R and C low), with their samples. The last three rows are the project's own, at a 0.3 V input common mode. Rows still open stand in `signoff/pending`.
+
+| Row | Bench figure | Limit | Typical | Worst, every corner and sample | Netlist |
+|---|---|---|---|---|---|
+| function_typical | ac.f0_mhz | 0.72 to 1.3 MHz | 0.9812 to 0.9899 MHz | 0.9812 to 0.9899 | schematic |
+| function | ac.f0_mhz | 0.72 to 1.3 MHz | 0.9812 to 0.9899 MHz | 0.7931 to 1.262 | schematic |
+| f0 | ac.f0_mhz | 0.72 to 1.3 MHz | 0.9686 to 1.001 (8 samples) MHz | 0.7803 to 1.272 | schematic |
+| q5 | ac.q5 | 4.4 to 5.6  | 4.872 to 4.946 (8 samples)  | 4.796 to 4.961 | schematic |
+| f0_shift | ac.f0_shift_pct | <= 3 % | 0.8897 (8 samples) % | 0.8982 (fast sample 8) | schematic |
+| wake_cm | wake.cm_settle_us | <= 2 us | 0.982 (8 samples) us | 1.223 (slow sample 1) | schematic |
+| wake_bias | wake.bias_settle_us | <= 2 us | 0.03537 (8 samples) us | 0.04766 (slow sample 6) | schematic |
+| hd3 | hd3.hd3_dbc | <= -40 dBc | -76.13 (8 samples) dBc | -75.1 (slow sample 8) | schematic |
+| idd_active | supply.idd_active_ua | <= 400 uA | 347.8 (8 samples) uA | 347.8 (tt sample 1) | schematic |
+| idd_powerdown | supply.idd_pd_ua | <= 1 uA | judged at fast only | 0.002861 (fast sample 8) | schematic |
+| cmfb_pm | cmfb.pm_deg | >= 55 deg | 64.57 (8 samples) deg | 63.92 (fast sample 3) | schematic |
+| loop_stability | ring.decay_np | >= 0 Np | 0.3246 (8 samples) Np | 0.3243 (fast sample 3) | schematic |
+| startup | startup.bias_settle_us | <= 2 us | 0 (8 samples) us | 0 (tt sample 1) | schematic |
+| noise | noise.bp_noise_uvrms | <= 300 (stretch) uV | 909.8 uV | 909.8 (tt) | schematic |
+| model_q | model.q_error_pct | <= 5 % | not built yet | | |
+| ctrl_bench | ctrl.failures | <= 0  | not built yet | | |
+| ctrl_reset | ctrl.unknown_outputs | <= 0  | not built yet | | |
+| ctrl_slack_slow | ctrl_flow.slack_slow_ns | >= 0 ns | not built yet | | |
+| ctrl_slack_fast | ctrl_flow.slack_fast_ns | >= 0 ns | not built yet | | |
+| ctrl_route | ctrl_flow.violations | <= 0  | not built yet | | |
+| vdba_area | misquad_vdba.area_um2 | reported (stretch) um2 | not built yet | | |
+| function_input_cm_low | ac.f0_mhz | 0.72 to 1.3 MHz | 0.9811 to 0.9899 MHz | 0.7931 to 1.262 | schematic |
+| wake_cm_input_cm_low | wake.cm_settle_us | <= 2 us | 0.9586 us | 1.111 (slow vincm=0.3) | schematic |
+| cmfb_pm_input_cm_low | cmfb.pm_deg | >= 55 deg | 66.33 deg | 65.3 (fast vincm=0.3) | schematic |
 
 ## Design at a glance
 
