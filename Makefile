@@ -8,7 +8,10 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CTRL_NETLIST := build/ctrl/misquad_ctrl.spice
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all sim check test signoff clean
+CROSSINGS := slow_hot fast_hot_low_supply fast_cold_low_supply slow_low_passives fast_high_passives
+CROSSING_BENCHES := ac wake cmfb startup
+
+.PHONY: all sim check test signoff crossings clean
 
 PROBE_NETLIST := build/bench/misquad_probe.sp
 
@@ -33,10 +36,24 @@ test:
 	$(PYTHON) -m unittest discover -s tests -p "test_*.py" -v
 
 signoff: all
+	@echo "== open items, signoff/pending"; cat signoff/pending
 	@set -e; for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config; \
 	done
+
+# outside CI: the shortest benches at the crossings of the ranges, one log a bench
+crossings: all
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+	  ( for corner in $(CROSSINGS); do \
+	      $(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corner --samples 0; \
+	    done > build/crossings/$$bench.log 2>&1 ) & \
+	done; wait
+	@for vincm in 0.3 0.75; do \
+	  $(SIGNOFF) sim crossings/crossings.toml ac --corner slow_low_passives --samples 0 --at vincm=$$vincm; \
+	done > build/crossings/ac_input_cm.log 2>&1
+	@grep -h "^[a-z]* [a-z_]*:" build/crossings/*.log
 
 check: test signoff
 

@@ -69,7 +69,7 @@ Some plan budgets are not met yet, although every binding row that has a bench i
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| inp, inn | input | differential input, driven through 1 kOhm per side, common mode 0.3 to 0.75 V (see the limits below) |
+| inp, inn | input | differential input, driven through 1 kOhm per side, common mode 0.3 to 0.75 V (at the slow corner the common mode plus the signal peak must stay at or below 0.75 V, where a tap switch reads 278 Ohm) |
 | pd | input | power-down, active high |
 | qsel0, qsel1 | input | 00 selects Q = 2, 01 selects Q = 5, 10 and 11 select Q = 10; may float while pd is high |
 | bpp, bpn | output | bandpass output, for 1 pF and 100 kOhm to VSS per side |
@@ -80,8 +80,9 @@ Some plan budgets are not met yet, although every binding row that has a bench i
     make          # builds the control netlist and the loop-break copy for the cmfb bench
     make sim      # the ac bench at the typical corner: f0 and Q at each qsel setting
     make check    # the script tests, then signoff run on every configuration in signoff/
+    make crossings   # outside CI: the whole-circuit benches at the crossings of the ranges
 
-`make check` is the test command that CI runs (`.ci/run`).
+`make check` is the test command that CI runs (`.ci/run`). It prints `signoff/pending`, the list of what is not met or not built yet, before the sign-off run. The crossings and their figures are in doc/crossings.rst.
 
 ## Tools
 
@@ -102,5 +103,6 @@ Some plan budgets are not met yet, although every binding row that has a bench i
 | benches/ | the sign-off decks (ac, ring, wake, hd3, supply, cmfb, startup, noise), their fixture, and block benches in benches/blocks/ |
 | scripts/ | ctrl_spice.py (generated control netlist), probe_netlist.py (generated loop-break copy), measure.py (waveform figures) |
 | signoff/ | misquad.toml, the locked misquad.limits.toml, pending |
+| crossings/ | the configuration that `make crossings` runs, with the crossing corners |
 | tests/ | tests of the scripts, their inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | design review table, design notes |
