@@ -9,7 +9,7 @@ CTRL_NETLIST := build/ctrl/misquad_ctrl.spice
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 CROSSINGS := slow_hot fast_hot_low_supply fast_cold_low_supply slow_low_passives fast_high_passives
-CROSSING_BENCHES := ac wake cmfb startup
+CROSSING_BENCHES := ac wake cmfb startup hd3
 
 .PHONY: all sim check test signoff crossings clean
 

@@ -55,8 +55,8 @@ it. A finding whose test is not built yet says so, and its part stands in
      - The plan's own values put the typical f0 at 0.987 MHz, not 0.95 MHz,
        and small MIM units widen the corner spread.
      - moderate
-     - C_total counted with the z-node parasitics, Gm set for 0.95 MHz, MIM
-       units of 39 um.
+     - C_total counted with the z-node parasitics, MIM units of 39.7 um, so
+       the typical f0 reads 0.948 to 0.956 MHz.
      - row function_typical and row f0 at the fast corner.
    * - DR-6
      - A noise factor of 5 is below what the input pair alone costs.

@@ -74,7 +74,8 @@ corner.
 Output noise far above the plan
 -------------------------------
 
-The ``noise`` bench reads 910 uV at tt (799 uV slow, 1009 uV fast) against the
+The ``noise`` bench read 910 uV at tt (799 uV slow, 1009 uV fast) with the
+first capacitor units, and reads 900 uV at tt with the present ones, against the
 300 uV stretch target and the plan's 220 uV. A ranking of the .noise
 contributions on a copy of the bench put about 98% of it in the OTA current
 sources: the controlled output sinks (50%), the tail sinks (20%), the folding

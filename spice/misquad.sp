@@ -17,14 +17,14 @@ xvdba1 z2n z2p z1p z1n lpn lpp vbn vbcn vbp vbcp vzref en en_b clamp VDD VSS mis
 xvdba2 z1p z1n z2p z2n bpp bpn vbn vbcn vbp vbcp vzref en en_b clamp VDD VSS misquad_vdba
 
 * integrating capacitors, top plate on z
-xc1pa z1p VSS sky130_fd_pr__cap_mim_m3_1 w=39 l=39 $ 3.07 pF unit, two a side
-xc1pb z1p VSS sky130_fd_pr__cap_mim_m3_1 w=39 l=39
-xc1na z1n VSS sky130_fd_pr__cap_mim_m3_1 w=39 l=39
-xc1nb z1n VSS sky130_fd_pr__cap_mim_m3_1 w=39 l=39
-xc2pa z2p VSS sky130_fd_pr__cap_mim_m3_1 w=39 l=39
-xc2pb z2p VSS sky130_fd_pr__cap_mim_m3_1 w=39 l=39
-xc2na z2n VSS sky130_fd_pr__cap_mim_m3_1 w=39 l=39
-xc2nb z2n VSS sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+xc1pa z1p VSS sky130_fd_pr__cap_mim_m3_1 w=39.7 l=39.7 $ 3.18 pF unit, two a side for f0 near 0.95 MHz
+xc1pb z1p VSS sky130_fd_pr__cap_mim_m3_1 w=39.7 l=39.7
+xc1na z1n VSS sky130_fd_pr__cap_mim_m3_1 w=39.7 l=39.7
+xc1nb z1n VSS sky130_fd_pr__cap_mim_m3_1 w=39.7 l=39.7
+xc2pa z2p VSS sky130_fd_pr__cap_mim_m3_1 w=39.7 l=39.7
+xc2pb z2p VSS sky130_fd_pr__cap_mim_m3_1 w=39.7 l=39.7
+xc2na z2n VSS sky130_fd_pr__cap_mim_m3_1 w=39.7 l=39.7
+xc2nb z2n VSS sky130_fd_pr__cap_mim_m3_1 w=39.7 l=39.7
 
 * R2 strings, z2 to t2 to t5 to t10
 xr2pa z2p t2p VSS sky130_fd_pr__res_high_po w=1.41 l=217.6 $ Q = 2 segment

@@ -25,20 +25,20 @@ Every figure comes from one `signoff run signoff/misquad.toml` on the schematic 
 
 | Row | Bench figure | Limit | Typical | Worst, every corner and sample | Netlist |
 |---|---|---|---|---|---|
-| function_typical | ac.f0_mhz | 0.72 to 1.3 MHz | 0.9812 to 0.9899 MHz | 0.9812 to 0.9899 | schematic |
-| function | ac.f0_mhz | 0.72 to 1.3 MHz | 0.9812 to 0.9899 MHz | 0.7931 to 1.262 | schematic |
-| f0 | ac.f0_mhz | 0.72 to 1.3 MHz | 0.9686 to 1.001 (8 samples) MHz | 0.7803 to 1.272 | schematic |
-| q5 | ac.q5 | 4.4 to 5.6  | 4.872 to 4.946 (8 samples)  | 4.796 to 4.961 | schematic |
-| f0_shift | ac.f0_shift_pct | <= 3 % | 0.8897 (8 samples) % | 0.8982 (fast sample 8) | schematic |
-| wake_cm | wake.cm_settle_us | <= 2 us | 0.982 (8 samples) us | 1.223 (slow sample 1) | schematic |
+| function_typical | ac.f0_mhz | 0.72 to 1.3 MHz | 0.9481 to 0.9562 MHz | 0.9481 to 0.9562 | schematic |
+| function | ac.f0_mhz | 0.72 to 1.3 MHz | 0.9481 to 0.9562 MHz | 0.7664 to 1.219 | schematic |
+| f0 | ac.f0_mhz | 0.72 to 1.3 MHz | 0.936 to 0.9666 (8 samples) MHz | 0.754 to 1.229 | schematic |
+| q5 | ac.q5 | 4.4 to 5.6  | 4.869 to 4.943 (8 samples)  | 4.794 to 4.957 | schematic |
+| f0_shift | ac.f0_shift_pct | <= 3 % | 0.8636 (8 samples) % | 0.8721 (fast sample 8) | schematic |
+| wake_cm | wake.cm_settle_us | <= 2 us | 0.9677 (8 samples) us | 1.239 (slow sample 3) | schematic |
 | wake_bias | wake.bias_settle_us | <= 2 us | 0.03537 (8 samples) us | 0.04766 (slow sample 6) | schematic |
-| hd3 | hd3.hd3_dbc | <= -40 dBc | -76.13 (8 samples) dBc | -75.1 (slow sample 8) | schematic |
+| hd3 | hd3.hd3_dbc | <= -40 dBc | -76.59 (8 samples) dBc | -74.42 (slow sample 3) | schematic |
 | idd_active | supply.idd_active_ua | <= 400 uA | 347.8 (8 samples) uA | 347.8 (tt sample 1) | schematic |
 | idd_powerdown | supply.idd_pd_ua | <= 1 uA | judged at fast only | 0.002861 (fast sample 8) | schematic |
-| cmfb_pm | cmfb.pm_deg | >= 55 deg | 64.57 (8 samples) deg | 63.92 (fast sample 3) | schematic |
-| loop_stability | ring.decay_np | >= 0 Np | 0.3246 (8 samples) Np | 0.3243 (fast sample 3) | schematic |
+| cmfb_pm | cmfb.pm_deg | >= 55 deg | 64.3 (8 samples) deg | 63.7 (fast sample 3) | schematic |
+| loop_stability | ring.decay_np | >= 0 Np | 0.3249 (8 samples) Np | 0.3248 (fast sample 3) | schematic |
 | startup | startup.bias_settle_us | <= 2 us | 0 (8 samples) us | 0 (tt sample 1) | schematic |
-| noise | noise.bp_noise_uvrms | <= 300 (stretch) uV | 909.8 uV | 909.8 (tt) | schematic |
+| noise | noise.bp_noise_uvrms | <= 300 (stretch) uV | 900.4 uV | 900.4 (tt) | schematic |
 | model_q | model.q_error_pct | <= 5 % | not built yet | | |
 | ctrl_bench | ctrl.failures | <= 0  | not built yet | | |
 | ctrl_reset | ctrl.unknown_outputs | <= 0  | not built yet | | |
@@ -46,9 +46,9 @@ Every figure comes from one `signoff run signoff/misquad.toml` on the schematic 
 | ctrl_slack_fast | ctrl_flow.slack_fast_ns | >= 0 ns | not built yet | | |
 | ctrl_route | ctrl_flow.violations | <= 0  | not built yet | | |
 | vdba_area | misquad_vdba.area_um2 | reported (stretch) um2 | not built yet | | |
-| function_input_cm_low | ac.f0_mhz | 0.72 to 1.3 MHz | 0.9811 to 0.9899 MHz | 0.7931 to 1.262 | schematic |
-| wake_cm_input_cm_low | wake.cm_settle_us | <= 2 us | 0.9586 us | 1.111 (slow vincm=0.3) | schematic |
-| cmfb_pm_input_cm_low | cmfb.pm_deg | >= 55 deg | 66.33 deg | 65.3 (fast vincm=0.3) | schematic |
+| function_input_cm_low | ac.f0_mhz | 0.72 to 1.3 MHz | 0.948 to 0.9562 MHz | 0.7663 to 1.219 | schematic |
+| wake_cm_input_cm_low | wake.cm_settle_us | <= 2 us | 0.9374 us | 1.108 (slow vincm=0.3) | schematic |
+| cmfb_pm_input_cm_low | cmfb.pm_deg | >= 55 deg | 66.11 deg | 65.12 (fast vincm=0.3) | schematic |
 
 ## Design at a glance
 
@@ -59,7 +59,7 @@ Every figure comes from one `signoff run signoff/misquad.toml` on the schematic 
 | CMFB | spice/misquad_cmfb.sp | resistive sense of the follower outputs with a 0.15 V level shift, replica follower reference, degenerated PMOS error amplifier, PI integrator preset while the clamps are closed |
 | Followers | spice/misquad_follower.sp | NMOS source followers, W=16 L=0.5 at 13.6 uA |
 | Switches | spice/misquad_switches.sp | NMOS tap switches W=96 L=0.15 (about 12 Ohm), NMOS z clamps W=4 L=0.5 |
-| Top level | spice/misquad.sp | 2 x 3.07 pF MIM per z node, R2 strings of res_high_po w=1.41 |
+| Top level | spice/misquad.sp | 2 x 3.18 pF MIM per z node, R2 strings of res_high_po w=1.41 |
 | Control | rtl/misquad_ctrl.sv | 13 kit cells, qsel gated by NOR2 with pd |
 
 Some plan budgets are not met yet, although every binding row that has a bench is. The output resistance at z is 7.7 MOhm against a budget of 20 MOhm (block bench benches/blocks/vdba_ac.sp, schematic, tt), and Q at the Q = 5 setting reads 4.90 at tt, inside 4.4 to 5.6. The bias draws 31 uA against 30 uA (benches/blocks/bias_op.sp, schematic, tt). The CMFB crosses over at 2.1 to 3.4 MHz rather than 0.7 to 1.2 MHz, because the faster loop is what brings the wake-up under 2 us. The design notes in doc/notes.rst explain each change.
