@@ -22,48 +22,11 @@ foreach code 0 1 2
   let zcm1 = (v(xdut.z1p)+v(xdut.z1n))/2
   let zcm2 = (v(xdut.z2p)+v(xdut.z2n))/2
   let z2_minus_ref_mv = (zcm2 - v(xdut.vzref))*1e3
-  let t2 = (v(xdut.t2p)+v(xdut.t2n))/2
   echo "qcode = $code"
   echo "bias_ua = $&ibias_ua"
   echo "z1_cm_v = $&zcm1"
   echo "z2_cm_v = $&zcm2"
   echo "z2_minus_ref_mv = $&z2_minus_ref_mv"
-  * VDS - VDSAT of the devices whose drains are on a z node (the clamps are off)
-  let margin_vdba1_pcasp_v = abs(@m.xdut.xvdba1.xota.xm_pcasp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xvdba1.xota.xm_pcasp.msky130_fd_pr__pfet_01v8[vdsat])
-  echo "margin_vdba1_pcasp_v = $&margin_vdba1_pcasp_v"
-  let margin_vdba1_pcasn_v = abs(@m.xdut.xvdba1.xota.xm_pcasn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xvdba1.xota.xm_pcasn.msky130_fd_pr__pfet_01v8[vdsat])
-  echo "margin_vdba1_pcasn_v = $&margin_vdba1_pcasn_v"
-  let margin_vdba1_ncasp_v = abs(@m.xdut.xvdba1.xota.xm_ncasp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xvdba1.xota.xm_ncasp.msky130_fd_pr__nfet_01v8[vdsat])
-  echo "margin_vdba1_ncasp_v = $&margin_vdba1_ncasp_v"
-  let margin_vdba1_ncasn_v = abs(@m.xdut.xvdba1.xota.xm_ncasn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xvdba1.xota.xm_ncasn.msky130_fd_pr__nfet_01v8[vdsat])
-  echo "margin_vdba1_ncasn_v = $&margin_vdba1_ncasn_v"
-  let margin_vdba2_pcasp_v = abs(@m.xdut.xvdba2.xota.xm_pcasp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xvdba2.xota.xm_pcasp.msky130_fd_pr__pfet_01v8[vdsat])
-  echo "margin_vdba2_pcasp_v = $&margin_vdba2_pcasp_v"
-  let margin_vdba2_pcasn_v = abs(@m.xdut.xvdba2.xota.xm_pcasn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xvdba2.xota.xm_pcasn.msky130_fd_pr__pfet_01v8[vdsat])
-  echo "margin_vdba2_pcasn_v = $&margin_vdba2_pcasn_v"
-  let margin_vdba2_ncasp_v = abs(@m.xdut.xvdba2.xota.xm_ncasp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xvdba2.xota.xm_ncasp.msky130_fd_pr__nfet_01v8[vdsat])
-  echo "margin_vdba2_ncasp_v = $&margin_vdba2_ncasp_v"
-  let margin_vdba2_ncasn_v = abs(@m.xdut.xvdba2.xota.xm_ncasn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xvdba2.xota.xm_ncasn.msky130_fd_pr__nfet_01v8[vdsat])
-  echo "margin_vdba2_ncasn_v = $&margin_vdba2_ncasn_v"
-  compose margins values $&margin_vdba1_pcasp_v $&margin_vdba1_pcasn_v $&margin_vdba1_ncasp_v $&margin_vdba1_ncasn_v $&margin_vdba2_pcasp_v $&margin_vdba2_pcasn_v $&margin_vdba2_ncasp_v $&margin_vdba2_ncasn_v
-  let z_margin_min_v = vecmin(margins)
-  echo "z_margin_min_v = $&z_margin_min_v"
-
-  * on-resistance of the selected tap switches
-  if $code = 0
-    let ron_p = 1/@m.xdut.xsw.xsw_t2p.msky130_fd_pr__nfet_01v8[gds]
-    let ron_n = 1/@m.xdut.xsw.xsw_t2n.msky130_fd_pr__nfet_01v8[gds]
-  end
-  if $code = 1
-    let ron_p = 1/@m.xdut.xsw.xsw_t5p.msky130_fd_pr__nfet_01v8[gds]
-    let ron_n = 1/@m.xdut.xsw.xsw_t5n.msky130_fd_pr__nfet_01v8[gds]
-  end
-  if $code = 2
-    let ron_p = 1/@m.xdut.xsw.xsw_t10p.msky130_fd_pr__nfet_01v8[gds]
-    let ron_n = 1/@m.xdut.xsw.xsw_t10n.msky130_fd_pr__nfet_01v8[gds]
-  end
-  echo "ron_p_ohm = $&ron_p"
-  echo "ron_n_ohm = $&ron_n"
   let live = v(xdut.ready)/v(VDD)
   echo "ready_v = $&live"
   if live < 0.9

@@ -38,9 +38,9 @@ foreach vdba 1 2
   else
   ac dec 50 10 1g
   if $vdba = 1
-    let loop = -v(xdut.xvdba1.cmc)/v(xdut.xvdba1.cmc_ota)
+    let loop = -v(xdut.cmc1)/v(xdut.cmc1_ota)
   else
-    let loop = -v(xdut.xvdba2.cmc)/v(xdut.xvdba2.cmc_ota)
+    let loop = -v(xdut.cmc2)/v(xdut.cmc2_ota)
   end
   let loop_db = db(loop)
   let loop_deg = cph(loop)*180/pi

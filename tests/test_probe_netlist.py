@@ -24,24 +24,31 @@ class ProbeNetlistTest(unittest.TestCase):
             self.assertEqual(done.returncode, 0, done.stderr)
             lines = [line for line in open(output).read().splitlines() if line and not line.startswith("*")]
         self.assertEqual(lines, [
-            ".subckt misquad_vdba_probe inp inn zp zn VDD VSS inject=0",
-            "xota inp inn zp zn cmc_ota VDD VSS misquad_ota",
-            "vinject cmc_ota cmc dc 0 ac {inject}",
-            "xcmfb zp zn cmc VDD VSS misquad_cmfb",
-            ".ends misquad_vdba_probe",
             ".subckt misquad_probe VDD VSS a b inject1=0 inject2=0",
-            "xvdba1 a b c d VDD VSS misquad_vdba_probe inject={inject1}",
-            "xvdba2 c d a b VDD VSS misquad_vdba_probe inject={inject2}",
+            "xvdba1 a b c d k1 k1_ota VDD VSS misquad_vdba",
+            "vinject1 k1_ota k1 dc 0 ac {inject1}",
+            "xvdba2 c d a b k2 k2_ota VDD VSS misquad_vdba",
+            "vinject2 k2_ota k2 dc 0 ac {inject2}",
+            "rload a VSS 1k",
             ".ends misquad_probe",
         ])
 
-    def test_two_otas_fail(self):
+    def check_refused(self, case, message):
         with tempfile.TemporaryDirectory() as folder:
             output = os.path.join(folder, "probe.sp")
-            done = run(os.path.join(CASES, "two_ota"), output)
+            done = run(os.path.join(CASES, case), output)
             self.assertEqual(done.returncode, 1)
-            self.assertIn("2 misquad_ota instances", done.stderr)
+            self.assertIn(message, done.stderr)
             self.assertFalse(os.path.exists(output))
+
+    def test_unjoined_ports_fail(self):
+        self.check_refused("unjoined", "xvdba2: cmc and cmc_ota are not joined")
+
+    def test_one_vdba_fails(self):
+        self.check_refused("one_vdba", "1 misquad_vdba instances")
+
+    def test_missing_port_fails(self):
+        self.check_refused("no_port", "no cmc_ota port")
 
     def test_missing_folder_fails(self):
         with tempfile.TemporaryDirectory() as folder:

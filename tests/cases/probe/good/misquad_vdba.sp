@@ -1,5 +1,4 @@
 * test VDBA
-.subckt misquad_vdba inp inn zp zn VDD VSS
-xota inp inn zp zn cmc VDD VSS misquad_ota $ the transconductor
-xcmfb zp zn cmc VDD VSS misquad_cmfb
+.subckt misquad_vdba inp inn zp zn cmc cmc_ota VDD VSS
+r1 inp zp 1k
 .ends misquad_vdba
