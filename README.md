@@ -75,6 +75,12 @@ Some plan budgets are not met yet, although every binding row that has a bench i
 | bpp, bpn | output | bandpass output, for 1 pF and 100 kOhm to VSS per side |
 | lpp, lpn | output | lowpass output, same load |
 
+## Gain and readiness
+
+The bandpass transfer is unity at f0 at the z2 nodes, inside the loop. The pins see it through the source followers, whose gain is 0.78 to 0.80, so the bandpass gain at f0 at the pins is -2.1 to -2.8 dB over the corners and Q settings. The ac bench prints it as bp_peak_gain.
+
+"Ready within 2 us" covers the output common mode (within 10 mV of final) and the bias current (within 2 %), from the falling edge of pd. A tone that is present at release builds up with the filter's own envelope time constant 2Q/w0, so at Q = 5 it is still 27 to 55 % short of its final amplitude 2 us after a power-down pulse. Switching Q while active moves the bandpass common mode by 50 to 107 mV for about 0.5 us.
+
 ## Use
 
     make          # builds the control netlist and the loop-break copy for the cmfb bench
