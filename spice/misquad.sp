@@ -8,13 +8,13 @@
 
 * control and bias
 xctrl pd qsel0 qsel1 ready en en_b clamp sel_q2 sel_q5 sel_q10 VDD VSS misquad_ctrl
-xbias VDD VSS en en_b vbn vbcn vbp vbcp vzref ready misquad_bias
+xbias VDD VSS en en_b vbn vbnt vbcn vbp vbcp vzref ready misquad_bias
 
 * lossless integrator, input crossed for -Gm1, followers crossed onto lp
-xvdba1 z2n z2p z1p z1n lpn lpp cmc1 cmc1 vbn vbcn vbp vbcp vzref en en_b clamp VDD VSS misquad_vdba
+xvdba1 z2n z2p z1p z1n lpn lpp cmc1 cmc1 vbn vbnt vbcn vbp vbcp vzref en en_b clamp VDD VSS misquad_vdba
 
 * lossy integrator
-xvdba2 z1p z1n z2p z2n bpp bpn cmc2 cmc2 vbn vbcn vbp vbcp vzref en en_b clamp VDD VSS misquad_vdba
+xvdba2 z1p z1n z2p z2n bpp bpn cmc2 cmc2 vbn vbnt vbcn vbp vbcp vzref en en_b clamp VDD VSS misquad_vdba
 
 * integrating capacitors, top plate on z
 xc1pa z1p VSS sky130_fd_pr__cap_mim_m3_1 w=39.7 l=39.7 $ 3.18 pF unit, two a side for f0 near 0.95 MHz

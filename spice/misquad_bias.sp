@@ -1,6 +1,6 @@
 * misquad_bias: constant-gm bias, start-up, power-down, z reference and bias-good
 
-.subckt misquad_bias VDD VSS en en_b vbn vbcn vbp vbcp vzref ready
+.subckt misquad_bias VDD VSS en en_b vbn vbnt vbcn vbp vbcp vzref ready
 
 * beta multiplier core
 * K = 16 gives gm R_B = 2.0, the flattest gm R_B over the corners of K = 4, 8 and 16, and less offset error than K = 8.
@@ -21,7 +21,17 @@ xcore_k13 p1 n1 rb VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58
 xcore_k14 p1 n1 rb VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ K = 16, unit 14
 xcore_k15 p1 n1 rb VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ K = 16, unit 15
 xcore_k16 p1 n1 rb VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ K = 16, unit 16
-xcore_rb rb VSS VSS sky130_fd_pr__res_high_po w=1.41 l=127.5 $ sets I_U = 3.5 uA at tt
+xcore_rb1 rb core_rb_1 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58 $ R_B, 11 of the OTA's unit segments, I_U = 3.5 uA at tt
+xcore_rb2 core_rb_1 core_rb_2 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xcore_rb3 core_rb_2 core_rb_3 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xcore_rb4 core_rb_3 core_rb_4 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xcore_rb5 core_rb_4 core_rb_5 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xcore_rb6 core_rb_5 core_rb_6 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xcore_rb7 core_rb_6 core_rb_7 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xcore_rb8 core_rb_7 core_rb_8 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xcore_rb9 core_rb_8 core_rb_9 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xcore_rb10 core_rb_9 core_rb_10 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xcore_rb11 core_rb_10 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
 xcore_pdiode p1 p1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ long for mirror accuracy
 xcore_pmirror n1 p1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matches core diode
 
@@ -40,32 +50,60 @@ xstart_kick p1 kick VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd
 * vbn
 xvbn_copy vbn p1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ one I_U
 xvbn_cascode vbn vbcn vbn_sink VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode unit
-xvbn_diode vbn_sink vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit
+xvbn_diode vbn_sink vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit
 xvbn_off vbn en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ park switch
 
+* vbnt
+xvbnt_copy vbnt p1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ one I_U
+xvbnt_diode vbnt vbnt vbnt_sink VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
+xvbnt_res1 vbnt_sink vbnt_res_1 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58 $ 4 x the tail chain
+xvbnt_res2 vbnt_res_1 vbnt_res_2 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xvbnt_res3 vbnt_res_2 vbnt_res_3 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xvbnt_res4 vbnt_res_3 vbnt_res_4 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xvbnt_res5 vbnt_res_4 vbnt_res_5 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xvbnt_res6 vbnt_res_5 vbnt_res_6 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xvbnt_res7 vbnt_res_6 vbnt_res_7 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xvbnt_res8 vbnt_res_7 vbnt_res_8 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xvbnt_res9 vbnt_res_8 vbnt_res_9 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xvbnt_res10 vbnt_res_9 vbnt_res_10 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xvbnt_res11 vbnt_res_10 vbnt_res_11 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xvbnt_res12 vbnt_res_11 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xvbnt_off vbnt en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ park switch
+
 * vbcn
-xvbcn_copy vbcn p1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half I_U, one core finger
-xvbcn_cascode vbcn vbcn cnm VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half-width cascode replica
-xvbcn_triode cnm vbcn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ triode, sets sink headroom
+* The resistor lifts the sink level by the drop across the controlled output
+* sinks' degeneration, with the same current and resistor types behind it.
+xvbcn_copy vbcn p1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ one I_U
+xvbcn_cascode vbcn vbcn cnm VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode replica at the OTA's density
+xvbcn_triode cnm vbcn cnr VSS sky130_fd_pr__nfet_01v8 w=0.5 l=5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ triode, sets sink headroom
+xvbcn_lift cnr VSS VSS sky130_fd_pr__res_high_po w=0.35 l=128 $ 129k, 0.45 V at I_U
 xvbcn_off vbcn en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ park switch
 
 * vbp
 * The sink is a cascoded vbn unit, so the sources get the same current as the sinks at every corner.
 xvbp_sink_cascode vbp vbcn vbp_sink VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ two cascode units
-xvbp_sink vbp_sink vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ two I_U for the heavy load
+xvbp_sink vbp_sink vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ two I_U for the heavy load
 xvbp_cascode vbp vbcp vbp_source VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ two cascode units
-xvbp_diode vbp_source vbp VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two source units
+xvbp_diode vbp_source vbp VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two source units
+* wake-up boost
+* vbp carries about 1,200 um2 of source gates. From release until bias-good,
+* eight more units pull it down. The detector compares a vbp unit with the
+* core current, so the boost ends at 80% of the final source current and
+* draws nothing once the part is live.
+xboost_sink boost_sink vbn VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=8 ad=2.32 as=2.61 pd=18.32 ps=20.61 $ 8 units
+xboost_good boost_mid good_b boost_sink VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on until bias-good
+xboost_en vbp en boost_mid VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off in power-down
 xvbp_off vbp en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ park switch
 
 * vbcp
 * vbcp gets twice I_U because it cascodes the vbp diode and must settle ahead of vbp during wake-up.
 xvbcp_copy vbcp n1 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two I_U
-xvbcp_triode cpm vbcp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ triode, sets source headroom
-xvbcp_cascode vbcp vbcp cpm VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ two cascode units
+xvbcp_triode cpm vbcp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1.75 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ triode, sets source headroom
+xvbcp_cascode vbcp vbcp cpm VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ two cascode units at the OTA density
 xvbcp_off vbcp en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ park switch
 
 * bias-good detector
-xgood_source good vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one source unit
+xgood_source good vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one source unit
 xgood_sink good n1 VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.5 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 0.8 of the core current
 xgood_hold good kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ no ready while kicking
 xgood_off good en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ park switch
@@ -73,45 +111,46 @@ xgood_off good en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.
 * starved inverter and output inverter
 xgood_inv_p good_b good VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds good_b high until good
 xgood_inv_n good_b good starve VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small logic
-xgood_starve starve vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ limits crowbar to I_U
+xgood_starve starve vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ limits crowbar to I_U
 xready_p ready good_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives a few logic inputs
 xready_n ready good_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives a few logic inputs
 
 * z reference divider
 xzref_on ztop en_b VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ wide, keeps ratio error small
-xzref_t1 ztop zt1 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 9 above vzref
-xzref_t2 zt1 zt2 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 9 above vzref
-xzref_t3 zt2 zt3 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 9 above vzref
-xzref_t4 zt3 zt4 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 9 above vzref
-xzref_t5 zt4 zt5 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 9 above vzref
-xzref_t6 zt5 zt6 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 9 above vzref
-xzref_t7 zt6 zt7 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 9 above vzref
-xzref_t8 zt7 zt8 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 9 above vzref
-xzref_t9 zt8 vzref VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 9 above vzref
-xzref_b1 vzref zb1 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 20 below vzref
-xzref_b2 zb1 zb2 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 20 below vzref
-xzref_b3 zb2 zb3 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 20 below vzref
-xzref_b4 zb3 zb4 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 20 below vzref
-xzref_b5 zb4 zb5 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 20 below vzref
-xzref_b6 zb5 zb6 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 20 below vzref
-xzref_b7 zb6 zb7 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 20 below vzref
-xzref_b8 zb7 zb8 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 20 below vzref
-xzref_b9 zb8 zb9 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 20 below vzref
-xzref_b10 zb9 zb10 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 20 below vzref
-xzref_b11 zb10 zb11 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 20 below vzref
-xzref_b12 zb11 zb12 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 20 below vzref
-xzref_b13 zb12 zb13 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 20 below vzref
-xzref_b14 zb13 zb14 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 20 below vzref
-xzref_b15 zb14 zb15 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 20 below vzref
-xzref_b16 zb15 zb16 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 20 below vzref
-xzref_b17 zb16 zb17 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 20 below vzref
-xzref_b18 zb17 zb18 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 20 below vzref
-xzref_b19 zb18 zb19 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 20 below vzref
-xzref_b20 zb19 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 20 below vzref
+xzref_t1 ztop zt1 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 10 above vzref
+xzref_t2 zt1 zt2 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 10 above vzref
+xzref_t3 zt2 zt3 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 10 above vzref
+xzref_t4 zt3 zt4 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 10 above vzref
+xzref_t5 zt4 zt5 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 10 above vzref
+xzref_t6 zt5 zt6 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 10 above vzref
+xzref_t7 zt6 zt7 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 10 above vzref
+xzref_t8 zt7 zt8 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 10 above vzref
+xzref_t9 zt8 zt9 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 10 above vzref
+xzref_t10 zt9 vzref VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 10 above vzref
+xzref_b1 vzref zb1 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 19 below vzref
+xzref_b2 zb1 zb2 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 19 below vzref
+xzref_b3 zb2 zb3 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 19 below vzref
+xzref_b4 zb3 zb4 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 19 below vzref
+xzref_b5 zb4 zb5 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 19 below vzref
+xzref_b6 zb5 zb6 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 19 below vzref
+xzref_b7 zb6 zb7 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 19 below vzref
+xzref_b8 zb7 zb8 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 19 below vzref
+xzref_b9 zb8 zb9 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 19 below vzref
+xzref_b10 zb9 zb10 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 19 below vzref
+xzref_b11 zb10 zb11 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 19 below vzref
+xzref_b12 zb11 zb12 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 19 below vzref
+xzref_b13 zb12 zb13 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 19 below vzref
+xzref_b14 zb13 zb14 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 19 below vzref
+xzref_b15 zb14 zb15 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 19 below vzref
+xzref_b16 zb15 zb16 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 19 below vzref
+xzref_b17 zb16 zb17 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 19 below vzref
+xzref_b18 zb17 zb18 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 19 below vzref
+xzref_b19 zb18 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 19 below vzref
 
 * estimated wire loads
 * About 300 um of minimum-width metal to the two VDBAs at 0.1 fF/um.
 cwire_vbn vbn VSS 30f
+cwire_vbnt vbnt VSS 30f
 cwire_vbcn vbcn VSS 30f
 cwire_vbp vbp VSS 30f
 cwire_vbcp vbcp VSS 30f

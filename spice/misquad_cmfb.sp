@@ -7,33 +7,59 @@
 * sense of wp and wn
 * Both the sensed level and the reference are pulled down by one unit through
 * matched resistors, so the PMOS pair keeps its tail saturated at the slow corner.
-xr_senp wp s VSS sky130_fd_pr__res_high_po w=0.35 l=85.3 $ 86k, 0.15 V shift, light pin load
-xr_senn wn s VSS sky130_fd_pr__res_high_po w=0.35 l=85.3 $ matched to xr_senp
-xm_shs s vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=4 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ one unit of current, long for matching
+xr_senp1 wp r_senp_1 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64 $ 86k, 0.15 V shift, light pin load
+xr_senp2 r_senp_1 r_senp_2 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
+xr_senp3 r_senp_2 r_senp_3 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
+xr_senp4 r_senp_3 s VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
+xr_senn1 wn r_senn_1 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64 $ matched to xr_senp
+xr_senn2 r_senn_1 r_senn_2 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
+xr_senn3 r_senn_2 r_senn_3 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
+xr_senn4 r_senn_3 s VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
+xm_shs s vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit of current
 
 * reference from vzref
 xm_rep VDD vzref wref VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one follower finger at follower current density
-xr_refa wref sref VSS sky130_fd_pr__res_high_po w=0.35 l=85.3 $ same segment as the sense side
-xr_refb wref sref VSS sky130_fd_pr__res_high_po w=0.35 l=85.3 $ same segment as the sense side
-xm_shr sref vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=4 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ matched to xm_shs
+xr_refa1 wref r_refa_1 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64 $ same chain as the sense side
+xr_refa2 r_refa_1 r_refa_2 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
+xr_refa3 r_refa_2 r_refa_3 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
+xr_refa4 r_refa_3 sref VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
+xr_refb1 wref r_refb_1 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64 $ same chain as the sense side
+xr_refb2 r_refb_1 r_refb_2 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
+xr_refb3 r_refb_2 r_refb_3 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
+xr_refb4 r_refb_3 sref VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
+xm_shr sref vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xm_shs
 
 * error amplifier
 * A tail mismatch flows through the bridge and shows up as an input offset of
 * dI R/2, so the tails are drawn long and large.
 xm_eas x s ea ea sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ own well, low VSG at the slow corner
 xm_ear g3 sref eb eb sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xm_eas
-xm_tla ea vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ about half a unit, long for matching
-xm_tlb eb vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ matched to xm_tla
-xr_ea ea em VSS sky130_fd_pr__res_high_po w=0.35 l=110 $ 2 x 110k, sets the loop crossover
-xr_eb em eb VSS sky130_fd_pr__res_high_po w=0.35 l=110 $ matched half
+xm_tla ea vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half a unit, long for matching
+xm_tlb eb vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xm_tla
+xr_ea1 ea r_ea_1 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64 $ 2 x 108k, sets the loop crossover
+xr_ea2 r_ea_1 r_ea_2 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
+xr_ea3 r_ea_2 r_ea_3 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
+xr_ea4 r_ea_3 r_ea_4 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
+xr_ea5 r_ea_4 em VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
+xr_eb1 em r_eb_1 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64 $ matched half
+xr_eb2 r_eb_1 r_eb_2 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
+xr_eb3 r_eb_2 r_eb_3 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
+xr_eb4 r_eb_3 r_eb_4 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
+xr_eb5 r_eb_4 eb VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
 
 * loads and V to I
 xm_lda g3 g3 la VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low VGS keeps the hold switch conducting
 xm_ldb x g3 lb VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xm_lda
-xr_la la VSS VSS sky130_fd_pr__res_high_po w=0.35 l=79 $ 80k, degenerates the load mirror
-xr_lb lb VSS VSS sky130_fd_pr__res_high_po w=0.35 l=79 $ matched to xr_la
-xm_vi cmc x lc VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small gate keeps the x pole high
-xr_lc lc VSS VSS sky130_fd_pr__res_high_po w=0.35 l=31.6 $ 32k, V to I gain
+xr_la1 la r_la_1 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64 $ 86k, degenerates the load mirror
+xr_la2 r_la_1 r_la_2 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
+xr_la3 r_la_2 r_la_3 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
+xr_la4 r_la_3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
+xr_lb1 lb r_lb_1 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64 $ matched to xr_la
+xr_lb2 r_lb_1 r_lb_2 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
+xr_lb3 r_lb_2 r_lb_3 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
+xr_lb4 r_lb_3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
+xm_vi cmc x lc VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 10.5 uA at balance
+xr_lc lc VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3.35 $ 4.3k, one short segment, V to I gain
 
 * integrator
 * xc_int returns to g3, not to VSS. It is empty while held, and when the bias
@@ -41,7 +67,14 @@ xr_lc lc VSS VSS sky130_fd_pr__res_high_po w=0.35 l=31.6 $ 32k, V to I gain
 * its final state instead of charging the capacitor from zero. Its current
 * is mirrored back into x by xm_ldb, so the network acts as xr_z/2 in series
 * with twice xc_int.
-xr_z x y VSS sky130_fd_pr__res_high_po w=0.35 l=180 $ 180k, PI zero near a quarter of crossover
+xr_z1 x r_z_1 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64 $ 172k, PI zero near a quarter of crossover
+xr_z2 r_z_1 r_z_2 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
+xr_z3 r_z_2 r_z_3 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
+xr_z4 r_z_3 r_z_4 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
+xr_z5 r_z_4 r_z_5 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
+xr_z6 r_z_5 r_z_6 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
+xr_z7 r_z_6 r_z_7 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
+xr_z8 r_z_7 y VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
 xc_int y g3 sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.27 pF, smallest allowed unit
 
 * estimated wire loads: bottom plate of xc_int, 625 um2 of met3 at about
@@ -49,11 +82,27 @@ xc_int y g3 sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.27 pF, smallest allowed uni
 cw_g3 g3 VSS 15f
 
 * sink gate
-* xm_ref lets the controlled sinks reach more than twice their balanced
-* current, so the loop can pull z down about as fast as the folding sources
-* push it up.
-xm_ref cmc vbp VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 2 units, headroom above the balanced sinks
-xm_dio cmc cmc VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about half a unit, sets the mirror gain
+* The diode carries 10.5 uA through the same 0.43 V of degeneration as the
+* controlled sinks, so the cmc node stays low-impedance and its pole far above
+* the loop crossover. xm_ref lets the sinks reach more than twice their
+* balanced current.
+xm_ref cmc vbp VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=4 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ 6 units
+xm_dio cmc cmc dd VSS sky130_fd_pr__nfet_01v8 w=3 l=0.6 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ 3 fingers against 9 in the OTA
+xr_dio1 dd r_dio_1 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58 $ 3 x the 13.6k of each OTA sink
+xr_dio2 r_dio_1 r_dio_2 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xr_dio3 r_dio_2 r_dio_3 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xr_dio4 r_dio_3 r_dio_4 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xr_dio5 r_dio_4 r_dio_5 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xr_dio6 r_dio_5 r_dio_6 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xr_dio7 r_dio_6 r_dio_7 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xr_dio8 r_dio_7 r_dio_8 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xr_dio9 r_dio_8 r_dio_9 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xr_dio10 r_dio_9 r_dio_10 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xr_dio11 r_dio_10 r_dio_11 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xr_dio12 r_dio_11 r_dio_12 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xr_dio13 r_dio_12 r_dio_13 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xr_dio14 r_dio_13 r_dio_14 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xr_dio15 r_dio_14 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
 
 * hold preset
 xm_hx x hold g3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties the integrator

@@ -4,9 +4,9 @@
 .include misquad_follower.sp
 * cmc and cmc_ota are joined at the level above, so a CM loop-break source can
 * sit between them outside the cell.
-.subckt misquad_vdba inp inn zp zn wp wn cmc cmc_ota vbn vbcn vbp vbcp vzref en en_b clamp VDD VSS
+.subckt misquad_vdba inp inn zp zn wp wn cmc cmc_ota vbn vbnt vbcn vbp vbcp vzref en en_b clamp VDD VSS
 
-xota inp inn zp zn cmc_ota vbn vbcn vbp vbcp VDD VSS misquad_ota
+xota inp inn zp zn cmc_ota vbnt vbcn vbp vbcp VDD VSS misquad_ota
 xcmfb wp wn vzref cmc clamp vbn vbcn vbp vbcp en en_b VDD VSS misquad_cmfb
 xfol zp zn wp wn vbn VDD VSS misquad_follower
 
