@@ -1,7 +1,10 @@
 * Misquad bench fixture: supplies, control drivers, source impedance and pin loads
 
 * supplies; the control drivers have their own so that i(vdd) is the filter alone
-vdd VDD 0 {vdd}
+* A bench that sets supply_ramp powers VDD up from 0 V over that time. The
+* default of 0 keeps VDD constant.
+.param supply_ramp=0
+vdd VDD 0 pwl(0 {supply_ramp > 0 ? 0 : vdd} {supply_ramp > 0 ? supply_ramp : 1} {vdd})
 vss VSS 0 0
 vdrv VDRV 0 {vdd}
 
