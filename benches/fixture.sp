@@ -33,11 +33,29 @@ rllpp lpp VSS 100k
 rllpn lpn VSS 100k
 
 
-* replica of the bias resistor R_B, so that benches read the bias current as V(R_B)/R_B at the corner
+* replica of the bias resistor R_B, 11 unit segments as in the bias cell, so that
+* benches read the bias current as V(R_B)/R_B at the corner
 vcal cal 0 1
-xrcal cal 0 0 sky130_fd_pr__res_high_po w=1.41 l=127.5
+xrcal1 cal cal_1 0 sky130_fd_pr__res_high_po w=1.41 l=10.58
+xrcal2 cal_1 cal_2 0 sky130_fd_pr__res_high_po w=1.41 l=10.58
+xrcal3 cal_2 cal_3 0 sky130_fd_pr__res_high_po w=1.41 l=10.58
+xrcal4 cal_3 cal_4 0 sky130_fd_pr__res_high_po w=1.41 l=10.58
+xrcal5 cal_4 cal_5 0 sky130_fd_pr__res_high_po w=1.41 l=10.58
+xrcal6 cal_5 cal_6 0 sky130_fd_pr__res_high_po w=1.41 l=10.58
+xrcal7 cal_6 cal_7 0 sky130_fd_pr__res_high_po w=1.41 l=10.58
+xrcal8 cal_7 cal_8 0 sky130_fd_pr__res_high_po w=1.41 l=10.58
+xrcal9 cal_8 cal_9 0 sky130_fd_pr__res_high_po w=1.41 l=10.58
+xrcal10 cal_9 cal_10 0 sky130_fd_pr__res_high_po w=1.41 l=10.58
+xrcal11 cal_10 0 0 sky130_fd_pr__res_high_po w=1.41 l=10.58
 
 * Start the operating point near the live state. Only a guess for the solver,
 * so a part that cannot reach this state still shows its own.
 .nodeset v(xdut.ready)={vdd} v(xdut.clamp)=0
-.nodeset v(xdut.z1p)={0.69*vdd} v(xdut.z1n)={0.69*vdd} v(xdut.z2p)={0.69*vdd} v(xdut.z2n)={0.69*vdd}
+.nodeset v(xdut.z1p)={19/29*vdd} v(xdut.z1n)={19/29*vdd} v(xdut.z2p)={19/29*vdd} v(xdut.z2n)={19/29*vdd}
+
+* The CMFB error amplifier's output x and the load diode g3 are high-impedance
+* nodes inside a loop of about 100 dB. Without a guess the solver's gmin steps
+* pull them to VSS, the loop saturates, and several mismatch samples reach
+* their operating point only through ngspice's transient fallback.
+.nodeset v(xdut.xvdba1.xcmfb.x)=0.7 v(xdut.xvdba2.xcmfb.x)=0.7
+.nodeset v(xdut.xvdba1.xcmfb.g3)=0.7 v(xdut.xvdba2.xcmfb.g3)=0.7

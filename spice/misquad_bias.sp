@@ -80,19 +80,40 @@ xvbcn_lift cnr VSS VSS sky130_fd_pr__res_high_po w=0.35 l=128 $ 129k, 0.45 V at 
 xvbcn_off vbcn en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ park switch
 
 * vbp
-* The sink is a cascoded vbn unit, so the sources get the same current as the sinks at every corner.
-xvbp_sink_cascode vbp vbcn vbp_sink VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ two cascode units
-xvbp_sink vbp_sink vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ two I_U for the heavy load
+* The sink is a pair of vbn units, so the sources get the same current as the
+* sinks at every corner. It has no cascode, because vbp sits at only 0.24 V
+* at the slow corner, where a cascode put both devices in triode and cut the
+* current to about 0.8 I_U.
+xvbp_sink vbp vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ two I_U for the heavy load
 xvbp_cascode vbp vbcp vbp_source VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ two cascode units
 xvbp_diode vbp_source vbp VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two source units
 * wake-up boost
-* vbp carries about 1,200 um2 of source gates. From release until bias-good,
-* eight more units pull it down. The detector compares a vbp unit with the
-* core current, so the boost ends at 80% of the final source current and
-* draws nothing once the part is live.
-xboost_sink boost_sink vbn VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 nf=8 ad=2.32 as=2.61 pd=18.32 ps=20.61 $ 8 units
-xboost_good boost_mid good_b boost_sink VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on until bias-good
-xboost_en vbp en boost_mid VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off in power-down
+* vbp carries about 1,200 um2 of source gates. For about 0.5 us after
+* release or power-on, six more diode units and six more sink units join its
+* branch, so vbp charges four times faster towards the same level. The boost
+* is timed by a small current discharging a capacitor rather than ended by
+* bias-good, because a loop through bias-good leaves the simulator without an
+* operating point. The capacitor goes to VDD, so a power-on with pd low
+* starts it charged just as a release from power-down does, and the
+* precharge device can take en, a rail signal in every operating point.
+* Both delay and boost scale with I_U.
+xdelay_pre delay en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharged in power-down
+xdelay_sink delay vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about I_U/10
+xdelay_cap delay VDD sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF, about 0.3 us to the inverter threshold at tt
+xdelay_inv_p delay_b delay VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, short crowbar on the slow edge
+xdelay_inv_n delay_b delay VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak
+xboost_inv_p boost_on delay_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sharp edge for both halves
+xboost_inv_n boost_on delay_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sharp edge for both halves
+
+* The boost devices are switched at their gates, both by the same sharp
+* edge, so the extra diode never runs without its extra sink and no node
+* floats between two off devices once the delay has run out.
+xboost_diode vbp boost_gp VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=4 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ 6 source units
+xboost_gp_on boost_gp boost_on vbp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode while the delay runs
+xboost_gp_off boost_gp boost_on VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off afterwards
+xboost_sink vbp boost_gn VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ 6 units
+xboost_gn_on boost_gn boost_on vbn VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirrors vbn while the delay runs
+xboost_gn_off boost_gn delay_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off afterwards
 xvbp_off vbp en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ park switch
 
 * vbcp
@@ -104,7 +125,7 @@ xvbcp_off vbcp en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 
 * bias-good detector
 xgood_source good vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one source unit
-xgood_sink good n1 VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.5 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 0.8 of the core current
+xgood_sink good n1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.98 ps=5.98 $ 0.6 of the core current, room for four mirror steps of mismatch
 xgood_hold good kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ no ready while kicking
 xgood_off good en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ park switch
 

@@ -40,7 +40,7 @@ xm_srcp fp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=52 l=4 nf=13 ad=8.12 as=8.12 pd
 xm_srcn fn vbp VDD VDD sky130_fd_pr__pfet_01v8 w=52 l=4 nf=13 ad=8.12 as=8.12 pd=60.06 ps=60.06 $ matched to xm_srcp
 
 * PMOS cascodes
-xm_pcasp outp vbcp fp VDD sky130_fd_pr__pfet_01v8 w=108 l=0.5 nf=9 ad=17.4 as=17.4 pd=122.9 ps=122.9 $ 31.5 uA, wide for a low VDSAT at the fast corner
+xm_pcasp outp vbcp fp VDD sky130_fd_pr__pfet_01v8 w=108 l=0.5 nf=9 ad=17.4 as=17.4 pd=122.9 ps=122.9 $ about 28 uA at tt, wide for a low VDSAT at the fast corner
 xm_pcasn outn vbcp fn VDD sky130_fd_pr__pfet_01v8 w=108 l=0.5 nf=9 ad=17.4 as=17.4 pd=122.9 ps=122.9 $ matched to xm_pcasp
 
 * NMOS cascodes
@@ -51,7 +51,7 @@ xm_ncasn outn vbcn kn VSS sky130_fd_pr__nfet_01v8 w=36 l=1 nf=9 ad=5.8 as=5.8 pd
 * cmc drives all of them through 13.6k, which takes most of their noise and mismatch.
 xm_cmp kp cmc dp VSS sky130_fd_pr__nfet_01v8 w=9 l=0.6 nf=9 ad=1.45 as=1.45 pd=12.9 ps=12.9 $ 9 fingers, small gate keeps the cmc pole high
 xm_cmn kn cmc dn VSS sky130_fd_pr__nfet_01v8 w=9 l=0.6 nf=9 ad=1.45 as=1.45 pd=12.9 ps=12.9 $ matched to xm_cmp
-xr_cmp1 dp r_cmp_1 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58 $ 13.6k, 0.43 V at 31.5 uA
+xr_cmp1 dp r_cmp_1 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58 $ 13.6k, 0.38 V at 28 uA
 xr_cmp2 r_cmp_1 r_cmp_2 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
 xr_cmp3 r_cmp_2 r_cmp_3 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
 xr_cmp4 r_cmp_3 r_cmp_4 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58

@@ -1,10 +1,9 @@
-vdba_ac: transconductance and common-mode loop gain of one VDBA
+vdba_ac: transconductance, output resistance and common-mode loop gain of one VDBA
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../spice/misquad_ota.sp
-.include ../../spice/misquad_cmfb.sp
-.include ../../spice/misquad_follower.sp
+.include ../../spice/misquad_bias.sp
+.include ../../spice/misquad_vdba.sp
 
-.param vsup=1.8 iu=3.5u vcas=0.25 vin_cm=0.5
+.param vsup=1.8 vin_cm=0.5
 .option temp=27
 
 * supplies
@@ -12,52 +11,47 @@ vdd VDD 0 {vsup}
 vddc VDDC 0 {vsup}
 vss VSS 0 0
 
-* test bias, ideal currents into unit diodes
-ibn VDD vbn {iu}
-xmbn vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-ibp vbp VSS {iu}
-xmbp vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-ibcn VDD vbcn {iu}
-xmbcn vbcn vbcn ncs VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vncs ncs VSS {vcas}
-ibcp vbcp VSS {iu}
-xmbcp vbcp vbcp pcs VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-vpcs VDD pcs {vcas}
-vzr vzref VSS {0.69*vsup}
-
 * controls, enabled and released
 ven en VSS {vsup}
 venb en_b VSS 0
 vcl clamp VSS 0
 
-* differential drive at the z common mode
-vinp inp VSS dc {0.69*vsup} ac 0.5
-vinn inn VSS dc {0.69*vsup} ac -0.5
+* bias
+xbias VDD VSS en en_b vbn vbnt vbcn vbp vbcp vzref ready misquad_bias
 
-* the cell of misquad_vdba, opened at cmc for the loop injection
-xota inp inn zpi zni cmcb vbn vbcn vbp vbcp VDDC VSS misquad_ota
-xcmfb wp wn vzref cmca clamp vbn vbcn vbp vbcp en en_b VDDC VSS misquad_cmfb
-xfol zpi zni wp wn vbn VDDC VSS misquad_follower
-vinj cmcb cmca dc 0 ac 0
-iinj VSS cmcb dc 0 ac 0
-cw_inp inp VSS 10f
-cw_inn inn VSS 10f
-cw_zp zpi VSS 15f
-cw_zn zni VSS 15f
-cw_wp wp VSS 10f
-cw_wn wn VSS 10f
-cw_cmc cmcb VSS 10f
+* differential drive at the z reference
+einp inp_cm VSS vzref VSS 1
+einn inn_cm VSS vzref VSS 1
+vinp inp inp_cm dc 0 ac 0.5
+vinn inn inn_cm dc 0 ac -0.5
 
-* output current probes, z loads, lossy-integrator resistors (ideal, so the OTA1 case can drop them)
+* the cell, opened between cmc and cmc_ota for the loop injection
+xdut inp inn zpi zni wp wn cmc cmc_ota vbn vbnt vbcn vbp vbcp vzref en en_b clamp VDDC VSS misquad_vdba
+vinj cmc_ota cmc dc 0 ac 0
+iinj VSS cmc_ota dc 0 ac 0
+
+* output current probes, z loads and R2 to the input common mode
+* R2 is ideal so that the OTA1 case can drop it. Its value is read from the
+* kit replicas below before each case.
 vprp zpi zp 0
 vprn zni zn 0
 izp VSS zp dc 0 ac 0
 izn VSS zn dc 0 ac 0
-czp zp VSS 6.5p
-czn zn VSS 6.5p
-rr2p zp vr2 129k
-rr2n zn vr2 129k
+xczpa zp VSS sky130_fd_pr__cap_mim_m3_1 w=39.7 l=39.7
+xczpb zp VSS sky130_fd_pr__cap_mim_m3_1 w=39.7 l=39.7
+xczna zn VSS sky130_fd_pr__cap_mim_m3_1 w=39.7 l=39.7
+xcznb zn VSS sky130_fd_pr__cap_mim_m3_1 w=39.7 l=39.7
+rr2p zp vr2 1e15
+rr2n zn vr2 1e15
 vr2 vr2 VSS {vin_cm}
+
+* R2 replicas at Q = 2 and 5, from the z reference to the input common mode
+er2 r2_top VSS vzref VSS 1
+vr2q2 r2_top r2q2 0
+xr2q2 r2q2 vr2 VSS sky130_fd_pr__res_high_po w=1.41 l=217.6
+vr2q5 r2_top r2q5 0
+xr2q5a r2q5 r2q5_mid VSS sky130_fd_pr__res_high_po w=1.41 l=217.6
+xr2q5b r2q5_mid vr2 VSS sky130_fd_pr__res_high_po w=1.41 l=334.4
 
 * pin loads
 cwp wp VSS 1p
@@ -68,36 +62,47 @@ rwn wn VSS 100k
 .control
 set num_threads=1
 op
+let r2_q2 = (v(vzref)-v(vr2))/i(vr2q2)
+let r2_q5 = (v(vzref)-v(vr2))/i(vr2q5)
+set r2_q2 = "$&r2_q2"
+set r2_q5 = "$&r2_q5"
+let r2_q2_kohm = r2_q2/1e3
+let r2_q5_kohm = r2_q5/1e3
+let ready_v = v(ready)
+print ready_v r2_q2_kohm r2_q5_kohm
+
+* transconductance into the z loads, R2 at Q = 5
+alter rr2p $r2_q5
+alter rr2n $r2_q5
+op
 let zcm = (v(zp)+v(zn))/2
 let idd = -i(vddc)
-let i_in = @m.xota.xm_inp.msky130_fd_pr__nfet_01v8[id]
-let i_cm = @m.xota.xm_cmp.msky130_fd_pr__nfet_01v8[id]
+let i_in = @m.xdut.xota.xm_inp.msky130_fd_pr__nfet_01v8_lvt[id]
+let i_cm = @m.xdut.xota.xm_cmp.msky130_fd_pr__nfet_01v8[id]
 print zcm idd i_in i_cm
-
-* transconductance into the z loads
 ac dec 20 100 1g
 let gm = i(vprp)-i(vprn)
 let gmag = mag(gm)
 let gph = 180/pi*cph(gm)
-meas ac gm_uS find gmag at=0.95meg
+meas ac gm_mag find gmag at=0.95meg
 meas ac gm_ph find gph at=0.95meg
 meas ac gm_ph10 find gph at=10meg
-let gm_us = gm_uS*1e6
+let gm_us = gm_mag*1e6
 let excess_deg = gm_ph
 let fp_mhz = 10/(tan(-pi/180*gm_ph10)+1e-9)
 print gm_us excess_deg fp_mhz
 
 * common-mode loop gain at cmc, Middlebrook double injection
-* R2 of 51.6k and 129k load OTA2 at Q = 2 and 5, no R2 is OTA1
+* R2 at Q = 2 and 5 loads OTA2, no R2 is OTA1
 alter @vinp[acmag]=0
 alter @vinn[acmag]=0
-foreach r2val 51.6k 129k 1e15
+foreach r2val $r2_q2 $r2_q5 1e15
   alter rr2p $r2val
   alter rr2n $r2val
   alter @iinj[acmag]=0
   alter @vinj[acmag]=1
   ac dec 40 1k 1g
-  let tv = -v(cmca)/v(cmcb)
+  let tv = -v(cmc)/v(cmc_ota)
   set tvplot = $curplot
   alter @vinj[acmag]=0
   alter @iinj[acmag]=1
@@ -109,7 +114,8 @@ foreach r2val 51.6k 129k 1e15
   meas ac fu when tmag=0
   meas ac ph_fu find tph when tmag=0
   meas ac t_lf find tmag at=1k
-  let pm_deg = 180+ph_fu
+  let turns = floor(tph[0]/360 + 0.5)
+  let pm_deg = 180 + ph_fu - 360*turns
   let fu_mhz = fu/1e6
   echo R2 $r2val
   print fu_mhz pm_deg t_lf
