@@ -9,7 +9,7 @@ CTRL_NETLIST := build/ctrl/misquad_ctrl.spice
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 CROSSINGS := slow_hot fast_hot_low_supply fast_cold_low_supply slow_low_passives fast_high_passives
-CROSSING_BENCHES := ac wake cmfb startup hd3
+CROSSING_BENCHES := ac wake cmfb startup hd3 margin
 
 .PHONY: all sim check test signoff crossings clean
 
@@ -53,7 +53,7 @@ crossings: all
 	@for vincm in 0.3 0.75; do \
 	  $(SIGNOFF) sim crossings/crossings.toml ac --corner slow_low_passives --samples 0 --at vincm=$$vincm; \
 	done > build/crossings/ac_input_cm.log 2>&1
-	@grep -h "^[a-z]* [a-z_]*:" build/crossings/*.log
+	@grep -hE "^[a-z0-9_]+ [a-z_]+( [a-z_]+=[0-9.]+)*:" build/crossings/*.log
 
 check: test signoff
 

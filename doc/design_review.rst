@@ -3,10 +3,16 @@ Design review
 
 The plan was reviewed before design work by readers who had only the
 specification, the locked limits and the plan, and who worked failing cases
-by hand. A second reading of the plan later added cases S-1 to S-5. The table
-keeps each finding, what was done about it and the test or run that covers
-it. A finding whose test is not built yet says so, and its part stands in
-``signoff/pending``.
+by hand. A second reading of the plan later added cases S-1 to S-5. The first
+whole circuit was then run through cases that its own benches did not run
+(R-1 to R-8), and the plan for its current sources and the drawn cell was
+read once more (P-1 to P-5). The tables keep each finding, what was done
+about it and the test or run that covers it. A finding whose test is not
+built yet says so, and its part stands in ``signoff/pending``.
+
+Figures quoted here without another source come from the ``signoff run``
+of the commit that last changed this file, on the schematic netlists, at tt,
+slow and fast with 8 fixed mismatch samples each.
 
 .. list-table::
    :header-rows: 1
@@ -31,17 +37,21 @@ it. A finding whose test is not built yet says so, and its part stands in
        at the slow corner, where the sinks leave saturation and Q collapses.
      - serious
      - No PMOS gate-source stack in the signal path. NMOS-input folded
-       cascode with z at 0.69 VDD, NMOS followers for the pins.
-     - ``ac`` bench prints the z common mode and the VDS - VDSAT margin of
-       every device on a z node at each corner.
+       cascode with z at 19/29 of VDD, NMOS followers for the pins.
+     - ``ac`` bench prints the z common mode. The schematic-only ``margin``
+       bench prints the least VDS - VDSAT of the z-node devices at the
+       peaks of the 400 mVpp hd3 tone, judged by own row z_margin (0.021 V
+       at fast, 0.074 V at tt, 0.123 V at slow).
    * - DR-3
      - R2 carries 12 to 21 uA of DC current at Q = 2. A proportional CMFB with
        a 1 MHz unity gain has only 40 to 50 uS, so the z2 common mode moves
        by 0.2 to 0.4 V.
      - serious
-     - PI CMFB, whose DC transconductance measured 4.3 mS on the block
-       bench. The OTA output branch carries about 30 uA a side (see S-5).
-     - ``ac`` bench prints z2 common mode minus vzref at each qsel setting.
+     - PI CMFB, whose DC common-mode transconductance reads 24.8 mS on the
+       block bench ``benches/blocks/vdba_op.sp`` (tt). The OTA output branch
+       carries about 28 uA a side (see S-5).
+     - ``ac`` bench prints z2 common mode minus vzref at each qsel setting
+       (-14 to +14 mV over every corner and sample).
    * - DR-4
      - Transmission-gate tap switches at a 0.9 V input common mode have tens
        of kOhm at the slow corner, and the capacitor shorts at the z level
@@ -67,8 +77,9 @@ it. A finding whose test is not built yet says so, and its part stands in
      - Three CMFB poles at 4x the unity gain give 48 deg, not 65 deg.
      - minor
      - Every non-dominant pole well above the crossover. The crossover was
-       later raised to 2.1 to 3.4 MHz to meet the wake-up time (S-2), and the
-       margin was kept at 64 deg or more over the corners and samples.
+       later raised to meet the wake-up time (S-2) and now reads 2.3 to
+       4.4 MHz, and the cmc pole sits near 43 MHz (P-2). The margin reads
+       56.6 deg or more over the corners and samples.
      - ``cmfb`` bench, row cmfb_pm with 8 samples, and its unity-gain
        frequency.
    * - DR-8
@@ -106,8 +117,8 @@ it. A finding whose test is not built yet says so, and its part stands in
      - The CMFB takes the clamp signal (hold). While it is high, the
        integrator capacitor is emptied and returns to the balanced node g3, so
        the loop starts from its final state once the bias is up. The loop was
-       made faster (crossover 2.1 to 3.4 MHz, PI zero near a quarter of it).
-       The worst case is now 1.22 us.
+       made faster (crossover now 2.3 to 4.4 MHz, PI zero near a quarter of
+       it). The worst case now reads 1.78 us, and 1.82 us with a 0.3 V input.
      - row wake_cm at every corner with 8 samples, and row
        wake_cm_input_cm_low.
    * - S-3
@@ -128,10 +139,168 @@ it. A finding whose test is not built yet says so, and its part stands in
      - At 0.3 V input common mode and the slow corner, OTA2's sinks run out
        of current at Q = 2.
      - moderate
-     - The folding sources carry 15 units (about 52 uA) so that the output
-       branch keeps about 30 uA a side. Two sink units are fixed and seven
-       are under CMFB control, and the CMFB can drive the controlled units to
-       twice their balanced current.
+     - The folding sources carry 13 units (about 42 uA at tt), so the output
+       branch keeps about 28 uA a side. Every output sink is under CMFB
+       control, and the sink reference of six source units lets the CMFB
+       drive them to more than twice their balanced current.
      - own rows function_input_cm_low, wake_cm_input_cm_low and
        cmfb_pm_input_cm_low run ``ac``, ``wake`` and ``cmfb`` with a 0.3 V
        input common mode at every corner, without mismatch.
+
+Review of the first circuit, by simulation
+------------------------------------------
+
+The first whole circuit met every binding row that had a bench. It was then
+run, on a copy, through power-on ramps, pd pulses, live Q switching, an
+overload at Q = 10, an input common-mode step, noise by device, HD3 against
+amplitude, f0 with mismatch at the extreme crossings, PSRR, CMRR, DC offset
+with mismatch and the pin gains. No dead or latched state appeared.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R-1
+     - Differential DC offset over 8 samples: sigma 29 mV at every corner,
+       bp up to 56 mV, lp up to 60 mV. The lossless integrator forces z2 to
+       OTA1's input-referred offset, current-source mismatch over Gm.
+     - serious
+     - Current sources degenerated and long, every output sink under CMFB
+       control behind 0.38 V of degeneration, tails on their own line vbnt,
+       folding sources of 13 W=4 L=4 units, a low-threshold input pair of
+       W=16 L=0.5. The worst offset now reads 9.3 mV (bp) and 10.5 mV (lp).
+     - ``offset`` bench, own rows offset and offset_lp (20 mV, every sample,
+       every corner).
+   * - R-2
+     - Noise 900 uV at tt, Q = 5, 0.5 to 2 MHz, 98% from the current
+       sources, 58% flicker.
+     - serious (stretch row)
+     - The same redesign, in three recorded attempts (417, 292 and 309 uV,
+       doc/notes.rst). The folding sources now carry 44% of the noise, almost
+       all thermal, and have no headroom left for degeneration.
+     - ``noise`` bench, stretch row noise (309.5 uV). Stands in
+       ``signoff/pending`` as noise_stretch with that figure.
+   * - R-3
+     - The startup bench ramped over 10 us and measured from the end of the
+       ramp, so it read 0 in every sample and could not fail.
+     - serious
+     - ``startup`` powers the whole filter on with pd low on 100 ns, 1 ms
+       and 1 us supply ramps, measures each from the end of its ramp, and
+       measures nothing unless the case ends at the live operating point of
+       the same sample with bias-good high. The 100 ns ramp first read
+       2.11 us at slow sample 6 and showed that the wake-up boost missed a
+       power-on (doc/notes.rst). It now reads 0.94 us at worst.
+     - row startup at every corner with 8 samples. The bench also prints
+       the output common mode's settling on the 1 us ramp
+       (poweron_cm_settle_us, 1.63 us at worst).
+   * - R-4
+     - PSRR at f0 down to 21 dB and CMRR down to 33.5 dB under mismatch at
+       tt. About 0.6 V/V of supply reaches the output common mode through
+       vzref.
+     - moderate
+     - Better matching (R-1). PSRR now reads 33.0 to 43.8 dB over every
+       corner and sample. CMRR has no bench, and the review figure stands.
+     - ``offset`` bench prints psrr_db and supply_cm_gain.
+   * - R-5
+     - f0 with mismatch at the extreme crossings: 0.7151 and 1.3151 MHz,
+       outside 0.72 to 1.30 MHz. The passives alone give x1.686, against the
+       window's x1.806.
+     - moderate
+     - None in the filter. It stays listed until the f0 trim exists.
+     - crossings run with 8 samples at slow_low_passives and
+       fast_high_passives (doc/crossings.rst), pending item crossing_f0.
+   * - R-6
+     - The pin gain at f0 is -2.1 to -2.8 dB. Unity at f0 holds at z2 only.
+     - minor
+     - The README states the pin gain.
+     - ``ac`` bench prints bp_peak_gain (0.740 to 0.809).
+   * - R-7
+     - "Ready in 2 us" covers the common mode and the bias. A tone present
+       at release builds up with the filter's own 2Q/w0, and Q switching
+       moves the bp common mode for about 0.5 us.
+     - minor
+     - The README states what ready covers.
+     - ``wake`` bench, rows wake_cm and wake_bias.
+   * - R-8
+     - Bias-good rose at 0.65 to 0.96 V of supply on a slow ramp while the
+       bias current was a few % of final, so the clamps could open early.
+     - minor
+     - Left as it is, because it is harmless. The clamps only hold the z
+       nodes at VSS, the CMFB starts from its held state, and the power-on
+       is measured against the live operating point of the same sample, so
+       an early release can only show as a longer settling, which the bench
+       would catch. On the 1 ms ramp bias-good now rises at 1.26 to 1.42 V
+       of supply with 35 to 61 % of the final current, after the bias-good
+       reference was lowered to 0.6 of the core current.
+     - ``startup`` bench prints ready_rise_vdd and ready_rise_current_pct
+       on the 1 ms ramp.
+
+Review of the plan for the current sources and the drawn cell
+-------------------------------------------------------------
+
+One reader, with the specification, the plan and the netlists, worked by
+hand calculation before the current sources were redesigned.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - P-1
+     - Larger current sources load the bias lines, so bias-good comes late
+       and wake_cm misses, while wake_bias, which read R_B, stays green.
+     - serious
+     - A timed wake-up boost on the vbp branch (six more diode and six more
+       sink units for about 0.5 us after release or power-on), with no
+       static current. wake_bias now reads the filter's own supply current,
+       which is what the OTAs receive. ready_us reads 0.23 to 0.46 us.
+     - ``wake`` bench, rows wake_cm (1.78 us at worst) and wake_bias
+       (0.93 us at worst), and ready_us at every corner.
+   * - P-2
+     - A degenerated cmc diode drops the cmc pole to the CMFB crossover.
+     - serious
+     - The diode runs through the same degeneration as the sinks, with three
+       fingers against nine in each OTA, and the sinks are short (L = 0.6) to
+       keep the gate load on cmc small. The cmc pole sits near 43 MHz, about
+       ten times the crossover at the fast corner.
+     - ``cmfb`` bench, rows cmfb_pm (56.6 deg) and cmfb_pm_input_cm_low
+       (56.9 deg), unity_mhz 2.3 to 4.4 MHz.
+   * - P-3
+     - Device probes in the whole-circuit benches end in an error on a flat
+       extraction.
+     - serious
+     - The whole-circuit benches that will run on the extraction read node
+       voltages and the filter's supply current only. Device margins and
+       the tap switches' Ron moved to the ``margin`` bench, which runs on the
+       schematic.
+     - ``margin`` bench, own row z_margin. The extraction itself comes with
+       the drawn cell.
+   * - P-4
+     - The cmfb bench's loop-break copy was rebuilt from the schematic's
+       blocks, so it could never simulate the extraction.
+     - serious
+     - misquad_vdba has the ports cmc and cmc_ota, joined at the top level,
+       and ``scripts/probe_netlist.py`` puts the injection source between
+       them, outside the cell.
+     - ``cmfb`` bench, rows cmfb_pm and cmfb_pm_input_cm_low, and the tests
+       of probe_netlist.py.
+   * - P-5
+     - Each res_high_po device adds a head of about 278 Ohm, so drawn
+       segments raise Rs by about 1.4 kOhm and f0 at slow falls to the
+       limit, while LVS merges the series segments and passes.
+     - serious
+     - Every resistor is written as the segments that are drawn, each of
+       the 2.71 kOhm unit (w=1.41 l=10.58) in the OTA, and R_B is 11 of the
+       same unit.
+     - rows f0 and q5 at slow (0.758 MHz and 4.87 at worst). The planted
+       fault ``rs_whole_length`` doubles every degeneration segment and is
+       caught by row function_typical.

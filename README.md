@@ -13,7 +13,7 @@ Misquad is a fully differential second-order bandpass filter IP for SKY130 at 1.
         +--+                      [ OTA2, +Gm2 ] <-- z1
            z2                  each OTA with its own PI CMFB on its followers' outputs
 
-  [ misquad_bias ]  constant-gm beta multiplier, start-up, vzref = 0.69 VDD, bias-good
+  [ misquad_bias ]  constant-gm beta multiplier, start-up, vzref = 19/29 VDD, bias-good
   [ misquad_ctrl ]  pd, qsel[1:0], ready -> en, en_b, clamp, sel_q2, sel_q5, sel_q10 (kit cells)
 ```
 
@@ -21,48 +21,53 @@ With w0 = sqrt(Gm1 Gm2 / C1 C2), the bandpass output is z2 = (s / R2 C2) / (s^2 
 
 ## Results
 
-Every figure comes from one `signoff run signoff/misquad.toml` on the schematic netlists (no layout is extracted yet), at the commit that added this table. "Typical" is the tt corner without mismatch, or the worst of the 8 fixed-seed mismatch samples at tt where the row is judged with mismatch only. "Worst" covers tt, slow (ss, 1.62 V, -40 C, R and C high) and fast (ff, 1.98 V, 85 C, R and C low), with their samples. The last three rows are the project's own, at a 0.3 V input common mode. Rows still open stand in `signoff/pending`.
+Every figure in this table comes from one `signoff run signoff/misquad.toml` of commit 8b8baea, on the schematic netlists (no layout is extracted yet). "Typical" is the tt corner without mismatch, or the range over the 8 fixed-seed mismatch samples at tt where the row is judged with mismatch. "Worst" covers tt, slow (ss, 1.62 V, -40 C, R and C high) and fast (ff, 1.98 V, 85 C, R and C low), with their samples. The rows below the line of specification rows are the project's own. Rows still open stand in `signoff/pending`.
 
 | Row | Bench figure | Limit | Typical | Worst, every corner and sample | Netlist |
 |---|---|---|---|---|---|
-| function_typical | ac.f0_mhz | 0.72 to 1.3 MHz | 0.9481 to 0.9562 MHz | 0.9481 to 0.9562 | schematic |
-| function | ac.f0_mhz | 0.72 to 1.3 MHz | 0.9481 to 0.9562 MHz | 0.7664 to 1.219 | schematic |
-| f0 | ac.f0_mhz | 0.72 to 1.3 MHz | 0.936 to 0.9666 (8 samples) MHz | 0.754 to 1.229 | schematic |
-| q5 | ac.q5 | 4.4 to 5.6  | 4.869 to 4.943 (8 samples)  | 4.794 to 4.957 | schematic |
-| f0_shift | ac.f0_shift_pct | <= 3 % | 0.8636 (8 samples) % | 0.8721 (fast sample 8) | schematic |
-| wake_cm | wake.cm_settle_us | <= 2 us | 0.9677 (8 samples) us | 1.239 (slow sample 3) | schematic |
-| wake_bias | wake.bias_settle_us | <= 2 us | 0.03537 (8 samples) us | 0.04766 (slow sample 6) | schematic |
-| hd3 | hd3.hd3_dbc | <= -40 dBc | -76.59 (8 samples) dBc | -74.42 (slow sample 3) | schematic |
-| idd_active | supply.idd_active_ua | <= 400 uA | 347.8 (8 samples) uA | 347.8 (tt sample 1) | schematic |
-| idd_powerdown | supply.idd_pd_ua | <= 1 uA | judged at fast only | 0.002861 (fast sample 8) | schematic |
-| cmfb_pm | cmfb.pm_deg | >= 55 deg | 64.3 (8 samples) deg | 63.7 (fast sample 3) | schematic |
-| loop_stability | ring.decay_np | >= 0 Np | 0.3249 (8 samples) Np | 0.3248 (fast sample 3) | schematic |
-| startup | startup.bias_settle_us | <= 2 us | 0 (8 samples) us | 0 (tt sample 1) | schematic |
-| noise | noise.bp_noise_uvrms | <= 300 (stretch) uV | 900.4 uV | 900.4 (tt) | schematic |
+| function_typical | ac.f0_mhz | 0.72 to 1.3 MHz | 0.9495 to 0.9573 MHz | 0.9495 to 0.9573 | schematic |
+| function | ac.f0_mhz | 0.72 to 1.3 MHz | 0.9495 to 0.9573 MHz | 0.7590 to 1.226 | schematic |
+| f0 | ac.f0_mhz | 0.72 to 1.3 MHz | 0.9479 to 0.9666 MHz | 0.7576 (slow sample 2) to 1.236 (fast sample 4) | schematic |
+| q5 | ac.q5 | 4.4 to 5.6 | 5.046 to 5.149 | 4.873 (slow sample 8) to 5.209 (fast sample 4) | schematic |
+| f0_shift | ac.f0_shift_pct | <= 3 % | 0.802 to 0.829 % | 0.853 (slow sample 8) | schematic |
+| wake_cm | wake.cm_settle_us | <= 2 us | 1.174 to 1.417 us | 1.783 (slow sample 7) | schematic |
+| wake_bias | wake.bias_settle_us | <= 2 us | 0.766 to 0.861 us | 0.933 (slow sample 3) | schematic |
+| hd3 | hd3.hd3_dbc | <= -40 dBc | -86.7 to -80.9 dBc | -65.3 (fast sample 3) | schematic |
+| idd_active | supply.idd_active_ua | <= 400 uA | 301.0 to 341.8 uA | 341.8 (tt sample 5) | schematic |
+| idd_powerdown | supply.idd_pd_ua | <= 1 uA | judged at fast only | 0.0035 (fast sample 6) | schematic |
+| cmfb_pm | cmfb.pm_deg | >= 55 deg | 58.7 to 66.6 deg | 56.6 (fast sample 7) | schematic |
+| loop_stability | ring.decay_np | >= 0 Np | 0.303 to 0.313 Np | 0.299 (fast sample 7) | schematic |
+| startup | startup.bias_settle_us | <= 2 us | 0 to 0.864 us | 0.940 (slow sample 3) | schematic |
+| noise | noise.bp_noise_uvrms | <= 300 uV (stretch) | 309.5 uV, missed | 309.5 (tt) | schematic |
 | model_q | model.q_error_pct | <= 5 % | not built yet | | |
-| ctrl_bench | ctrl.failures | <= 0  | not built yet | | |
-| ctrl_reset | ctrl.unknown_outputs | <= 0  | not built yet | | |
+| ctrl_bench | ctrl.failures | <= 0 | not built yet | | |
+| ctrl_reset | ctrl.unknown_outputs | <= 0 | not built yet | | |
 | ctrl_slack_slow | ctrl_flow.slack_slow_ns | >= 0 ns | not built yet | | |
 | ctrl_slack_fast | ctrl_flow.slack_fast_ns | >= 0 ns | not built yet | | |
-| ctrl_route | ctrl_flow.violations | <= 0  | not built yet | | |
-| vdba_area | misquad_vdba.area_um2 | reported (stretch) um2 | not built yet | | |
-| function_input_cm_low | ac.f0_mhz | 0.72 to 1.3 MHz | 0.948 to 0.9562 MHz | 0.7663 to 1.219 | schematic |
-| wake_cm_input_cm_low | wake.cm_settle_us | <= 2 us | 0.9374 us | 1.108 (slow vincm=0.3) | schematic |
-| cmfb_pm_input_cm_low | cmfb.pm_deg | >= 55 deg | 66.11 deg | 65.12 (fast vincm=0.3) | schematic |
+| ctrl_route | ctrl_flow.violations | <= 0 | not built yet | | |
+| vdba_area | misquad_vdba.area_um2 | reported (stretch) | not built yet | | |
+| function_input_cm_low | ac.f0_mhz at 0.3 V input | 0.72 to 1.3 MHz | 0.9494 to 0.9572 MHz | 0.7590 to 1.226 | schematic |
+| wake_cm_input_cm_low | wake.cm_settle_us at 0.3 V input | <= 2 us | 1.204 to 1.444 us | 1.821 (slow) | schematic |
+| cmfb_pm_input_cm_low | cmfb.pm_deg at 0.3 V input | >= 55 deg | 59.1 to 65.0 deg | 56.9 (fast) | schematic |
+| z_margin | margin.z_margin_min_v | >= 0 V | 0.074 V | 0.021 (fast) | schematic only |
+| offset | offset.bp_offset_mv | <= 20 mV | 0.19 to 9.13 mV | 9.33 (fast sample 8) | schematic |
+| offset_lp | offset.lp_offset_mv | <= 20 mV | 0.13 to 10.30 mV | 10.54 (fast sample 8) | schematic |
+
+The same run prints figures that no row judges. The pin gain at f0 (ac.bp_peak_gain) reads 0.740 to 0.809, the PSRR at f0 (offset.psrr_db) 33.0 to 43.8 dB, bias-good comes 0.23 to 0.46 us after release (wake.ready_us), and the output common mode settles within 1.63 us of the end of a 1 us power-on ramp with pd low (startup.poweron_cm_settle_us). The crossings of the specification's ranges are in doc/crossings.rst.
 
 ## Design at a glance
 
-| Block | File | Main figures at tt (block benches in benches/blocks/, schematic) |
+| Block | File | Main figures at tt (block benches in benches/blocks/, schematic, no mismatch) |
 |---|---|---|
-| Bias | spice/misquad_bias.sp | constant-gm beta multiplier, K = 16, R_B 29.6 kOhm of res_high_po, I_U = 3.5 uA, vzref = 0.69 VDD, 31 uA in all |
-| OTA | spice/misquad_ota.sp | NMOS-input folded cascode, input pair W=16 L=0.5 at 14.4 uA, bridged 2Rs of 2 x 19 kOhm, Gm 38.2 uS, about 30 uA per output branch |
-| CMFB | spice/misquad_cmfb.sp | resistive sense of the follower outputs with a 0.15 V level shift, replica follower reference, degenerated PMOS error amplifier, PI integrator preset while the clamps are closed |
-| Followers | spice/misquad_follower.sp | NMOS source followers, W=16 L=0.5 at 13.6 uA |
+| Bias | spice/misquad_bias.sp | constant-gm beta multiplier, K = 16, R_B of 11 unit segments (29.9 kOhm), I_U = 3.47 uA, vzref = 19/29 of VDD (1.178 V), timed wake-up boost on vbp, bias-good at 0.6 of the core current, 34.8 uA in all, bias-good 0.29 us after release |
+| OTA | spice/misquad_ota.sp | NMOS-input folded cascode, low-threshold input pair W=16 L=0.5 at 14.4 uA, bridged 2Rs of 2 x 7 unit segments, Gm 39.1 uS, 13 folding source units (42 uA), about 28 uA per output branch, every output sink under CMFB control, output resistance 17.2 MOhm |
+| CMFB | spice/misquad_cmfb.sp | resistive sense of the follower outputs with a 0.15 V level shift, replica follower reference, degenerated PMOS error amplifier, PI integrator preset while the clamps are closed, crossover 3.2 to 3.6 MHz with 58 to 63 deg |
+| Followers | spice/misquad_follower.sp | NMOS source followers, W=16 L=0.5 at 13 uA |
 | Switches | spice/misquad_switches.sp | NMOS tap switches W=96 L=0.15 (about 12 Ohm), NMOS z clamps W=4 L=0.5 |
 | Top level | spice/misquad.sp | 2 x 3.18 pF MIM per z node, R2 strings of res_high_po w=1.41 |
 | Control | rtl/misquad_ctrl.sv | 13 kit cells, qsel gated by NOR2 with pd |
 
-Some plan budgets are not met yet, although every binding row that has a bench is. The output resistance at z is 7.7 MOhm against a budget of 20 MOhm (block bench benches/blocks/vdba_ac.sp, schematic, tt), and Q at the Q = 5 setting reads 4.90 at tt, inside 4.4 to 5.6. The bias draws 31 uA against 30 uA (benches/blocks/bias_op.sp, schematic, tt). The CMFB crosses over at 2.1 to 3.4 MHz rather than 0.7 to 1.2 MHz, because the faster loop is what brings the wake-up under 2 us. The design notes in doc/notes.rst explain each change.
+The bias cell draws 34.8 uA against the plan's 30 uA, and the CMFB crosses over at 2.3 to 4.4 MHz over the corners rather than 0.7 to 1.2 MHz, because the faster loop is what brings the wake-up under 2 us. The design notes in doc/notes.rst explain each change, and doc/design_review.rst lists every review finding with the test or run that covers it.
 
 ## Pins
 
@@ -106,7 +111,7 @@ The bandpass transfer is unity at f0 at the z2 nodes, inside the loop. The pins 
 |---|---|
 | spice/ | one hand-written subcircuit a file: misquad_bias, misquad_ota, misquad_cmfb, misquad_follower, misquad_vdba, misquad_switches and the top level misquad |
 | rtl/, flow/ | misquad_ctrl.sv and its Yosys script |
-| benches/ | the sign-off decks (ac, ring, wake, hd3, supply, cmfb, startup, noise), their fixture, and block benches in benches/blocks/ |
+| benches/ | the sign-off decks (ac, ring, wake, hd3, margin, supply, cmfb, startup, noise, offset), their fixture, and block benches in benches/blocks/, run from their folder with `ngspice -b` |
 | scripts/ | ctrl_spice.py (generated control netlist), probe_netlist.py (generated loop-break copy), measure.py (waveform figures) |
 | signoff/ | misquad.toml, the locked misquad.limits.toml, pending |
 | crossings/ | the configuration that `make crossings` runs, with the crossing corners |
