@@ -70,14 +70,16 @@ HEAD_LICON_SIDE = 100   # poly and npc enclosure of the head licons along x
 NPC_ENCLOSURE = 100     # licon.15
 HEAD_MET1 = 320         # via with 85 at both ends (via.5a)
 SDM_ENCLOSURE = 125     # nsd.5a, psd.5a
-WELL_ENCLOSURE = 180    # difftap.8
 LVTN_ENCLOSURE = 180    # lvtn.4b
 ENDCAP = 150            # poly.8 is 130
-OUTLINE_SIDE = 200
+OUTLINE_SIDE = 200      # also the nwell over pdiff, difftap.8 is 180
 OUTLINE_HEAD = 140
 OUTLINE_END = 260       # poly.2 across two endcaps
+STRAP_ENCLOSURE = 70    # met2 around via across a strap
+VIA_END = 85            # via.5a, m2.5
+MET2_SPACE = 140
 
-# via rules, nm: cut, space, enclosure below, enclosure above, enclosure at two adjacent ends
+# via cuts, nm: size and space
 CUTS = {
     "mcon": (170, 190),
     "via": (150, 170),
@@ -85,6 +87,8 @@ CUTS = {
     "via3": (200, 200),
 }
 STACK = [("li1", "mcon", "met1"), ("met1", "via", "met2"), ("met2", "via2", "met3"), ("met3", "via3", "met4")]
+
+# pads, nm: enclosure of the cut at two adjacent edges, and least side for area
 PAD_ENCLOSURE = {
     ("li1", "mcon"): 85, ("met1", "mcon"): 60,
     ("met1", "via"): 85, ("met2", "via"): 85,
@@ -154,6 +158,13 @@ def rect(cell: db.Cell, name: str, left: int, bottom: int, right: int, top: int)
     box = db.Box(left, bottom, right, top)
     cell.shapes(layer(cell, name)).insert(box)
     return box
+
+
+def draw(cell: db.Cell, name: str, box: db.DBox) -> db.DBox:
+    """A box in um on layer name, for wires between the primitives."""
+    placed = db.Box(nm(box.left), nm(box.bottom), nm(box.right), nm(box.top))
+    cell.shapes(layer(cell, name)).insert(placed)
+    return um(placed)
 
 
 def fit(span: int, cut: int, space: int) -> int:
@@ -389,19 +400,17 @@ def mosfet(cell: db.Cell, x: float, y: float, model: str, w: float, l: float, nf
 def _straps(cell: db.Cell, drawn: Drawn, y0: int, width: int) -> None:
     """met2 bars over the diffusion strips of s (low) and d (high), joined by vias."""
     size, _ = CUTS["via"]
-    bar = size + 2 * 70
-    low = y0 + STRIP_END + 85 - 70
-    high = y0 + width - STRIP_END - 85 + 70
-    if high - low < 2 * bar + 140:
+    bar = size + 2 * STRAP_ENCLOSURE
+    low = y0 + STRIP_END + VIA_END - STRAP_ENCLOSURE
+    high = y0 + width - STRIP_END - VIA_END + STRAP_ENCLOSURE
+    if high - low < 2 * bar + MET2_SPACE:
         raise ValueError("fingers too narrow for the source and drain straps")
     for net, bottom in (("s", low), ("d", high - bar)):
         strips = [land.box.to_itype(DBU) for land in drawn.pins[net] if land.layer == "met1"]
-        strips = [box for box in strips if box.bottom <= bottom and box.top >= bottom + bar]
-        for box in strips:
-            x_cut = box.center().x - size // 2
-            rect(cell, "via", x_cut, bottom + 70, x_cut + size, bottom + 70 + size)
-        left = min(box.center().x for box in strips) - size // 2 - 85
-        right = max(box.center().x for box in strips) + size // 2 + 85
+        centres = [box.center().x for box in strips if box.bottom <= bottom and box.top >= bottom + bar]
+        for centre in centres:
+            rect(cell, "via", centre - size // 2, bottom + STRAP_ENCLOSURE, centre + size // 2, bottom + STRAP_ENCLOSURE + size)
+        left, right = min(centres) - size // 2 - VIA_END, max(centres) + size // 2 + VIA_END
         drawn.pins[net].insert(0, Land("met2", um(rect(cell, "met2", left, bottom, right, bottom + bar))))
 
 
@@ -517,7 +526,7 @@ def showcase(layout: db.Layout) -> db.Cell:
     nfet = mosfet(cell, 0, 3, "nfet_01v8", 8, 4, nf=4, dummies="s")
     low = tap(cell, 0, 0, nfet.box.width() - 0.4)
     pfet = mosfet(cell, nfet.box.right + 2, 3, "pfet_01v8", 8, 1, nf=2, gate="both")
-    high = tap(cell, pfet.box.left + 0.2, pfet.box.top - 0.09, pfet.box.width() - 0.4, kind="n")
+    high = tap(cell, pfet.box.left + 0.2, pfet.box.top + 0.25, pfet.box.width() - 0.4, kind="n")
     resistors = resistor_row(cell, pfet.box.right + 2, 0, 1.41, 10.58, 3, dummies=1)
     cap = mim_cap(cell, resistors.box.right + 2, 0, 25, 25)
     for name, drawn in (("n", nfet), ("p", pfet)):
