@@ -58,6 +58,7 @@ MODELS = {
 CONTACT = 170           # licon1 and mcon
 CONTACT_SPACE = 170     # licon.2
 MCON_SPACE = 190        # ct.2
+MCON_END = 60           # m1.5
 GATE_TO_LICON = 60      # licon.11 is 55
 DIFF_LICON_END = 80     # licon.5a, with room for li.5
 COLUMN = GATE_TO_LICON + CONTACT + GATE_TO_LICON
@@ -103,7 +104,6 @@ RES_SLOT = 190
 RES_SLOT_SPACE = 520
 RES_SLOT_SIDE = 80
 RES_LI_HEAD = 2160      # Magic's xpc reaches 80 into the body; li.5 asks as much
-RES_MCON_SIDE = 60
 RES_RPM = 200           # rpm.3
 RES_RPM_WIDTH = 1270    # rpm.1a
 RES_PSDM = 110
@@ -112,6 +112,7 @@ RES_NPC = 95
 # cap_mim_m3_1 rules, nm
 CAPM_MET3 = 200         # capm.3 is 140
 CAPM_TAB = 1200         # bottom-plate landing beyond the capm
+CAPM_TAB_GAP = 400      # keeps vias on the landing off the capm, capm.5 and capm.8
 CAPM_MET4 = 200
 CAPM_VIA3 = 400         # capm.4 is 140
 CAPM_VIA3_PITCH = 400
@@ -228,7 +229,7 @@ def via_stack(cell: db.Cell, x: float, y: float, bottom: str = "li1", top: str =
     pads = {}
     for metal, (width, height) in half.items():
         left, lower = cx - snap_down(width // 2), cy - snap_down(height // 2)
-        pads[metal] = um(rect(cell, metal, left, lower, left + snap_down(width + GRID - 1), lower + snap_down(height + GRID - 1)))
+        pads[metal] = um(rect(cell, metal, left, lower, left + width, lower + height))
     return pads
 
 
@@ -242,7 +243,7 @@ def _head(cell: db.Cell, run: tuple[int, int], reach: tuple[int, int], y_licon: 
     for x in centred(left + HEAD_LICON_SIDE, right - HEAD_LICON_SIDE, fit(span, CONTACT, CONTACT_SPACE), CONTACT, CONTACT_SPACE):
         rect(cell, "licon1", x, y_licon, x + CONTACT, y_licon + CONTACT)
     rect(cell, "li1", left, y_licon, right, y_licon + CONTACT)
-    for x in centred(left + 60, right - 60, fit(right - left - 120, CONTACT, MCON_SPACE), CONTACT, MCON_SPACE):
+    for x in centred(left + MCON_END, right - MCON_END, fit(right - left - 2 * MCON_END, CONTACT, MCON_SPACE), CONTACT, MCON_SPACE):
         rect(cell, "mcon", x, y_licon, x + CONTACT, y_licon + CONTACT)
     centre = y_licon + CONTACT // 2
     return rect(cell, "met1", reach[0], centre - HEAD_MET1 // 2, reach[1], centre + HEAD_MET1 // 2)
@@ -319,7 +320,7 @@ def mos_row(cell: db.Cell, x: float, y: float, model: str, w: float, l: float,
             rect(cell, "licon1", left, y_cut, left + CONTACT, y_cut + CONTACT)
         rect(cell, "li1", left, y0, left + CONTACT, top)
         low, high = y0 + STRIP_END, top - STRIP_END
-        for y_cut in centred(low + 60, high - 60, fit(high - low - 120, CONTACT, MCON_SPACE), CONTACT, MCON_SPACE):
+        for y_cut in centred(low + MCON_END, high - MCON_END, fit(high - low - 2 * MCON_END, CONTACT, MCON_SPACE), CONTACT, MCON_SPACE):
             rect(cell, "mcon", left, y_cut, left + CONTACT, y_cut + CONTACT)
         strips.append([centre - STRIP // 2, low, centre + STRIP // 2, high, net, users])
 
@@ -431,8 +432,8 @@ def resistor_row(cell: db.Cell, x: float, y: float, w: float, l: float, count: i
     total = count + 2 * dummies
     pins: dict[str, list[Land]] = {"a": [], "b": [], "dummy": []}
     slots = max(1, (width - 2 * RES_SLOT_SIDE + RES_SLOT_SPACE) // (RES_SLOT + RES_SLOT_SPACE))
-    columns = fit(width - 2 * RES_MCON_SIDE, CONTACT, MCON_SPACE)
-    rows = fit(RES_LI_HEAD - 2 * RES_MCON_SIDE, CONTACT, MCON_SPACE)
+    columns = fit(width - 2 * MCON_END, CONTACT, MCON_SPACE)
+    rows = fit(RES_LI_HEAD - 2 * MCON_END, CONTACT, MCON_SPACE)
     for index in range(total):
         left = x0 + index * pitch
         right = left + width
@@ -444,7 +445,7 @@ def resistor_row(cell: db.Cell, x: float, y: float, w: float, l: float, count: i
             for x_slot in centred(left, right, slots, RES_SLOT, RES_SLOT_SPACE):
                 rect(cell, "licon1", x_slot, slot_bottom, x_slot + RES_SLOT, slot_bottom + RES_HEAD - RES_SLOT_SIDE)
             li = rect(cell, "li1", left, bottom, right, bottom + RES_LI_HEAD)
-            cut_array(cell, "mcon", db.Box(left + RES_MCON_SIDE, li.bottom + RES_MCON_SIDE, right - RES_MCON_SIDE, li.top - RES_MCON_SIDE),
+            cut_array(cell, "mcon", db.Box(left + MCON_END, li.bottom + MCON_END, right - MCON_END, li.top - MCON_END),
                       CONTACT, MCON_SPACE, columns, rows)
             heads.append(li)
         if dummies <= index < dummies + count:
@@ -478,7 +479,7 @@ def mim_cap(cell: db.Cell, x: float, y: float, w: float, l: float) -> Drawn:
     inner = capm.enlarged(-CAPM_VIA3, -CAPM_VIA3)
     space = CAPM_VIA3_PITCH - size
     cut_array(cell, "via3", inner, size, space)
-    tab = db.Box(capm.right + 2 * CAPM_MET3, plate.bottom, plate.right, plate.top)
+    tab = db.Box(capm.right + CAPM_TAB_GAP, plate.bottom, plate.right, plate.top)
     return Drawn(um(plate.enlarged(CAPM_OUTLINE, CAPM_OUTLINE)), {"top": [Land("met4", um(top))], "bottom": [Land("met3", um(tab))]})
 
 
@@ -488,7 +489,8 @@ def tap(cell: db.Cell, x: float, y: float, length: float, kind: str = "p", verti
     """A substrate (kind "p") or nwell (kind "n") tap strip of the given length, contacted up to met1.
 
     The strip is 0.34 um wide; the origin is the lower left corner of its diffusion.
-    An ntap gets its own nwell, which may merge with a pfet's.
+    An ntap gets its own nwell, which may merge with a pfet's. The outline may
+    touch a device's outline, but two strips that meet at a corner must overlap.
     """
     x0, y0, size = nm(x), nm(y), nm(length)
     if size < CONTACT + 2 * TAP_LICON_END:
@@ -496,25 +498,25 @@ def tap(cell: db.Cell, x: float, y: float, length: float, kind: str = "p", verti
     long, short = size, TAP_WIDTH
     box = db.Box(0, 0, long, short)
     cuts = db.Box(TAP_LICON_END, (short - CONTACT) // 2, long - TAP_LICON_END, (short + CONTACT) // 2)
-    mcons = db.Box(60, (short - CONTACT) // 2, long - 60, (short + CONTACT) // 2)
+    mcons = db.Box(MCON_END, (short - CONTACT) // 2, long - MCON_END, (short + CONTACT) // 2)
     turn = db.Trans(db.Vector(x0, y0)) * db.Trans(db.Trans.M45 if vertical else db.Trans.R0)
 
-    def draw(name, shape):
+    def place(name, shape):
         placed = shape.transformed(turn)
         cell.shapes(layer(cell, name)).insert(placed)
         return placed
 
-    body = draw("tap", box)
-    draw("psdm" if kind == "p" else "nsdm", box.enlarged(SDM_ENCLOSURE, SDM_ENCLOSURE))
+    body = place("tap", box)
+    place("psdm" if kind == "p" else "nsdm", box.enlarged(SDM_ENCLOSURE, SDM_ENCLOSURE))
     outline = body.enlarged(SDM_ENCLOSURE, SDM_ENCLOSURE)
     if kind == "n":
-        outline = draw("nwell", box.enlarged(TAP_WELL, TAP_WELL))
-    draw("li1", box)
+        outline = place("nwell", box.enlarged(TAP_WELL, TAP_WELL))
+    place("li1", box)
     for x_cut in centred(cuts.left, cuts.right, fit(cuts.width(), CONTACT, CONTACT_SPACE), CONTACT, CONTACT_SPACE):
-        draw("licon1", db.Box(x_cut, cuts.bottom, x_cut + CONTACT, cuts.top))
+        place("licon1", db.Box(x_cut, cuts.bottom, x_cut + CONTACT, cuts.top))
     for x_cut in centred(mcons.left, mcons.right, fit(mcons.width(), CONTACT, MCON_SPACE), CONTACT, MCON_SPACE):
-        draw("mcon", db.Box(x_cut, mcons.bottom, x_cut + CONTACT, mcons.top))
-    met1 = draw("met1", box)
+        place("mcon", db.Box(x_cut, mcons.bottom, x_cut + CONTACT, mcons.top))
+    met1 = place("met1", box)
     return Drawn(um(outline), {"tap": [Land("met1", um(met1))]})
 
 

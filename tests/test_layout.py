@@ -1,0 +1,92 @@
+"""Tests of the layout primitives: grid, landing boxes, outlines and resistor bodies."""
+
+import os
+import sys
+import unittest
+
+import klayout.db as db
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, os.path.join(ROOT, "layout"))
+
+import misquad_vdba as primitives  # noqa: E402
+
+
+def region(cell, name):
+    return db.Region(cell.shapes(primitives.layer(cell, name)))
+
+
+class Primitives(unittest.TestCase):
+
+    def setUp(self):
+        self.layout = db.Layout()
+        self.layout.dbu = primitives.DBU
+
+    def new_cell(self):
+        return self.layout.create_cell("t")
+
+    def draw_each(self, cell):
+        return [
+            primitives.mosfet(cell, 0, 0, "nfet_01v8", 8, 4, nf=4, dummies="s"),
+            primitives.mosfet(cell, 0, 20, "sky130_fd_pr__pfet_01v8", 108, 0.5, nf=9, gate="both"),
+            primitives.mosfet(cell, 40, 0, "nfet_01v8_lvt", 16, 0.5, nf=4, dummies="VSS"),
+            primitives.mos_row(cell, 40, 20, "nfet_01v8", 2, 0.6, [("a", "g", "b"), ("b", "h", "c"), ("x", "x", "x")]),
+            primitives.resistor_row(cell, 60, 0, 0.35, 20.64, 4, dummies=1),
+            primitives.mim_cap(cell, 80, 0, 25, 25),
+            primitives.tap(cell, 0, -3, 5.0),
+            primitives.tap(cell, -3, 0, 5.0, kind="n", vertical=True),
+        ]
+
+    def test_every_edge_on_the_grid(self):
+        cell = self.new_cell()
+        self.draw_each(cell)
+        primitives.via_stack(cell, 120, 5, "li1", "met4", columns=2, rows=3)
+        for index in cell.layout().layer_indexes():
+            for shape in cell.shapes(index).each(db.Shapes.SPolygons | db.Shapes.SBoxes):
+                for point in shape.polygon.each_point_hull():
+                    self.assertEqual((point.x % 5, point.y % 5), (0, 0), cell.layout().get_info(index))
+
+    def test_lands_lie_on_their_metal(self):
+        cell = self.new_cell()
+        for drawn in self.draw_each(cell):
+            for net, lands in drawn.pins.items():
+                for land in lands:
+                    box = db.Region(land.box.to_itype(primitives.DBU))
+                    self.assertTrue((box - region(cell, land.layer)).is_empty(), f"{net} on {land.layer}")
+
+    def test_shared_and_broken_diffusions(self):
+        cell = self.new_cell()
+        primitives.mos_row(cell, 0, 0, "nfet_01v8", 2, 0.5, [("a", "g", "b"), ("b", "g", "c"), ("x", "x", "x")])
+        diffusions = region(cell, "diff").merged()
+        self.assertEqual(diffusions.count(), 2)
+        self.assertTrue(diffusions.space_check(270).is_empty())
+
+    def test_outlines_abut_with_room_between_diffusions(self):
+        cell = self.new_cell()
+        first = primitives.mosfet(cell, 0, 0, "pfet_01v8", 4, 1, nf=2)
+        second = primitives.mosfet(cell, round(first.box.width(), 3), 0, "pfet_01v8", 4, 1, nf=2)
+        self.assertAlmostEqual(first.box.right, second.box.left)
+        self.assertTrue(region(cell, "diff").space_check(270).is_empty())
+        self.assertEqual(region(cell, "nwell").merged().count(), 1)
+
+    def test_resistor_body_is_the_drawn_length(self):
+        cell = self.new_cell()
+        drawn = primitives.resistor_row(cell, 0, 0, 1.41, 10.58, 3, dummies=1)
+        bodies = list(region(cell, "poly_res").each())
+        self.assertEqual(len(bodies), 5)
+        self.assertTrue(all(body.bbox().height() == 10580 and body.bbox().width() == 1410 for body in bodies))
+        self.assertEqual([len(drawn.pins[name]) for name in ("a", "b", "dummy")], [3, 3, 2])
+
+    def test_sizes_off_the_grid_are_refused(self):
+        cell = self.new_cell()
+        with self.assertRaises(ValueError):
+            primitives.mosfet(cell, 0, 0, "nfet_01v8", 1, 0.5, nf=3)
+        with self.assertRaises(ValueError):
+            primitives.mosfet(cell, 0.001, 0, "nfet_01v8", 1, 0.5)
+        with self.assertRaises(ValueError):
+            primitives.mosfet(cell, 0, 0, "nfet_01v8", 1.6, 0.5, nf=2)
+
+
+if __name__ == "__main__":
+    unittest.main()
