@@ -8,7 +8,6 @@ An outline is drawn so that two like outlines may abut without a DRC error.
 
 import argparse
 import dataclasses
-import math
 from pathlib import Path
 from typing import NamedTuple
 
@@ -104,10 +103,8 @@ RES_SLOT = 190
 RES_SLOT_SPACE = 520
 RES_SLOT_SIDE = 80
 RES_LI_HEAD = 2160      # Magic's xpc reaches 80 into the body; li.5 asks as much
-RES_RPM = 200           # rpm.3
+RES_RPM = 200           # rpm.3, and psdm and npc as far, so that rows abut
 RES_RPM_WIDTH = 1270    # rpm.1a
-RES_PSDM = 110
-RES_NPC = 95
 
 # cap_mim_m3_1 rules, nm
 CAPM_MET3 = 200         # capm.3 is 140
@@ -424,7 +421,9 @@ def resistor_row(cell: db.Cell, x: float, y: float, w: float, l: float, count: i
     Each segment is contacted on li1 and met1 at both heads. pins "a" and "b"
     list the bottom and top heads in segment order, and "dummy" the met1 of
     the dummies (dummies at each end, shorted head to head). The origin is the
-    lower left corner of the first segment's poly, dummies included.
+    lower left corner of the first segment's poly, dummies included. Rows abut
+    side by side at one height, or stacked with their left edges in line, so
+    that the merged rpm keeps its width (rpm.1a).
     """
     x0, y0, width, body = nm(x), nm(y), nm(w), nm(l)
     pitch = width + nm(gap)
@@ -456,10 +455,9 @@ def resistor_row(cell: db.Cell, x: float, y: float, w: float, l: float, count: i
     right = x0 + (total - 1) * pitch + width
     rpm = db.Box(x0 - RES_RPM, y0 - RES_RPM, right + RES_RPM, y0 + length + RES_RPM)
     if rpm.width() < RES_RPM_WIDTH:
-        rpm = rpm.enlarged(math.ceil((RES_RPM_WIDTH - rpm.width()) / 2 / GRID) * GRID, 0)
-    rect(cell, "rpm", rpm.left, rpm.bottom, rpm.right, rpm.top)
-    rect(cell, "psdm", x0 - RES_PSDM, y0 - RES_PSDM, right + RES_PSDM, y0 + length + RES_PSDM)
-    rect(cell, "npc", x0 - RES_NPC, y0 - RES_NPC, right + RES_NPC, y0 + length + RES_NPC)
+        rpm.right = rpm.left + RES_RPM_WIDTH
+    for name in ("rpm", "psdm", "npc"):
+        rect(cell, name, rpm.left, rpm.bottom, rpm.right, rpm.top)
     return Drawn(um(rpm), pins)
 
 
