@@ -9,7 +9,7 @@ CTRL_NETLIST := build/ctrl/misquad_ctrl.spice
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 CROSSINGS := slow_hot fast_hot_low_supply fast_cold_low_supply slow_low_passives fast_high_passives
-CROSSING_BENCHES := ac wake cmfb startup hd3 margin
+CROSSING_BENCHES := ac wake cmfb startup hd3
 
 .PHONY: all sim check test signoff crossings clean
 
@@ -50,6 +50,9 @@ crossings: all
 	      $(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corner --samples 0; \
 	    done > build/crossings/$$bench.log 2>&1 ) & \
 	done; wait
+	@for corner in $(CROSSINGS); do \
+	  $(SIGNOFF) sim crossings/margin.toml margin --corner $$corner --samples 0; \
+	done > build/crossings/margin.log 2>&1
 	@for vincm in 0.3 0.75; do \
 	  $(SIGNOFF) sim crossings/crossings.toml ac --corner slow_low_passives --samples 0 --at vincm=$$vincm; \
 	done > build/crossings/ac_input_cm.log 2>&1
