@@ -30,15 +30,15 @@ VIA_REACH = 0.16        # via centre to the end of a wire, with via.5a and m2.5
 TRUNK = 0.32
 TRUNK_PITCH = 0.80      # ports at trunk pitch leave room for via2 landings
 MARGIN = 0.50
-WELL_GAP = 0.60         # pwell tap to nwell, and NMOS diffusion to nwell, with room
+WELL_GAP = 0.60         # substrate tap to nwell, with room
 PORT_WIDTH = 0.50
 PORT_HEIGHT = 1.50
-RAIL = 0.60            # met1 over the bottom tap
+RAIL = 0.60             # met1 over the bottom tap
 
 LEFT_TRUNKS = ("fp", "fn", "inp", "inn", "vbcp", "vbp", "VDD")
 RIGHT_TRUNKS = ("VSS", "vbcn", "cmc", "vbnt", "outp", "outn", "dp", "dn")
 
-RES_W, RES_L = 1.41, 10.58
+RESISTOR_WIDTH, RESISTOR_LENGTH = 1.41, 10.58
 
 
 def grid(value: float) -> float:
@@ -216,7 +216,7 @@ def resistors(board: Board, x: float, y: float) -> tuple[dict[str, db.DBox], lis
     """
     ends, grounded = {}, []
     for group, count in (("deg", 14), ("tail", 6), ("cm", 10)):
-        row = primitives.resistor_row(board.cell, x, y, RES_W, RES_L, count, dummies=1)
+        row = primitives.resistor_row(board.cell, x, y, RESISTOR_WIDTH, RESISTOR_LENGTH, count, dummies=1)
         x = grid(row.box.right + 0.2)
         for land in row.pins["dummy"]:
             board.shapes["met1"].append((land.box, "VSS"))
@@ -281,7 +281,7 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     heads, grounded = resistors(board, 0.5, resistor_y)
     for head in grounded:
         board.box("met1", db.DBox(head.left, rail.bottom, head.right, head.bottom + 0.5), "VSS")
-    resistor_top = resistor_y + RES_L + 2 * primitives.RES_HEAD * primitives.DBU
+    resistor_top = resistor_y + RESISTOR_LENGTH + 2 * primitives.RES_HEAD * primitives.DBU
     trunks["VSS"] = [(grid(rail.center().y), [])]
 
     # channel over the resistors
