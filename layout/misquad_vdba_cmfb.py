@@ -34,6 +34,9 @@ METAL1, METAL2 = 0, 1
 ROUTE_LAYERS = ("met1", "met2")
 
 PORT = 0.6
+WELL_GAP = 1.5          # separate nwells, 1.27 apart at least
+CAPM_CLEARANCE = 2.2    # capm to the met3 pad of the top-plate via, capm.11 asks 1.34
+UNIT_GAP = 0.35          # head pitch 0.7 leaves every head a via within 0.2 of its centre
 PORT_PITCH = 2.5
 
 
@@ -288,9 +291,9 @@ def chain(heads: list[tuple[v.Land, v.Land]], start: str, end: str, node: str) -
 
 
 def resistors(region: Region, x: float, y: float) -> v.Drawn:
-    """The unit row of w=0.35 segments: PI zero, loads, bridge, then sense and reference."""
+    """The row of w=0.35 units: PI zero, loads, bridge, then sense and reference."""
     zero, loads, bridge, sense = 8, 8, 10, 16
-    row = v.resistor_row(region.cell, x, y, 0.35, 20.64, zero + loads + bridge + sense, dummies=1)
+    row = v.resistor_row(region.cell, x, y, 0.35, 20.64, zero + loads + bridge + sense, dummies=1, gap=UNIT_GAP)
     heads = list(zip(row.pins["a"], row.pins["b"]))
     region.collect({"VSS": row.pins["dummy"]})
     start = 0
@@ -318,6 +321,7 @@ def diode_string(region: Region, x: float, y: float) -> v.Drawn:
 # MOS rows
 
 GATE_REACH = {"bottom": 0.645, "top": 0.26, "both": 0.645}
+TAP_SIDE = 0.84
 
 
 def mos(region: Region, left: float, bottom: float, model: str, w: float, l: float,
@@ -328,15 +332,14 @@ def mos(region: Region, left: float, bottom: float, model: str, w: float, l: flo
     return drawn
 
 
-def ptap(region: Region, box: db.DBox, side: str) -> v.Drawn:
+def ptap(region: Region, box: db.DBox, side: str) -> None:
     """A substrate tap along the left or right side of an NMOS outline, outlines touching."""
     x = box.left - 0.125 - 0.34 if side == "left" else box.right + 0.125
     drawn = v.tap(region.cell, snap(x), snap(box.bottom + 0.6), snap(box.height() - 0.725), vertical=True)
     region.collect({"VSS": drawn.pins["tap"]})
-    return drawn
 
 
-def ntap(region: Region, box: db.DBox, side: str, net: str) -> v.Drawn:
+def ntap(region: Region, box: db.DBox, side: str, net: str) -> None:
     """An nwell tap along one side of a PMOS outline, its well merged with the row's."""
     if side in ("left", "right"):
         x = box.left - 0.25 - 0.34 if side == "left" else box.right + 0.25
@@ -344,69 +347,76 @@ def ntap(region: Region, box: db.DBox, side: str, net: str) -> v.Drawn:
     else:
         drawn = v.tap(region.cell, snap(box.left + 0.25), snap(box.top + 0.25), snap(box.width() - 0.5), kind="n")
     region.collect({net: drawn.pins["tap"]})
-    return drawn
 
 
-def sinks(region: Region, left: float, bottom: float) -> v.Drawn:
-    row = mos(region, left, bottom, "nfet_01v8", 2, 4, v.arrange(
+class Row:
+    """NMOS groups placed left to right, each between substrate taps."""
+
+    def __init__(self, region: Region, left: float, bottom: float):
+        self.region = region
+        self.cursor = left + TAP_SIDE
+        self.bottom = bottom
+        self.outline = db.DBox()
+
+    def group(self, devices: list[tuple], space: float = 1.0) -> list[v.Drawn]:
+        placed = []
+        for model, w, l, fingers, gate in devices:
+            drawn = mos(self.region, self.cursor, self.bottom, model, w, l, fingers, gate)
+            placed.append(drawn)
+            self.cursor = snap(drawn.box.right + space)
+        ptap(self.region, placed[0].box, "left")
+        ptap(self.region, placed[-1].box, "right")
+        self.cursor = snap(placed[-1].box.right + 2 * TAP_SIDE + 0.3)
+        for drawn in placed:
+            self.outline += drawn.box
+        return placed
+
+
+def bias_group(region: Region, left: float, bottom: float) -> db.DBox:
+    """Diode with its power-down switch, and the V to I device with its source resistor."""
+    row = Row(region, left, bottom)
+    row.group([("nfet_01v8", 1, 0.6, [("dd", "cmc", "cmc"), ("cmc", "cmc", "dd"), ("dd", "cmc", "cmc")], "top"),
+               ("nfet_01v8", 1, 0.5, [("cmc", "en_b", "VSS")], "top"),
+               ("nfet_01v8", 4, 0.5, [("lc", "x", "cmc"), ("cmc", "x", "lc")] * 2, "top")])
+    lc = v.resistor_row(region.cell, snap(row.cursor + 0.5), snap(bottom + 0.2), 0.35, 3.35, 1)
+    region.collect({"lc": lc.pins["a"], "VSS": lc.pins["b"]})
+    return row.outline + lc.box
+
+
+def output_group(region: Region, left: float, bottom: float) -> db.DBox:
+    """Loads and hold switches, the sinks on vbn, and the followers with the replica between them."""
+    row = Row(region, left, bottom)
+    row.group([("nfet_01v8", 4, 1, v.arrange(["a", "b", "b", "a"], {"a": ("la", "g3", "g3"), "b": ("lb", "g3", "x")}), "top"),
+               ("nfet_01v8", 2, 0.5, [("g3", "clamp", "x"), ("s", "clamp", "sref")], "top")])
+    row.group([("nfet_01v8", 2, 4, v.arrange(
         ["p1", "p2", "shs", "shr", "n2", "n1"],
         {"p1": ("VSS", "vbn", "wp"), "p2": ("VSS", "vbn", "wp"), "shs": ("VSS", "vbn", "s"),
-         "shr": ("VSS", "vbn", "sref"), "n2": ("VSS", "vbn", "wn"), "n1": ("VSS", "vbn", "wn")}), gate="top")
-    ptap(region, row.box, "left")
-    ptap(region, row.box, "right")
-    return row
+         "shr": ("VSS", "vbn", "sref"), "n2": ("VSS", "vbn", "wn"), "n1": ("VSS", "vbn", "wn")}), "top")])
+    row.group([("nfet_01v8", 4, 0.5, [("wp", "zp", "VDD"), ("VDD", "zp", "wp")] * 2 + [("VDD", "vzref", "wref")]
+                + [("wn", "zn", "VDD"), ("VDD", "zn", "wn")] * 2, "top")])
+    return row.outline
 
 
-def nmos_group(region: Region, left: float, bottom: float) -> db.DBox:
-    """Diode, power-down, V to I, loads and hold switches, then the followers, left to right."""
-    cursor = left
-    taps = []
-
-    def step(drawn: v.Drawn, space: float = 1.0) -> v.Drawn:
-        nonlocal cursor
-        cursor = snap(drawn.box.right + space)
-        return drawn
-
-    taps.append(cursor)
-    cursor += 0.84
-    dio = step(mos(region, cursor, bottom, "nfet_01v8", 1, 0.6, [("dd", "cmc", "cmc"), ("cmc", "cmc", "dd"), ("dd", "cmc", "cmc")]))
-    off = step(mos(region, cursor, bottom, "nfet_01v8", 1, 0.5, [("cmc", "en_b", "VSS")]))
-    vi = step(mos(region, cursor, bottom, "nfet_01v8", 4, 0.5, [("lc", "x", "cmc"), ("cmc", "x", "lc")] * 2), 1.5)
-    lc = v.resistor_row(region.cell, snap(cursor + 0.2), snap(bottom + 0.2), 0.35, 3.35, 1)
-    region.collect({"lc": lc.pins["a"], "VSS": lc.pins["b"]})
-    step(lc, 1.5)
-    loads = step(mos(region, cursor, bottom, "nfet_01v8", 4, 1, v.arrange(
-        ["a", "b", "b", "a"], {"a": ("la", "g3", "g3"), "b": ("lb", "g3", "x")})))
-    hold = step(mos(region, cursor, bottom, "nfet_01v8", 2, 0.5, [("g3", "clamp", "x"), ("s", "clamp", "sref")]))
-    taps.append(cursor - 0.5)
-    cursor += 0.84
-    followers = step(mos(region, cursor, bottom, "nfet_01v8", 4, 0.5,
-                         [("wp", "zp", "VDD"), ("VDD", "zp", "wp")] * 2 + [("VDD", "vzref", "wref")]
-                         + [("wn", "zn", "VDD"), ("VDD", "zn", "wn")] * 2))
-    ptap(region, dio.box, "left")
-    ptap(region, hold.box, "right")
-    ptap(region, followers.box, "left")
-    ptap(region, followers.box, "right")
-    outline = db.DBox(dio.box)
-    for drawn in (off, vi, lc, loads, hold, followers):
-        outline += drawn.box
-    return outline
-
-
-def pmos_row(region: Region, left: float, bottom: float) -> db.DBox:
-    """Error pair in two wells of their own around the tails and the sink reference."""
-    cell_left = left + 0.84
-    eas = mos(region, cell_left, bottom, "pfet_01v8", 4, 1, [("ea", "s", "x"), ("x", "s", "ea")], gate="bottom")
+def pmos_row(region: Region, centre: float, bottom: float) -> db.DBox:
+    """Error pair in two wells of their own on either side of the tails and the sink reference."""
+    pair, tail, reference = 2 * 1 + 3 * 0.29 + 0.4, 8 + 2 * 0.29 + 0.4, 6 * 4 + 7 * 0.29 + 0.4
+    left = snap(centre - (2 * (TAP_SIDE + pair + WELL_GAP + tail) + reference) / 2)
+    eas = mos(region, left + TAP_SIDE, bottom, "pfet_01v8", 4, 1, [("ea", "s", "x"), ("x", "s", "ea")])
     ntap(region, eas.box, "left", "ea")
-    cursor = snap(eas.box.right + 1.5)
-    tla = mos(region, cursor, bottom, "pfet_01v8", 4, 8, [("ea", "vbp", "VDD")], gate="top")
+    tla = mos(region, snap(eas.box.right + WELL_GAP), bottom, "pfet_01v8", 4, 8, [("ea", "vbp", "VDD")], gate="top")
     ref = mos(region, snap(tla.box.right), bottom, "pfet_01v8", 4, 4, [("VDD", "vbp", "cmc"), ("cmc", "vbp", "VDD")] * 3, gate="top")
     tlb = mos(region, snap(ref.box.right), bottom, "pfet_01v8", 4, 8, [("VDD", "vbp", "eb")], gate="top")
-    well = db.DBox(tla.box.left, tla.box.bottom, tlb.box.right, tlb.box.top)
+    well = tla.box + tlb.box
     ntap(region, well, "top", "VDD")
-    ear = mos(region, snap(tlb.box.right + 1.5), bottom, "pfet_01v8", 4, 1, [("eb", "sref", "g3"), ("g3", "sref", "eb")], gate="bottom")
+    ear = mos(region, snap(tlb.box.right + WELL_GAP), bottom, "pfet_01v8", 4, 1, [("eb", "sref", "g3"), ("g3", "sref", "eb")])
     ntap(region, ear.box, "right", "eb")
-    return db.DBox(eas.box.left - 0.84, eas.box.bottom, ear.box.right + 0.84, well.top + 0.84)
+    return db.DBox(eas.box.left - TAP_SIDE, eas.box.bottom, ear.box.right + TAP_SIDE, well.top + TAP_SIDE)
+
+
+def aligned(x: float) -> float:
+    """The next origin of a w=0.35 row whose first head is centred on a via site."""
+    pitch = PITCH * VIA_LATTICE * v.DBU
+    return snap(x + (pitch / 2 - 0.175 - x) % pitch)
 
 
 # Region
@@ -415,59 +425,58 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     region = Region(layout)
     cell = region.cell
 
-    # integrator and resistor rows
-    cap = v.mim_cap(cell, 0.6, 0.6, 25, 25)
+    # resistor rows, with the integrator over the unit row
+    diode = diode_string(region, 0.2, 0.2)
+    units = resistors(region, aligned(diode.box.right + 1.2), 0.2)
+    last = units.pins["dummy"][-1].box.right
+    cap = v.mim_cap(cell, snap(last - 26.6), 0, 25, 25)
     plate = cap.pins["top"][0].box
-    bottom_tab = cap.pins["bottom"][0].box
-    pads = v.via_stack(cell, snap(bottom_tab.center().x), snap(bottom_tab.top - 0.6), "met2", "met3")
+    tab = cap.pins["bottom"][0].box
+    pads = v.via_stack(cell, snap(tab.center().x), snap(tab.top - 0.6), "met2", "met3")
     region.land("g3", "met2", pads["met2"])
-    stub = snap(plate.top + 0.2 + 2.2)
-    y_via = snap(plate.right - 1.0)
-    v.draw(cell, "met4", db.DBox(y_via - 0.5, plate.top - 1.0, y_via + 0.5, stub + 0.3))
-    pads = v.via_stack(cell, y_via, stub, "met2", "met4")
+    lift = snap(plate.top + 0.2 + CAPM_CLEARANCE)
+    x = snap(plate.left + 1.0)
+    v.draw(cell, "met4", db.DBox(x - 0.5, plate.top - 1.0, x + 0.5, lift + 0.3))
+    pads = v.via_stack(cell, x, lift, "met2", "met4")
     region.land("y", "met2", pads["met2"])
-    res = resistors(region, snap(cap.box.right + 2.2), 0.2)
-    dio = diode_string(region, 0.2, snap(stub + 2.5))
 
     # MOS rows
-    column = res.box.left
-    low = sinks(region, snap(res.box.right - 27.0 - 0.6), snap(res.box.top + 3.0))
-    middle = nmos_group(region, column, snap(low.box.top + 3.0))
-    top = snap(max(middle.top, dio.box.top) + 3.0)
-    high = pmos_row(region, snap((dio.box.left + res.box.right) / 2 - 29), top)
+    bias = bias_group(region, 0, snap(diode.box.top + 2.0))
+    outputs = output_group(region, 0, snap(max(lift + 0.8, bias.top + 2.5)))
+    width = units.box.right
+    pmos = pmos_row(region, width / 2, snap(outputs.top + 3.0))
 
-    # ports
-    ceiling = snap(high.top + 2.5)
+    # ports, ordered by where their nets are used
+    ceiling = snap(pmos.top + 2.5)
     used = {}
     for net in PORTS:
-        xs = [land.box.center().x for land in region.lands.get(net, [])]
+        xs = [land.box.center().x for land in region.lands[net]]
         used[net] = sum(xs) / len(xs)
     order = sorted(PORTS, key=used.get)
-    span = (res.box.right - dio.box.left - PORT_PITCH * (len(order) - 1)) / 2
+    first = snap((width - PORT_PITCH * (len(order) - 1)) / 2)
     ports = {}
     for index, net in enumerate(order):
-        x = snap(dio.box.left + span + index * PORT_PITCH)
+        x = snap(first + index * PORT_PITCH)
         box = v.draw(cell, "met2", db.DBox(x, ceiling - PORT, x + PORT, ceiling))
         v.pin(cell, "met2", box, net)
         region.land(net, "met2", box)
         ports[net] = box
 
-    # routing
+    # routing, power last
     area = cell.dbbox()
     router = Router(cell, db.DBox(area.left - 1, area.bottom - 1, area.right + 1, ceiling))
     for net, lands in region.lands.items():
         for land in lands:
             router.add(net, land.layer, land.box)
-    nets = sorted(router.lands, key=lambda net: (net in ("VSS", "VDD"), len(router.lands[net])))
     failed = []
-    for net in nets:
+    for net in sorted(router.lands, key=lambda net: (net in ("VSS", "VDD"), len(router.lands[net]))):
         try:
             router.route(net)
         except RuntimeError as error:
             failed.append(str(error))
     router.close_notches()
-    for message in failed:
-        print("unrouted", message)
+    if failed:
+        raise RuntimeError("unrouted: " + "; ".join(failed))
 
     # origin at the lower left corner
     area = cell.dbbox()
