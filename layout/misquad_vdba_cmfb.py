@@ -1,9 +1,10 @@
 """Layout of misquad_vdba_cmfb: the common-mode loop and the output followers of one VDBA.
 
 The devices are placed with the primitives of misquad_vdba: the resistor rows
-and the integrating capacitor at the bottom, the NMOS rows above them and the
-PMOS row under the ports. A maze router on a 0.25 um grid then joins the
-landing boxes of every net on met1 (vertical) and met2 (horizontal).
+at the bottom with the integrating capacitor over the unit row, two NMOS
+groups above them and the PMOS row under the ports. A maze router on a
+0.25 um grid then joins the landing boxes of every net on met1 (vertical) and
+met2 (horizontal).
 """
 
 import argparse
@@ -26,17 +27,17 @@ PAD = 320
 SPACE = 150             # m1.2 and m2.2 are 140
 VIA = 150
 VIA_SPACE = 170
-MIN_JOIN = 140         # a wire joins a shape along this much edge at least
+MIN_JOIN = 140          # a wire joins a shape along this much edge at least
 VIA_LATTICE = 2         # vias on every second node keep same-net cuts 0.35 apart
 STEP_COST = (1, 2)      # along and across the preferred direction
 VIA_COST = 4
-METAL1, METAL2 = 0, 1
+METAL1 = 0
 ROUTE_LAYERS = ("met1", "met2")
 
 PORT = 0.6
 WELL_GAP = 1.5          # separate nwells, 1.27 apart at least
 CAPM_CLEARANCE = 2.2    # capm to the met3 pad of the top-plate via, capm.11 asks 1.34
-UNIT_GAP = 0.35          # head pitch 0.7 leaves every head a via within 0.2 of its centre
+UNIT_GAP = 0.35         # head pitch 0.7 leaves every head a via within 0.2 of its centre
 PORT_PITCH = 2.5
 
 
@@ -55,8 +56,9 @@ class Router:
 
     def __init__(self, cell: db.Cell, area: db.DBox):
         self.cell = cell
-        self.x0 = v.nm(area.left) // PITCH * PITCH
-        self.y0 = v.nm(area.bottom) // PITCH * PITCH
+        site = PITCH * VIA_LATTICE
+        self.x0 = v.nm(area.left) // site * site
+        self.y0 = v.nm(area.bottom) // site * site
         self.nx = (v.nm(area.right) - self.x0) // PITCH + 1
         self.ny = (v.nm(area.top) - self.y0) // PITCH + 1
         shape = (2, self.nx, self.ny)
@@ -92,13 +94,12 @@ class Router:
         part = grid[window]
         grid[window] = np.where((part == 0) | (part == net), net, -1)
 
-    def add(self, net: str, name: str, box: db.DBox, terminal: bool = True) -> None:
-        """Register a met1 or met2 shape of net; a terminal is a box the net must reach."""
+    def add(self, net: str, name: str, box: db.DBox) -> None:
+        """Register a met1 or met2 box that net must reach."""
         level = ROUTE_LAYERS.index(name)
         shape = box.to_itype(v.DBU)
         self._shape(level, shape, self.net_id(net))
-        if terminal:
-            self.lands.setdefault(net, []).append((level, shape))
+        self.lands.setdefault(net, []).append((level, shape))
 
     def _shape(self, level: int, shape: db.Box, net: int) -> None:
         self.shapes.setdefault(net, []).append((level, shape))
@@ -224,27 +225,26 @@ class Router:
         return level, self.x0 + i * PITCH, self.y0 + j * PITCH
 
     def _draw(self, path: list[int], net: int) -> None:
+        """Wires along the straight runs of a path, and a via where it changes metal."""
         points = [self._centre(node) for node in path]
-        run = [points[0]]
-        for point in points[1:] + [None]:
-            if point is not None and point[0] == run[-1][0]:
-                straight = len(run) < 2 or (point[1] == run[0][1]) == (run[1][1] == run[0][1]) and \
-                    (point[2] == run[0][2]) == (run[1][2] == run[0][2])
-                if straight:
-                    run.append(point)
-                    continue
-            level = run[0][0]
-            xs, ys = [p[1] for p in run], [p[2] for p in run]
-            box = db.Box(min(xs) - WIRE // 2, min(ys) - WIRE // 2, max(xs) + WIRE // 2, max(ys) + WIRE // 2)
-            v.rect(self.cell, ROUTE_LAYERS[level], box.left, box.bottom, box.right, box.top)
-            self._shape(level, box, net)
-            if point is None:
-                break
-            if point[0] != level:
+        runs = [[points[0]]]
+        for previous, point in zip(points, points[1:]):
+            run = runs[-1]
+            if point[0] != previous[0]:
                 self._via(point[1], point[2], net)
-                run = [point]
+                runs.append([point])
+            elif len(run) > 1 and _heading(run[-2], previous) != _heading(previous, point):
+                runs.append([previous, point])
             else:
-                run = [run[-1], point]
+                run.append(point)
+        for run in runs:
+            if len(run) < 2:
+                continue
+            level = run[0][0]
+            xs, ys = [point[1] for point in run], [point[2] for point in run]
+            box = v.rect(self.cell, ROUTE_LAYERS[level], min(xs) - WIRE // 2, min(ys) - WIRE // 2,
+                         max(xs) + WIRE // 2, max(ys) + WIRE // 2)
+            self._shape(level, box, net)
 
     def _via(self, x: int, y: int, net: int) -> None:
         cut = v.rect(self.cell, "via", x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
@@ -254,6 +254,10 @@ class Router:
             self._shape(level, pad, net)
 
 
+def _heading(start: tuple[int, int, int], end: tuple[int, int, int]) -> tuple[bool, bool]:
+    return end[1] != start[1], end[2] != start[2]
+
+
 class Region:
     """The cell with its landing boxes, collected per net for the router."""
 
@@ -261,9 +265,8 @@ class Region:
         self.cell = layout.create_cell("misquad_vdba_cmfb")
         self.lands: dict[str, list[v.Land]] = {}
 
-    def collect(self, pins: dict[str, list[v.Land]], names: dict[str, str] | None = None) -> None:
+    def collect(self, pins: dict[str, list[v.Land]]) -> None:
         for net, lands in pins.items():
-            net = (names or {}).get(net, net)
             self.lands.setdefault(net, []).extend(land for land in lands if land.layer in ROUTE_LAYERS)
 
     def land(self, net: str, name: str, box: db.DBox) -> None:
@@ -397,10 +400,15 @@ def output_group(region: Region, left: float, bottom: float) -> db.DBox:
     return row.outline
 
 
+def across(l: float, fingers: int) -> float:
+    """Outline width of a row of fingers that share every diffusion."""
+    return fingers * l + (fingers + 1) * 0.29 + 0.4
+
+
 def pmos_row(region: Region, centre: float, bottom: float) -> db.DBox:
     """Error pair in two wells of their own on either side of the tails and the sink reference."""
-    pair, tail, reference = 2 * 1 + 3 * 0.29 + 0.4, 8 + 2 * 0.29 + 0.4, 6 * 4 + 7 * 0.29 + 0.4
-    left = snap(centre - (2 * (TAP_SIDE + pair + WELL_GAP + tail) + reference) / 2)
+    width = 2 * (TAP_SIDE + across(1, 2) + WELL_GAP + across(8, 1)) + across(4, 6)
+    left = snap(centre - width / 2)
     eas = mos(region, left + TAP_SIDE, bottom, "pfet_01v8", 4, 1, [("ea", "s", "x"), ("x", "s", "ea")])
     ntap(region, eas.box, "left", "ea")
     tla = mos(region, snap(eas.box.right + WELL_GAP), bottom, "pfet_01v8", 4, 8, [("ea", "vbp", "VDD")], gate="top")
@@ -429,7 +437,7 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     diode = diode_string(region, 0.2, 0.2)
     units = resistors(region, aligned(diode.box.right + 1.2), 0.2)
     last = units.pins["dummy"][-1].box.right
-    cap = v.mim_cap(cell, snap(last - 26.6), 0, 25, 25)
+    cap = v.mim_cap(cell, snap(last - 26.4), 0, 25, 25)
     plate = cap.pins["top"][0].box
     tab = cap.pins["bottom"][0].box
     pads = v.via_stack(cell, snap(tab.center().x), snap(tab.top - 0.6), "met2", "met3")
