@@ -9,14 +9,13 @@ met2 (horizontal).
 
 import argparse
 import heapq
-import sys
+from array import array
+from collections.abc import Iterator
 from pathlib import Path
 
 import klayout.db as db
-import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import misquad_vdba as v  # noqa: E402
+import misquad_vdba as v
 
 PORTS = ["zp", "zn", "wp", "wn", "vzref", "cmc", "clamp", "vbn", "vbp", "en_b", "VDD", "VSS"]
 
@@ -61,10 +60,11 @@ class Router:
         self.y0 = v.nm(area.bottom) // site * site
         self.nx = (v.nm(area.right) - self.x0) // PITCH + 1
         self.ny = (v.nm(area.top) - self.y0) // PITCH + 1
-        shape = (2, self.nx, self.ny)
-        self.near = np.zeros(shape, np.int32)
-        self.near_pad = np.zeros(shape, np.int32)
-        self.via_blocked = np.zeros((self.nx, self.ny), bool)
+        nodes = self.nx * self.ny
+        self.near = [array("i", [0]) * nodes for _ in ROUTE_LAYERS]
+        self.near_pad = [array("i", [0]) * nodes for _ in ROUTE_LAYERS]
+        self.via_blocked = bytearray(nodes)
+        self.sites = [i * self.ny + j for i in range(0, self.nx, VIA_LATTICE) for j in range(0, self.ny, VIA_LATTICE)]
         self.ids: dict[str, int] = {}
         self.lands: dict[str, list[tuple[int, db.Box]]] = {}
         self.shapes: dict[int, list[tuple[int, db.Box]]] = {}
@@ -90,9 +90,15 @@ class Router:
         inner = half - MIN_JOIN
         return [self._window(box, (half, inner), True), self._window(box, (inner, half), True)]
 
-    def _mark(self, grid: np.ndarray, window: tuple[slice, slice], net: int) -> None:
-        part = grid[window]
-        grid[window] = np.where((part == 0) | (part == net), net, -1)
+    def _nodes(self, window: tuple[slice, slice]) -> Iterator[int]:
+        columns, rows = window
+        for i in range(columns.start, columns.stop):
+            yield from range(i * self.ny + rows.start, i * self.ny + rows.stop)
+
+    def _mark(self, grid: array, window: tuple[slice, slice], net: int) -> None:
+        for index in self._nodes(window):
+            if grid[index] != net:
+                grid[index] = net if grid[index] == 0 else -1
 
     def add(self, net: str, name: str, box: db.DBox) -> None:
         """Register a met1 or met2 box that net must reach."""
@@ -107,29 +113,29 @@ class Router:
         self._mark(self.near_pad[level], self._window(shape, (PAD // 2 + SPACE,) * 2, False), net)
 
     def block_via(self, cut: db.Box) -> None:
-        self.via_blocked[self._window(cut, (VIA // 2 + VIA_SPACE,) * 2, False)] = True
+        for index in self._nodes(self._window(cut, (VIA // 2 + VIA_SPACE,) * 2, False)):
+            self.via_blocked[index] = 1
 
-    def _free(self, net: int) -> tuple[list[bool], list[bool]]:
-        wire = (self.near == 0) | (self.near == net)
-        pad = (self.near_pad == 0) | (self.near_pad == net)
-        via = pad[0] & pad[1] & ~self.via_blocked
-        lattice = np.zeros_like(via)
-        lattice[::VIA_LATTICE, ::VIA_LATTICE] = True
-        return wire.ravel().tolist(), (via & lattice & wire[0] & wire[1]).ravel().tolist()
+    def _free(self, net: int) -> tuple[list[bool], bytearray]:
+        """Nodes where net may lay a wire, on both metals in turn, and nodes where it may drop a via."""
+        wire = [value == 0 or value == net for grid in self.near for value in grid]
+        pads = [[value == 0 or value == net for value in grid] for grid in self.near_pad]
+        upper = self.nx * self.ny
+        via = bytearray(upper)
+        for index in self.sites:
+            if pads[0][index] and pads[1][index] and wire[index] and wire[upper + index] and not self.via_blocked[index]:
+                via[index] = 1
+        return wire, via
 
     def _touching(self, level: int, box: db.Box, free: list[bool]) -> set[int]:
-        nodes = set()
-        for columns, rows in self._windows(box, WIRE // 2):
-            for i in range(columns.start, columns.stop):
-                for j in range(rows.start, rows.stop):
-                    index = (level * self.nx + i) * self.ny + j
-                    if free[index]:
-                        nodes.add(index)
-        return nodes
+        offset = level * self.nx * self.ny
+        return {offset + index for window in self._windows(box, WIRE // 2) for index in self._nodes(window)
+                if free[offset + index]}
 
     def route(self, net: str) -> None:
         """Join every terminal of net into one tree, nearest terminal first."""
         number = self.ids[net]
+        # A net's own wires never take a node from it, so its free nodes are found once.
         free, via = self._free(number)
         lands = list(self.lands[net])
         targets = [(level, box, self._touching(level, box, free)) for level, box in lands]
@@ -147,7 +153,6 @@ class Router:
                 if path is None:
                     raise RuntimeError(f"{net}: no path to {ROUTE_LAYERS[level]} {v.um(box)}")
                 self._draw(path, number)
-                free, via = self._free(number)
                 tree.update(path)
             tree.update(goals)
             covered = covered + box
@@ -162,7 +167,7 @@ class Router:
         dy = max(covered.bottom - box.top, box.bottom - covered.top, 0)
         return dx + dy
 
-    def _search(self, tree: set[int], goals: set[int], box: db.Box, free: list[bool], via: list[bool]) -> list[int] | None:
+    def _search(self, tree: set[int], goals: set[int], box: db.Box, free: list[bool], via: bytearray) -> list[int] | None:
         nx, ny = self.nx, self.ny
         low_i, high_i = (box.left - self.x0) // PITCH, (box.right - self.x0) // PITCH
         low_j, high_j = (box.bottom - self.y0) // PITCH, (box.top - self.y0) // PITCH
