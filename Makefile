@@ -11,11 +11,13 @@ KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 CROSSINGS := slow_hot fast_hot_low_supply fast_cold_low_supply slow_low_passives fast_high_passives
 CROSSING_BENCHES := ac wake cmfb startup hd3
 
-.PHONY: all sim check test signoff crossings clean
+.PHONY: all sim check test signoff crossings picture clean
 
 PROBE_NETLIST := build/bench/misquad_probe.sp
+LAYOUT := build/layout/misquad_vdba.gds
+LAYOUT_SOURCES := $(wildcard layout/misquad_vdba*.py)
 
-all: $(CTRL_NETLIST) $(PROBE_NETLIST)
+all: $(CTRL_NETLIST) $(PROBE_NETLIST) $(LAYOUT)
 
 # control logic: synthesis to kit cells, then the generated SPICE netlist
 build/ctrl/misquad_ctrl.json: rtl/misquad_ctrl.sv flow/ctrl_synth.tcl
@@ -27,6 +29,14 @@ $(CTRL_NETLIST): build/ctrl/misquad_ctrl.json scripts/ctrl_spice.py
 # CM loop-break copy of the filter for the cmfb bench
 $(PROBE_NETLIST): spice/misquad.sp spice/misquad_vdba.sp spice/misquad_ota.sp scripts/probe_netlist.py
 	$(PYTHON) scripts/probe_netlist.py -o $@
+
+# the drawn VDBA cell, and its picture for the documents
+$(LAYOUT): $(LAYOUT_SOURCES)
+	$(PYTHON) layout/misquad_vdba.py -o $@
+
+doc/misquad_vdba.png: $(LAYOUT) layout/misquad_vdba_png.py
+	klayout -zz -r layout/misquad_vdba_png.py -rd gds=$(LAYOUT) -rd png=$@ \
+	  -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 # the main job: f0 and Q at each qsel setting, typical corner
 sim: all
@@ -57,6 +67,8 @@ crossings: all
 	  $(SIGNOFF) sim crossings/crossings.toml ac --corner slow_low_passives --samples 0 --at vincm=$$vincm; \
 	done > build/crossings/ac_input_cm.log 2>&1
 	@grep -hE "^[a-z0-9_]+ [a-z_]+( [a-z_]+=[0-9.]+)*:" build/crossings/*.log
+
+picture: doc/misquad_vdba.png
 
 check: test signoff
 

@@ -520,6 +520,77 @@ def tap(cell: db.Cell, x: float, y: float, length: float, kind: str = "p", verti
 
 # Test cell
 
+# Top cell
+
+PORTS = ("inp", "inn", "zp", "zn", "wp", "wn", "cmc", "cmc_ota", "vbn", "vbnt", "vbcn", "vbp",
+         "vbcp", "vzref", "en", "en_b", "clamp", "VDD", "VSS")
+OTA_NETS = {"inp": "inp", "inn": "inn", "outp": "zp", "outn": "zn", "cmc": "cmc_ota", "vbnt": "vbnt",
+            "vbcn": "vbcn", "vbp": "vbp", "vbcp": "vbcp", "VDD": "VDD", "VSS": "VSS"}
+REGION_GAP = 2.0
+TRACK_WIDTH = 0.5
+TRACK_PITCH = 0.8
+TRACK_CLEARANCE = 1.5
+
+
+def landings(ports: dict, rename: dict[str, str] | None, dx: float) -> dict[str, list[db.DBox]]:
+    found = {}
+    for net, boxes in ports.items():
+        boxes = boxes if isinstance(boxes, (list, tuple)) else [boxes]
+        name = rename[net] if rename else net
+        found.setdefault(name, []).extend(box.moved(dx, 0) for box in boxes)
+    return found
+
+
+def assemble(layout: db.Layout) -> db.Cell:
+    """Both regions side by side, the nets they share on met3 tracks above them."""
+    import misquad_vdba_cmfb
+    import misquad_vdba_ota
+
+    top = layout.create_cell("misquad_vdba")
+    ota, ota_ports = misquad_vdba_ota.draw(layout)
+    cmfb, cmfb_ports = misquad_vdba_cmfb.draw(layout)
+    ota_box = ota.dbbox()
+    cmfb_dx = ota_box.right + REGION_GAP - cmfb.dbbox().left
+    top.insert(db.DCellInstArray(ota.cell_index(), db.DTrans(0, 0)))
+    top.insert(db.DCellInstArray(cmfb.cell_index(), db.DTrans(cmfb_dx, 0)))
+
+    nets = landings(ota_ports, OTA_NETS, 0)
+    for net, boxes in landings(cmfb_ports, None, cmfb_dx).items():
+        nets.setdefault(net, []).extend(boxes)
+    unknown = set(nets) - set(PORTS)
+    if unknown:
+        raise ValueError(f"region ports outside the cell's port list: {sorted(unknown)}")
+
+    # shared nets on met3 tracks
+    ceiling = max(ota_box.top, cmfb.dbbox().top) + TRACK_CLEARANCE
+    shared = [net for net in PORTS if len(nets.get(net, [])) > 1]
+    for index, net in enumerate(shared):
+        y = ceiling + index * TRACK_PITCH
+        xs = [box.center().x for box in nets[net]]
+        left = min(xs) - 0.5
+        right = max(xs) + 0.5
+        track = draw(top, "met3", db.DBox(left, y, right, y + TRACK_WIDTH))
+        for box in nets[net]:
+            draw(top, "met2", db.DBox(box.left, box.top - 0.1, box.right, y + TRACK_WIDTH))
+            x = round(box.center().x / 0.005) * 0.005
+            via_stack(top, x, y + TRACK_WIDTH / 2, bottom="met2", top="met3")
+        pin(top, "met3", db.DBox(left, y, left + 0.5, y + TRACK_WIDTH), net)
+
+    # nets of one region keep their pin on that region's port box
+    for net in PORTS:
+        if net in shared:
+            continue
+        if net in nets:
+            box = nets[net][0]
+        else:
+            # a port that reaches no device, kept so the cell has the schematic's port list
+            y = ceiling + len(shared) * TRACK_PITCH
+            box = db.DBox(0.5, y, 1.0, y + 0.5)
+        draw(top, "met2", box)
+        pin(top, "met2", box, net)
+    return top
+
+
 def showcase(layout: db.Layout) -> db.Cell:
     """One of each primitive, side by side, until the placement of the cell replaces it."""
     cell = layout.create_cell("misquad_vdba")
@@ -542,10 +613,14 @@ def showcase(layout: db.Layout) -> db.Cell:
 def main() -> None:
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("-o", "--output", default="build/layout/misquad_vdba.gds")
+    parser.add_argument("--showcase", action="store_true", help="one of each primitive instead of the cell")
     arguments = parser.parse_args()
     layout = db.Layout()
     layout.dbu = DBU
-    showcase(layout)
+    if arguments.showcase:
+        showcase(layout)
+    else:
+        assemble(layout)
     Path(arguments.output).parent.mkdir(parents=True, exist_ok=True)
     layout.write(arguments.output)
 

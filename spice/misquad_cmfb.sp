@@ -77,9 +77,6 @@ xr_z7 r_z_6 r_z_7 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
 xr_z8 r_z_7 y VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
 xc_int y g3 sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.27 pF, smallest allowed unit
 
-* estimated wire loads: bottom plate of xc_int, 625 um2 of met3 at about
-* 0.02 fF/um2 to substrate, plus its route
-cw_g3 g3 VSS 15f
 
 * sink gate
 * The diode carries 10.5 uA through the same 0.43 V of degeneration as the

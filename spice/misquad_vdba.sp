@@ -3,20 +3,12 @@
 .include misquad_cmfb.sp
 .include misquad_follower.sp
 * cmc and cmc_ota are joined at the level above, so a CM loop-break source can
-* sit between them outside the cell.
+* sit between them outside the cell. The cell is drawn, and its extraction
+* carries the wiring capacitance, so no estimated wire load stands here.
 .subckt misquad_vdba inp inn zp zn wp wn cmc cmc_ota vbn vbnt vbcn vbp vbcp vzref en en_b clamp VDD VSS
 
 xota inp inn zp zn cmc_ota vbnt vbcn vbp vbcp VDD VSS misquad_ota
 xcmfb wp wn vzref cmc clamp vbn vbcn vbp vbcp en en_b VDD VSS misquad_cmfb
 xfol zp zn wp wn vbn VDD VSS misquad_follower
-
-* estimated wire loads, at 0.1 fF per um of metal2 over the expected route lengths
-cw_inp inp VSS 10f
-cw_inn inn VSS 10f
-cw_zp zp VSS 15f
-cw_zn zn VSS 15f
-cw_wp wp VSS 10f
-cw_wn wn VSS 10f
-cw_cmc cmc VSS 10f
 
 .ends misquad_vdba
