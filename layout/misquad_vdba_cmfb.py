@@ -1,499 +1,411 @@
 """Layout of misquad_vdba_cmfb: the common-mode loop and the output followers of one VDBA.
 
-The devices are placed with the primitives of misquad_vdba: the resistor rows
-at the bottom with the integrating capacitor over the unit row, two NMOS
-groups above them and the PMOS row under the ports. A maze router on a
-0.25 um grid then joins the landing boxes of every net on met1 (vertical) and
-met2 (horizontal).
+The resistor rows lie along the bottom with the integrating capacitor over the
+unit row, and the bias devices stand over the diode string. The loads, sinks
+and followers share one NMOS row above them, and the error pair with its tails
+sits in a PMOS row under the ports. Nets run on met2 tracks in the channels
+between the rows and climb met1 trunks at the left and right edges, which
+carry the ports at the top.
 """
 
 import argparse
-import heapq
-from array import array
-from collections.abc import Iterator
+import sys
 from pathlib import Path
 
 import klayout.db as db
 
-import misquad_vdba as v
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import misquad_vdba as v  # noqa: E402
 
+NAME = "misquad_vdba_cmfb"
 PORTS = ["zp", "zn", "wp", "wn", "vzref", "cmc", "clamp", "vbn", "vbp", "en_b", "VDD", "VSS"]
 
-# router, nm
-PITCH = 250
-WIRE = 200
-PAD = 320
-SPACE = 150             # m1.2 and m2.2 are 140
-VIA = 150
-VIA_SPACE = 170
-MIN_JOIN = 140          # a wire joins a shape along this much edge at least
-VIA_LATTICE = 2         # vias on every second node keep same-net cuts 0.35 apart
-STEP_COST = (1, 2)      # along and across the preferred direction
-VIA_COST = 4
-METAL1 = 0
-ROUTE_LAYERS = ("met1", "met2")
+# Routing, um
+SPACE = 0.14
+TRACK = 0.30
+PITCH = 0.60
+VIA = 0.15
+VIA_REACH = 0.16        # via centre to the end of a wire, with via.5a and m2.5
+TRUNK = 0.32
+TRUNK_PITCH = 0.80
+MARGIN = 0.50
+PORT_WIDTH = 0.50
+PORT_HEIGHT = 0.80
+HEAD_LEVEL = 0.35       # first jumper over a resistor head, from its end
+HEAD_PITCH = 0.50       # four jumpers within the 2.16 um head
 
-PORT = 0.6
 WELL_GAP = 1.5          # separate nwells, 1.27 apart at least
-CAPM_CLEARANCE = 2.2    # capm to the met3 pad of the top-plate via, capm.11 asks 1.34
-UNIT_GAP = 0.35         # head pitch 0.7 leaves every head a via within 0.2 of its centre
-PORT_PITCH = 2.5
+CAPM_CLEARANCE = 1.6    # plate edge to the lifted top-plate via, whose met3 pad capm.11 keeps 1.34 from capm
+UNIT_GAP = 0.35
+TAP_SIDE = 0.84
+GATE_REACH = {"bottom": 0.645, "top": 0.26}
+
+LEFT_TRUNKS = ("VSS", "cmc", "en_b", "clamp", "vbn", "vbp", "x", "s", "ea")
+RIGHT_TRUNKS = ("eb", "sref", "g3", "wp", "wn", "vzref", "zp", "zn", "VDD")
 
 
 def snap(value: float) -> float:
     return round(round(value / 0.005) * 0.005, 3)
 
 
-class Router:
-    """Grid maze router on met1 and met2 between the landing boxes of each net.
+class Board:
+    """The cell with every met1 and met2 shape by net, so that a wire of one net never comes near another."""
 
-    Every drawn met1 and met2 shape is registered with its net. A node is free
-    for a net when its wire, or its via pad, keeps the spacing to every shape
-    of another net. Gaps that a route leaves against shapes of its own net are
-    filled at the end.
-    """
-
-    def __init__(self, cell: db.Cell, area: db.DBox):
+    def __init__(self, cell: db.Cell):
         self.cell = cell
-        site = PITCH * VIA_LATTICE
-        self.x0 = v.nm(area.left) // site * site
-        self.y0 = v.nm(area.bottom) // site * site
-        self.nx = (v.nm(area.right) - self.x0) // PITCH + 1
-        self.ny = (v.nm(area.top) - self.y0) // PITCH + 1
-        nodes = self.nx * self.ny
-        self.near = [array("i", [0]) * nodes for _ in ROUTE_LAYERS]
-        self.near_pad = [array("i", [0]) * nodes for _ in ROUTE_LAYERS]
-        self.via_blocked = bytearray(nodes)
-        self.sites = [i * self.ny + j for i in range(0, self.nx, VIA_LATTICE) for j in range(0, self.ny, VIA_LATTICE)]
-        self.ids: dict[str, int] = {}
-        self.lands: dict[str, list[tuple[int, db.Box]]] = {}
-        self.shapes: dict[int, list[tuple[int, db.Box]]] = {}
+        self.shapes: dict[str, list[tuple[db.DBox, str]]] = {"met1": [], "met2": []}
+        self.vias: list[db.DPoint] = []
 
-    def net_id(self, net: str) -> int:
-        return self.ids.setdefault(net, len(self.ids) + 1)
+    def know(self, pins: dict[str, list[v.Land]], names: dict[str, str] | None = None) -> None:
+        for net, lands in pins.items():
+            for land in lands:
+                if land.layer in self.shapes:
+                    self.shapes[land.layer].append((land.box, (names or {}).get(net, net)))
 
-    def _span(self, low: int, high: int, origin: int, count: int, reach: int, closed: bool) -> slice:
-        if closed:
-            first = -((origin - low + reach) // PITCH)
-            last = (high + reach - origin) // PITCH
-        else:
-            first = (low - reach - origin) // PITCH + 1
-            last = -((origin - high - reach) // PITCH) - 1
-        return slice(max(first, 0), min(last, count - 1) + 1)
-
-    def _window(self, box: db.Box, reach: tuple[int, int], closed: bool) -> tuple[slice, slice]:
-        return (self._span(box.left, box.right, self.x0, self.nx, reach[0], closed),
-                self._span(box.bottom, box.top, self.y0, self.ny, reach[1], closed))
-
-    def _windows(self, box: db.Box, half: int) -> list[tuple[slice, slice]]:
-        """Nodes whose wire or pad of half width joins box along an edge of 0.14 at least, without a neck."""
-        inner = half - MIN_JOIN
-        return [self._window(box, (half, inner), True), self._window(box, (inner, half), True)]
-
-    def _nodes(self, window: tuple[slice, slice]) -> Iterator[int]:
-        columns, rows = window
-        for i in range(columns.start, columns.stop):
-            yield from range(i * self.ny + rows.start, i * self.ny + rows.stop)
-
-    def _mark(self, grid: array, window: tuple[slice, slice], net: int) -> None:
-        for index in self._nodes(window):
-            if grid[index] != net:
-                grid[index] = net if grid[index] == 0 else -1
-
-    def add(self, net: str, name: str, box: db.DBox) -> None:
-        """Register a met1 or met2 box that net must reach."""
-        level = ROUTE_LAYERS.index(name)
-        shape = box.to_itype(v.DBU)
-        self._shape(level, shape, self.net_id(net))
-        self.lands.setdefault(net, []).append((level, shape))
-
-    def _shape(self, level: int, shape: db.Box, net: int) -> None:
-        self.shapes.setdefault(net, []).append((level, shape))
-        self._mark(self.near[level], self._window(shape, (WIRE // 2 + SPACE,) * 2, False), net)
-        self._mark(self.near_pad[level], self._window(shape, (PAD // 2 + SPACE,) * 2, False), net)
-
-    def block_via(self, cut: db.Box) -> None:
-        for index in self._nodes(self._window(cut, (VIA // 2 + VIA_SPACE,) * 2, False)):
-            self.via_blocked[index] = 1
-
-    def _free(self, net: int) -> tuple[list[bool], bytearray]:
-        """Nodes where net may lay a wire, on both metals in turn, and nodes where it may drop a via."""
-        wire = [value == 0 or value == net for grid in self.near for value in grid]
-        pads = [[value == 0 or value == net for value in grid] for grid in self.near_pad]
-        upper = self.nx * self.ny
-        via = bytearray(upper)
-        for index in self.sites:
-            if pads[0][index] and pads[1][index] and wire[index] and wire[upper + index] and not self.via_blocked[index]:
-                via[index] = 1
-        return wire, via
-
-    def _touching(self, level: int, box: db.Box, free: list[bool]) -> set[int]:
-        offset = level * self.nx * self.ny
-        return {offset + index for window in self._windows(box, WIRE // 2) for index in self._nodes(window)
-                if free[offset + index]}
-
-    def route(self, net: str) -> None:
-        """Join every terminal of net into one tree, nearest terminal first."""
-        number = self.ids[net]
-        # A net's own wires never take a node from it, so its free nodes are found once.
-        free, via = self._free(number)
-        lands = list(self.lands[net])
-        targets = [(level, box, self._touching(level, box, free)) for level, box in lands]
-        for level, box, nodes in targets:
-            if not nodes:
-                raise RuntimeError(f"{net}: no free node on {ROUTE_LAYERS[level]} {v.um(box)}")
-        tree = set(targets[0][2])
-        covered = targets[0][1]
-        waiting = targets[1:]
-        while waiting:
-            waiting.sort(key=lambda target: self._gap(covered, target[1]))
-            level, box, goals = waiting.pop(0)
-            if not goals & tree:
-                path = self._search(tree, goals, box, free, via)
-                if path is None:
-                    raise RuntimeError(f"{net}: no path to {ROUTE_LAYERS[level]} {v.um(box)}")
-                self._draw(path, number)
-                tree.update(path)
-            tree.update(goals)
-            covered = covered + box
-            for other in list(waiting):
-                if other[2] & tree:
-                    waiting.remove(other)
-                    tree.update(other[2])
-
-    @staticmethod
-    def _gap(covered: db.Box, box: db.Box) -> int:
-        dx = max(covered.left - box.right, box.left - covered.right, 0)
-        dy = max(covered.bottom - box.top, box.bottom - covered.top, 0)
-        return dx + dy
-
-    def _search(self, tree: set[int], goals: set[int], box: db.Box, free: list[bool], via: bytearray) -> list[int] | None:
-        nx, ny = self.nx, self.ny
-        low_i, high_i = (box.left - self.x0) // PITCH, (box.right - self.x0) // PITCH
-        low_j, high_j = (box.bottom - self.y0) // PITCH, (box.top - self.y0) // PITCH
-
-        def estimate(index: int) -> int:
-            rest, j = divmod(index, ny)
-            i = rest % nx
-            return max(low_i - i, i - high_i, 0) + max(low_j - j, j - high_j, 0)
-
-        cost = {node: 0 for node in tree}
-        parent = {node: -1 for node in tree}
-        heap = [(estimate(node), 0, node) for node in tree]
-        heapq.heapify(heap)
-        while heap:
-            _, spent, node = heapq.heappop(heap)
-            if spent > cost[node]:
+    def clash(self, layer: str, box: db.DBox, net: str) -> tuple[db.DBox, str] | None:
+        for other, owner in self.shapes[layer]:
+            dx = max(other.left - box.right, box.left - other.right)
+            dy = max(other.bottom - box.top, box.bottom - other.top)
+            if owner == net and dx < 1e-6 and dy < 1e-6:
                 continue
-            if node in goals:
-                path = []
-                while node != -1:
-                    path.append(node)
-                    node = parent[node]
-                return path[::-1]
-            rest, j = divmod(node, ny)
-            level, i = divmod(rest, nx)
-            along, across = STEP_COST
-            steps = []
-            if i > 0:
-                steps.append((node - ny, across if level == METAL1 else along))
-            if i < nx - 1:
-                steps.append((node + ny, across if level == METAL1 else along))
-            if j > 0:
-                steps.append((node - 1, along if level == METAL1 else across))
-            if j < ny - 1:
-                steps.append((node + 1, along if level == METAL1 else across))
-            if via[i * ny + j]:
-                steps.append((node + (nx * ny if level == METAL1 else -nx * ny), VIA_COST))
-            for following, step in steps:
-                if not free[following]:
-                    continue
-                total = spent + step
-                if total < cost.get(following, 1 << 30):
-                    cost[following] = total
-                    parent[following] = node
-                    heapq.heappush(heap, (total + estimate(following), total, following))
+            if dx < SPACE - 1e-6 and dy < SPACE - 1e-6:
+                return other, owner
         return None
 
-    def close_notches(self) -> None:
-        """Fill the gaps under the spacing rule that a route leaves against its own net's shapes."""
-        half = SPACE // 2
-        for shapes in self.shapes.values():
-            for level, name in enumerate(ROUTE_LAYERS):
-                metal = db.Region([box for shape_level, box in shapes if shape_level == level])
-                filled = metal.sized(half).sized(-half) - metal
-                self.cell.shapes(v.layer(self.cell, name)).insert(filled)
+    def box(self, layer: str, box: db.DBox, net: str) -> db.DBox:
+        box = db.DBox(snap(box.left), snap(box.bottom), snap(box.right), snap(box.top))
+        found = self.clash(layer, box, net)
+        if found is not None:
+            raise ValueError(f"{net} on {layer} at {box} runs into {found[1]} at {found[0]}")
+        self.shapes[layer].append((box, net))
+        return v.draw(self.cell, layer, box)
 
-    def _centre(self, node: int) -> tuple[int, int, int]:
-        rest, j = divmod(node, self.ny)
-        level, i = divmod(rest, self.nx)
-        return level, self.x0 + i * PITCH, self.y0 + j * PITCH
+    def via(self, x: float, y: float) -> None:
+        """A via1 cut at (x, y), left out where another cut already joins the same wires."""
+        if any(abs(point.x - x) < VIA + 0.17 and abs(point.y - y) < VIA + 0.17 for point in self.vias):
+            return
+        self.vias.append(db.DPoint(x, y))
+        half = VIA / 2
+        v.draw(self.cell, "via", db.DBox(snap(x - half), snap(y - half), snap(x + half), snap(y + half)))
 
-    def _draw(self, path: list[int], net: int) -> None:
-        """Wires along the straight runs of a path, and a via where it changes metal."""
-        points = [self._centre(node) for node in path]
-        runs = [[points[0]]]
-        for previous, point in zip(points, points[1:]):
-            run = runs[-1]
-            if point[0] != previous[0]:
-                self._via(point[1], point[2], net)
-                runs.append([point])
-            elif len(run) > 1 and _heading(run[-2], previous) != _heading(previous, point):
-                runs.append([previous, point])
-            else:
-                run.append(point)
-        for run in runs:
-            if len(run) < 2:
-                continue
-            level = run[0][0]
-            xs, ys = [point[1] for point in run], [point[2] for point in run]
-            box = v.rect(self.cell, ROUTE_LAYERS[level], min(xs) - WIRE // 2, min(ys) - WIRE // 2,
-                         max(xs) + WIRE // 2, max(ys) + WIRE // 2)
-            self._shape(level, box, net)
+    def track(self, net: str, y: float, xs: list[float]) -> db.DBox:
+        """A met2 track at y with a via at each x."""
+        for x in xs:
+            self.via(x, y)
+        return self.box("met2", db.DBox(min(xs) - VIA_REACH, y - TRACK / 2, max(xs) + VIA_REACH, y + TRACK / 2), net)
 
-    def _via(self, x: int, y: int, net: int) -> None:
-        cut = v.rect(self.cell, "via", x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
-        self.block_via(cut)
-        for level, name in enumerate(ROUTE_LAYERS):
-            pad = v.rect(self.cell, name, x - PAD // 2, y - PAD // 2, x + PAD // 2, y + PAD // 2)
-            self._shape(level, pad, net)
+    def column(self, net: str, x: float, low: float, high: float, width: float = TRUNK) -> db.DBox:
+        return self.box("met1", db.DBox(x - width / 2, low, x + width / 2, high), net)
+
+    def reach(self, net: str, land: db.DBox, y: float) -> float:
+        """Stretch a met1 land up or down to a track at y, a gate bar by a stub at its middle; returns the via position."""
+        x = snap(land.center().x)
+        left, right = (x - TRUNK / 2, x + TRUNK / 2) if land.width() > 2 * TRUNK else (land.left, land.right)
+        self.box("met1", db.DBox(left, min(land.bottom, y - VIA_REACH), right, max(land.top, y + VIA_REACH)), net)
+        return x
 
 
-def _heading(start: tuple[int, int, int], end: tuple[int, int, int]) -> tuple[bool, bool]:
-    return end[1] != start[1], end[2] != start[2]
+# Device lands
+
+def strips(drawn: v.Drawn, net: str) -> list[db.DBox]:
+    return sorted((land.box for land in drawn.pins.get(net, []) if land.layer == "met1"
+                   and abs(land.box.width() - v.STRIP * v.DBU) < 1e-6), key=lambda box: box.left)
 
 
-class Region:
-    """The cell with its landing boxes, collected per net for the router."""
+def bars(drawn: v.Drawn, net: str) -> list[db.DBox]:
+    return [land.box for land in drawn.pins.get(net, []) if land.layer == "met1"
+            and abs(land.box.height() - v.HEAD_MET1 * v.DBU) < 1e-6]
 
-    def __init__(self, layout: db.Layout):
-        self.cell = layout.create_cell("misquad_vdba_cmfb")
-        self.lands: dict[str, list[v.Land]] = {}
 
-    def collect(self, pins: dict[str, list[v.Land]]) -> None:
-        for net, lands in pins.items():
-            self.lands.setdefault(net, []).extend(land for land in lands if land.layer in ROUTE_LAYERS)
-
-    def land(self, net: str, name: str, box: db.DBox) -> None:
-        self.lands.setdefault(net, []).append(v.Land(name, box))
+def centres(boxes: list[db.DBox]) -> list[float]:
+    return [snap(box.center().x) for box in boxes]
 
 
 # Resistor chains
 
-def chain(heads: list[tuple[v.Land, v.Land]], start: str, end: str, node: str) -> dict[str, list[v.Land]]:
-    """Nets of the heads of a series chain whose first segment enters at its top head.
-
-    heads lists (bottom, top) per segment in chain order; links alternate
-    between the bottom and the top heads, so that the chain ends at the top for
-    an even count and at the bottom for an odd one.
-    """
-    pins: dict[str, list[v.Land]] = {}
-    count = len(heads)
-    for index, (bottom, top) in enumerate(heads):
-        entry, exit_ = (top, bottom) if index % 2 == 0 else (bottom, top)
-        entry_net = start if index == 0 else f"{node}_{index}"
-        exit_net = end if index == count - 1 else f"{node}_{index + 1}"
-        pins.setdefault(entry_net, []).append(entry)
-        pins.setdefault(exit_net, []).append(exit_)
-    return pins
+def head_level(head: db.DBox, level: int) -> float:
+    return snap(head.bottom + HEAD_LEVEL + level * HEAD_PITCH)
 
 
-def resistors(region: Region, x: float, y: float) -> v.Drawn:
-    """The row of w=0.35 units: PI zero, loads, bridge, then sense and reference."""
-    zero, loads, bridge, sense = 8, 8, 10, 16
-    row = v.resistor_row(region.cell, x, y, 0.35, 20.64, zero + loads + bridge + sense, dummies=1, gap=UNIT_GAP)
-    heads = list(zip(row.pins["a"], row.pins["b"]))
-    region.collect({"VSS": row.pins["dummy"]})
-    start = 0
-    region.collect(chain(heads[start:start + zero], "x", "y", "r_z"))
-    start += zero
-    region.collect(chain(heads[start:start + loads:2], "la", "VSS", "r_la"))
-    region.collect(chain(heads[start + 1:start + loads:2], "lb", "VSS", "r_lb"))
-    start += loads
-    region.collect(chain(heads[start:start + bridge:2], "ea", "em", "r_ea"))
-    region.collect(chain(heads[start + 1:start + bridge:2], "eb", "em", "r_eb"))
-    start += bridge
-    for offset, (first, last, node) in enumerate((("wp", "s", "r_senp"), ("wn", "s", "r_senn"),
-                                                   ("wref", "sref", "r_refa"), ("wref", "sref", "r_refb"))):
-        region.collect(chain(heads[start + offset:start + sense:4], first, last, node))
-    return row
+def link(board: Board, heads: list[db.DBox], first: int, second: int, net: str, level: int) -> None:
+    """Join two heads of one side: met1 between neighbours, else a met2 jumper at level over the heads between."""
+    left, right = sorted((heads[first], heads[second]), key=lambda box: box.left)
+    if abs(first - second) == 1:
+        board.box("met1", db.DBox(left.right, left.bottom, right.left, left.top), net)
+        return
+    board.track(net, head_level(left, level), [snap(left.center().x), snap(right.center().x)])
 
 
-def diode_string(region: Region, x: float, y: float) -> v.Drawn:
-    row = v.resistor_row(region.cell, x, y, 1.41, 10.58, 15, dummies=1, gap=0.3)
-    region.collect({"VSS": row.pins["dummy"]})
-    region.collect(chain(list(zip(row.pins["a"], row.pins["b"])), "dd", "VSS", "r_dio"))
-    return row
+def chain(board: Board, row: v.Drawn, order: list[int], nodes: list[str], level: int = 0) -> None:
+    """Segments of row in series in order, entering at the top head of the first; nodes name the heads from first to last."""
+    heads = {"bottom": [land.box for land in row.pins["a"]], "top": [land.box for land in row.pins["b"]]}
+    other = {"bottom": "top", "top": "bottom"}
+    side = "top"
+    for step, index in enumerate(order):
+        board.shapes["met1"].append((heads[side][index], nodes[step]))
+        board.shapes["met1"].append((heads[other[side]][index], nodes[step + 1]))
+        side = other[side]
+    side = "bottom"
+    for step in range(len(order) - 1):
+        link(board, heads[side], order[step], order[step + 1], nodes[step + 1], level)
+        side = other[side]
+
+
+def nodes(start: str, end: str, name: str, count: int) -> list[str]:
+    return [start] + [f"{name}_{index}" for index in range(1, count)] + [end]
 
 
 # MOS rows
 
-GATE_REACH = {"bottom": 0.645, "top": 0.26, "both": 0.645}
-TAP_SIDE = 0.84
-
-
-def mos(region: Region, left: float, bottom: float, model: str, w: float, l: float,
-        fingers: list[tuple[str, str, str]], gate: str = "bottom") -> v.Drawn:
+def mos(board: Board, left: float, bottom: float, model: str, w: float, l: float,
+        fingers: list[tuple[str, str, str]], gate: str = "top") -> v.Drawn:
     """A mos_row placed by the lower left corner of its outline."""
-    drawn = v.mos_row(region.cell, snap(left + 0.2), snap(bottom + GATE_REACH[gate]), model, w, l, fingers, gate)
-    region.collect(drawn.pins)
+    drawn = v.mos_row(board.cell, snap(left + 0.2), snap(bottom + GATE_REACH[gate]), model, w, l, fingers, gate)
+    board.know(drawn.pins)
     return drawn
 
 
-def ptap(region: Region, box: db.DBox, side: str) -> None:
-    """A substrate tap along the left or right side of an NMOS outline, outlines touching."""
+def ptap(board: Board, box: db.DBox, side: str) -> db.DBox:
+    """A substrate tap along the left or right side of an NMOS outline, outlines touching; returns its met1."""
     x = box.left - 0.125 - 0.34 if side == "left" else box.right + 0.125
-    drawn = v.tap(region.cell, snap(x), snap(box.bottom + 0.6), snap(box.height() - 0.725), vertical=True)
-    region.collect({"VSS": drawn.pins["tap"]})
+    drawn = v.tap(board.cell, snap(x), snap(box.bottom + 0.6), snap(box.height() - 0.725), vertical=True)
+    board.know(drawn.pins, {"tap": "VSS"})
+    return drawn.pins["tap"][0].box
 
 
-def ntap(region: Region, box: db.DBox, side: str, net: str) -> None:
-    """An nwell tap along one side of a PMOS outline, its well merged with the row's."""
+def ntap(board: Board, box: db.DBox, side: str, net: str) -> db.DBox:
+    """An nwell tap along one side of a PMOS outline, its well merged with the row's; returns its met1."""
     if side in ("left", "right"):
         x = box.left - 0.25 - 0.34 if side == "left" else box.right + 0.25
-        drawn = v.tap(region.cell, snap(x), snap(box.bottom + 0.25), snap(box.height() - 0.5), kind="n", vertical=True)
+        drawn = v.tap(board.cell, snap(x), snap(box.bottom + 0.25), snap(box.height() - 0.5), kind="n", vertical=True)
     else:
-        drawn = v.tap(region.cell, snap(box.left + 0.25), snap(box.top + 0.25), snap(box.width() - 0.5), kind="n")
-    region.collect({net: drawn.pins["tap"]})
+        drawn = v.tap(board.cell, snap(box.left + 0.25), snap(box.top + 0.25), snap(box.width() - 0.5), kind="n")
+    board.know(drawn.pins, {"tap": net})
+    return drawn.pins["tap"][0].box
 
 
 class Row:
     """NMOS groups placed left to right, each between substrate taps."""
 
-    def __init__(self, region: Region, left: float, bottom: float):
-        self.region = region
+    def __init__(self, board: Board, left: float, bottom: float):
+        self.board = board
         self.cursor = left + TAP_SIDE
         self.bottom = bottom
-        self.outline = db.DBox()
+        self.taps: list[db.DBox] = []
+        self.right = left
 
     def group(self, devices: list[tuple], space: float = 1.0) -> list[v.Drawn]:
         placed = []
-        for model, w, l, fingers, gate in devices:
-            drawn = mos(self.region, self.cursor, self.bottom, model, w, l, fingers, gate)
+        for model, w, l, fingers in devices:
+            drawn = mos(self.board, self.cursor, self.bottom, model, w, l, fingers)
             placed.append(drawn)
             self.cursor = snap(drawn.box.right + space)
-        ptap(self.region, placed[0].box, "left")
-        ptap(self.region, placed[-1].box, "right")
-        self.cursor = snap(placed[-1].box.right + 2 * TAP_SIDE + 0.3)
-        for drawn in placed:
-            self.outline += drawn.box
+        self.taps += [ptap(self.board, placed[0].box, "left"), ptap(self.board, placed[-1].box, "right")]
+        self.right = snap(placed[-1].box.right + TAP_SIDE)
+        self.cursor = snap(self.right + 0.3 + TAP_SIDE)
         return placed
-
-
-def bias_group(region: Region, left: float, bottom: float) -> db.DBox:
-    """Diode with its power-down switch, and the V to I device with its source resistor."""
-    row = Row(region, left, bottom)
-    row.group([("nfet_01v8", 1, 0.6, [("dd", "cmc", "cmc"), ("cmc", "cmc", "dd"), ("dd", "cmc", "cmc")], "top"),
-               ("nfet_01v8", 1, 0.5, [("cmc", "en_b", "VSS")], "top"),
-               ("nfet_01v8", 4, 0.5, [("lc", "x", "cmc"), ("cmc", "x", "lc")] * 2, "top")])
-    lc = v.resistor_row(region.cell, snap(row.cursor + 0.5), snap(bottom + 0.2), 0.35, 3.35, 1)
-    region.collect({"lc": lc.pins["a"], "VSS": lc.pins["b"]})
-    return row.outline + lc.box
-
-
-def output_group(region: Region, left: float, bottom: float) -> db.DBox:
-    """Loads and hold switches, the sinks on vbn, and the followers with the replica between them."""
-    row = Row(region, left, bottom)
-    row.group([("nfet_01v8", 4, 1, v.arrange(["a", "b", "b", "a"], {"a": ("la", "g3", "g3"), "b": ("lb", "g3", "x")}), "top"),
-               ("nfet_01v8", 2, 0.5, [("g3", "clamp", "x"), ("s", "clamp", "sref")], "top")])
-    row.group([("nfet_01v8", 2, 4, v.arrange(
-        ["p1", "p2", "shs", "shr", "n2", "n1"],
-        {"p1": ("VSS", "vbn", "wp"), "p2": ("VSS", "vbn", "wp"), "shs": ("VSS", "vbn", "s"),
-         "shr": ("VSS", "vbn", "sref"), "n2": ("VSS", "vbn", "wn"), "n1": ("VSS", "vbn", "wn")}), "top")])
-    row.group([("nfet_01v8", 4, 0.5, [("wp", "zp", "VDD"), ("VDD", "zp", "wp")] * 2 + [("VDD", "vzref", "wref")]
-                + [("wn", "zn", "VDD"), ("VDD", "zn", "wn")] * 2, "top")])
-    return row.outline
-
-
-def across(l: float, fingers: int) -> float:
-    """Outline width of a row of fingers that share every diffusion."""
-    return fingers * l + (fingers + 1) * 0.29 + 0.4
-
-
-def pmos_row(region: Region, centre: float, bottom: float) -> db.DBox:
-    """Error pair in two wells of their own on either side of the tails and the sink reference."""
-    width = 2 * (TAP_SIDE + across(1, 2) + WELL_GAP + across(8, 1)) + across(4, 6)
-    left = snap(centre - width / 2)
-    eas = mos(region, left + TAP_SIDE, bottom, "pfet_01v8", 4, 1, [("ea", "s", "x"), ("x", "s", "ea")])
-    ntap(region, eas.box, "left", "ea")
-    tla = mos(region, snap(eas.box.right + WELL_GAP), bottom, "pfet_01v8", 4, 8, [("ea", "vbp", "VDD")], gate="top")
-    ref = mos(region, snap(tla.box.right), bottom, "pfet_01v8", 4, 4, [("VDD", "vbp", "cmc"), ("cmc", "vbp", "VDD")] * 3, gate="top")
-    tlb = mos(region, snap(ref.box.right), bottom, "pfet_01v8", 4, 8, [("VDD", "vbp", "eb")], gate="top")
-    well = tla.box + tlb.box
-    ntap(region, well, "top", "VDD")
-    ear = mos(region, snap(tlb.box.right + WELL_GAP), bottom, "pfet_01v8", 4, 1, [("eb", "sref", "g3"), ("g3", "sref", "eb")])
-    ntap(region, ear.box, "right", "eb")
-    return db.DBox(eas.box.left - TAP_SIDE, eas.box.bottom, ear.box.right + TAP_SIDE, well.top + TAP_SIDE)
-
-
-def aligned(x: float) -> float:
-    """The next origin of a w=0.35 row whose first head is centred on a via site."""
-    pitch = PITCH * VIA_LATTICE * v.DBU
-    return snap(x + (pitch / 2 - 0.175 - x) % pitch)
 
 
 # Region
 
 def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
-    region = Region(layout)
-    cell = region.cell
+    cell = layout.create_cell(NAME)
+    board = Board(cell)
+    stops: dict[str, list[tuple[float, list[float]]]] = {net: [] for net in LEFT_TRUNKS + RIGHT_TRUNKS}
+    left_x = {net: snap(MARGIN + index * TRUNK_PITCH) for index, net in enumerate(LEFT_TRUNKS)}
+    device_left = snap(left_x[LEFT_TRUNKS[-1]] + TRUNK / 2 + 0.6)
 
-    # resistor rows, with the integrator over the unit row
-    diode = diode_string(region, 0.2, 0.2)
-    units = resistors(region, aligned(diode.box.right + 1.2), 0.2)
-    last = units.pins["dummy"][-1].box.right
-    cap = v.mim_cap(cell, snap(last - 26.4), 0, 25, 25)
+    # diode string from the right end down to the left dummy
+    diode = v.resistor_row(cell, 0.2, 0.2, 1.41, 10.58, 15, dummies=1, gap=0.3)
+    diode_dummies = [land.box for land in diode.pins["dummy"]]
+    board.know({"VSS": diode.pins["dummy"]})
+    chain(board, diode, list(range(14, -1, -1)), nodes("dd", "VSS", "r_dio", 15))
+    grounded = diode.pins["a"][0].box
+    board.box("met1", db.DBox(diode_dummies[0].right, grounded.bottom, grounded.left, grounded.top), "VSS")
+
+    # unit row: PI zero, loads, bridge, then sense and reference
+    units = v.resistor_row(cell, snap(diode.box.right + 1.2), 0.2, 0.35, 20.64, 42, dummies=1, gap=UNIT_GAP)
+    unit_dummies = [land.box for land in units.pins["dummy"]]
+    board.know({"VSS": units.pins["dummy"]})
+    tops = [land.box for land in units.pins["b"]]
+    bottoms = [land.box for land in units.pins["a"]]
+    chain(board, units, list(range(0, 8)), nodes("x", "y", "r_z", 8))
+    chain(board, units, [8, 10, 12, 14], nodes("la", "VSS", "r_la", 4), level=0)
+    chain(board, units, [9, 11, 13, 15], nodes("lb", "VSS", "r_lb", 4), level=1)
+    chain(board, units, [16, 18, 20, 22, 24], nodes("ea", "em", "r_ea", 5), level=0)
+    chain(board, units, [17, 19, 21, 23, 25], nodes("eb", "em", "r_eb", 5), level=1)
+    for level, (start, end, name) in enumerate((("wp", "s", "r_senp"), ("wn", "s", "r_senn"),
+                                                ("wref", "sref", "r_refa"), ("wref", "sref", "r_refb"))):
+        chain(board, units, list(range(26 + level, 42, 4)), nodes(start, end, name, 4), level=level)
+    link(board, tops, 14, 15, "VSS", 0)
+    board.track("VSS", head_level(tops[14], 2), [snap(unit_dummies[0].center().x), snap(tops[14].center().x)])
+    link(board, bottoms, 24, 25, "em", 0)
+    for first, net in ((28, "wref"), (38, "s"), (40, "sref")):
+        link(board, tops, first, first + 1, net, 0)
+
+    # dummies tied on a rail above the bottom heads
+    rail_y = snap(grounded.top + 0.5)
+    stops["VSS"].append((rail_y, centres(diode_dummies + unit_dummies)))
+
+    # integrator over the unit row, top plate lifted at the end of the zero chain
+    y_head = tops[7]
+    lift_x = snap(y_head.center().x)
+    cap = v.mim_cap(cell, snap(lift_x - 1.0 - 0.4), 0, 25, 25)
     plate = cap.pins["top"][0].box
     tab = cap.pins["bottom"][0].box
-    pads = v.via_stack(cell, snap(tab.center().x), snap(tab.top - 0.6), "met2", "met3")
-    region.land("g3", "met2", pads["met2"])
     lift = snap(plate.top + 0.2 + CAPM_CLEARANCE)
-    x = snap(plate.left + 1.0)
-    v.draw(cell, "met4", db.DBox(x - 0.5, plate.top - 1.0, x + 0.5, lift + 0.3))
-    pads = v.via_stack(cell, x, lift, "met2", "met4")
-    region.land("y", "met2", pads["met2"])
+    v.draw(cell, "met4", db.DBox(lift_x - 0.5, plate.top - 1.0, lift_x + 0.5, lift + 0.3))
+    pads = v.via_stack(cell, lift_x, lift, "met1", "met4")
+    board.shapes["met1"].append((pads["met1"], "y"))
+    board.shapes["met2"].append((pads["met2"], "y"))
+    board.box("met1", db.DBox(y_head.left, y_head.top - 0.5, y_head.right, lift), "y")
+    tab_y = snap(tab.top - 0.6)
+    tab_x = snap(tab.center().x)
+    pads = v.via_stack(cell, tab_x, tab_y, "met2", "met3")
+    board.shapes["met2"].append((pads["met2"], "g3"))
+    # The tab lies over the last dummy: its track takes no via1 there.
+    board.vias.append(db.DPoint(tab_x, tab_y))
+    stops["g3"].append((tab_y, [tab_x]))
 
-    # MOS rows
-    bias = bias_group(region, 0, snap(diode.box.top + 2.0))
-    outputs = output_group(region, 0, snap(max(lift + 0.8, bias.top + 2.5)))
-    width = units.box.right
-    pmos = pmos_row(region, width / 2, snap(outputs.top + 3.0))
+    # channel over the diode string
+    channel_d = {net: snap(diode.box.top + 0.5 + index * PITCH) for index, net in enumerate(("dd", "lc", "cmc", "VSS"))}
+    bias_bottom = snap(channel_d["VSS"] + 0.5)
 
-    # ports, ordered by where their nets are used
-    ceiling = snap(pmos.top + 2.5)
-    used = {}
-    for net in PORTS:
-        xs = [land.box.center().x for land in region.lands[net]]
-        used[net] = sum(xs) / len(xs)
-    order = sorted(PORTS, key=used.get)
-    first = snap((width - PORT_PITCH * (len(order) - 1)) / 2)
+    # bias devices: V to I source resistor, V to I device, power-down switch and sink diode
+    lc = v.resistor_row(cell, snap(device_left + 0.2), snap(channel_d["lc"] - 1.0), 0.35, 3.35, 1)
+    lc_bottom, lc_top = lc.pins["a"][0].box, lc.pins["b"][0].box
+    board.shapes["met1"] += [(lc_bottom, "lc"), (lc_top, "VSS")]
+    bias = Row(board, snap(lc.box.right + 1.0), bias_bottom)
+    vi, off, dio = bias.group([("nfet_01v8", 4, 0.5, [("lc", "x", "cmc"), ("cmc", "x", "lc")] * 2),
+                               ("nfet_01v8", 1, 0.5, [("cmc", "en_b", "VSS")]),
+                               ("nfet_01v8", 1, 0.6, [("dd", "cmc", "cmc"), ("cmc", "cmc", "dd"), ("dd", "cmc", "cmc")])])
+    board.box("met1", db.DBox(lc_top.right, lc_top.bottom, bias.taps[0].right, lc_top.top), "VSS")
+    diode_tie = strips(dio, "cmc")[0]
+    board.box("met1", db.DBox(diode_tie.left, diode_tie.top, diode_tie.right, bars(dio, "cmc")[0].bottom), "cmc")
+
+    dd_head = diode.pins["b"][14].box
+    board.track("dd", channel_d["dd"], [board.reach("dd", dd_head, channel_d["dd"])]
+                + [board.reach("dd", strip, channel_d["dd"]) for strip in strips(dio, "dd")])
+    board.track("lc", channel_d["lc"], [snap(lc_bottom.center().x)]
+                + [board.reach("lc", strip, channel_d["lc"]) for strip in strips(vi, "lc")])
+    stops["cmc"].append((channel_d["cmc"], [board.reach("cmc", strip, channel_d["cmc"])
+                                            for drawn in (vi, off, dio) for strip in strips(drawn, "cmc")]))
+    stops["VSS"].append((channel_d["VSS"], [board.reach("VSS", box, channel_d["VSS"]) for box in strips(off, "VSS") + bias.taps]))
+    for drawn, net in ((off, "en_b"), (vi, "x")):
+        bar = bars(drawn, net)[0]
+        stops[net].append((snap(bar.center().y), [snap(bar.center().x)]))
+
+    # channel over the resistors and the integrator
+    channel_a = {net: snap(lift + 0.6 + index * PITCH)
+                 for index, net in enumerate(("ea", "x", "la", "lb", "g3", "wp", "wn", "wref", "s", "sref"))}
+    channel_a["eb"] = channel_a["ea"]
+    out_bottom = snap(channel_a["sref"] + 0.5)
+
+    # NMOS row: loads with the hold of x, the sinks around the hold of s, and the followers
+    out = Row(board, device_left, out_bottom)
+    loads, hold_x = out.group([
+        ("nfet_01v8", 4, 1, v.arrange(["a", "b", "b", "a"], {"a": ("la", "g3", "g3"), "b": ("lb", "g3", "x")})),
+        ("nfet_01v8", 2, 0.5, [("g3", "clamp", "x")])])
+    sink_p, hold_s, sink_n = out.group([
+        ("nfet_01v8", 2, 4, [("VSS", "vbn", "wp"), ("wp", "vbn", "VSS"), ("VSS", "vbn", "s")]),
+        ("nfet_01v8", 2, 0.5, [("s", "clamp", "sref")]),
+        ("nfet_01v8", 2, 4, [("sref", "vbn", "VSS"), ("VSS", "vbn", "wn"), ("wn", "vbn", "VSS")])], space=0.5)
+    followers, = out.group([("nfet_01v8", 4, 0.5, [("wp", "zp", "VDD"), ("VDD", "zp", "wp")] * 2 + [("VDD", "vzref", "wref")]
+                             + [("wn", "zn", "VDD"), ("VDD", "zn", "wn")] * 2)])
+    out_y0 = snap(out_bottom + GATE_REACH["top"])
+    over = [snap(out_y0 + 0.5 + index * PITCH) for index in range(6)]
+
+    # diode-connected load gates tied to their drains, all gate bars on one track
+    gate_bars = bars(loads, "g3")
+    for strip in strips(loads, "g3"):
+        bar = min(gate_bars, key=lambda box: abs(box.center().x - strip.center().x))
+        board.box("met1", db.DBox(min(strip.left, bar.right), strip.top, strip.right, bar.top), "g3")
+    board.track("g3", snap(gate_bars[0].center().y), centres(gate_bars))
+
+    # NMOS row strips down to the channel
+    downs = {"x": [loads, hold_x], "la": [loads], "lb": [loads], "g3": [hold_x], "wp": [sink_p], "wn": [sink_n],
+             "s": [sink_p, hold_s], "sref": [hold_s, sink_n], "wref": [followers]}
+    down_xs = {net: [board.reach(net, strip, channel_a[net]) for drawn in group for strip in strips(drawn, net)]
+               for net, group in downs.items()}
+    down_xs["g3"].append(board.reach("g3", strips(loads, "g3")[0], channel_a["g3"]))
+
+    # unit row heads up to the channel
+    up_xs = {net: [board.reach(net, tops[index], channel_a[net])]
+             for net, index in (("x", 0), ("la", 8), ("lb", 9), ("ea", 16), ("eb", 17), ("wp", 26), ("wn", 27),
+                                ("wref", 28), ("s", 38), ("sref", 40))}
+    board.track("wref", channel_a["wref"], down_xs.pop("wref") + up_xs.pop("wref"))
+    for net in ("la", "lb"):
+        board.track(net, channel_a[net], down_xs.pop(net) + up_xs.pop(net))
+    for net in ("ea", "eb", "x", "g3", "wp", "wn", "s", "sref"):
+        stops[net].append((channel_a[net], down_xs.get(net, []) + up_xs.get(net, [])))
+
+    # NMOS row tracks over the diffusion
+    stops["VSS"].append((over[0], [snap(box.center().x) for box in out.taps]
+                         + [snap(strip.center().x) for drawn in (sink_p, sink_n) for strip in strips(drawn, "VSS")]))
+    for net, y in (("VDD", over[1]), ("wp", over[2]), ("wn", over[3])):
+        stops[net].append((y, centres(strips(followers, net))))
+
+    # channel over the NMOS row
+    channel_b = [snap(out_y0 + 5.2 + index * PITCH) for index in range(3)]
+    rise = {"clamp": (0, [hold_x, hold_s]), "zp": (0, [followers]), "vbn": (1, [sink_p, sink_n]),
+            "vzref": (1, [followers]), "zn": (2, [followers])}
+    for net, (level, group) in rise.items():
+        y = channel_b[level]
+        stops[net].append((y, [board.reach(net, bar, y) for drawn in group for bar in bars(drawn, net)]))
+
+    # PMOS row: error pair in wells of their own on either side of the tails and the sink reference
+    pmos_bar = snap(channel_b[2] + 0.6)
+    y0p = snap(pmos_bar + 0.32)
+    pmos_bottom = snap(y0p - GATE_REACH["bottom"])
+    pmos_left = snap(device_left + TAP_SIDE)
+    eas = mos(board, pmos_left, pmos_bottom, "pfet_01v8", 4, 1, [("ea", "s", "x"), ("x", "s", "ea")], "bottom")
+    tla = mos(board, snap(eas.box.right + WELL_GAP), pmos_bottom, "pfet_01v8", 4, 8, [("ea", "vbp", "VDD")], "bottom")
+    ref = mos(board, snap(tla.box.right), pmos_bottom, "pfet_01v8", 4, 4, [("VDD", "vbp", "cmc"), ("cmc", "vbp", "VDD")] * 3, "bottom")
+    tlb = mos(board, snap(ref.box.right), pmos_bottom, "pfet_01v8", 4, 8, [("VDD", "vbp", "eb")], "bottom")
+    ear = mos(board, snap(tlb.box.right + WELL_GAP), pmos_bottom, "pfet_01v8", 4, 1, [("eb", "sref", "g3"), ("g3", "sref", "eb")], "bottom")
+    ea_tap = ntap(board, eas.box, "left", "ea")
+    eb_tap = ntap(board, ear.box, "right", "eb")
+    well = tla.box + tlb.box
+    vdd_tap = ntap(board, well, "top", "VDD")
+    pmos_right = snap(ear.box.right + TAP_SIDE)
+    over_p = [snap(y0p + 0.5 + index * PITCH) for index in range(3)]
+
+    stops["ea"].append((over_p[0], [snap(ea_tap.center().x)] + centres(strips(eas, "ea") + strips(tla, "ea"))))
+    stops["eb"].append((over_p[0], centres(strips(tlb, "eb") + strips(ear, "eb")) + [snap(eb_tap.center().x)]))
+    stops["x"].append((over_p[1], centres(strips(eas, "x"))))
+    stops["g3"].append((over_p[1], centres(strips(ear, "g3"))))
+    stops["cmc"].append((over_p[2], centres(strips(ref, "cmc"))))
+    for drawn in (tla, ref, tlb):
+        for strip in strips(drawn, "VDD"):
+            board.box("met1", db.DBox(strip.left, strip.top - 0.1, strip.right, vdd_tap.bottom + 0.1), "VDD")
+    vdd_y = snap(vdd_tap.center().y)
+    stops["VDD"].append((vdd_y, [snap(vdd_tap.left + 0.3)]))
+    stops["s"].append((pmos_bar, centres(bars(eas, "s"))))
+    stops["sref"].append((pmos_bar, centres(bars(ear, "sref"))))
+    board.track("vbp", pmos_bar, centres(bars(tla, "vbp") + bars(ref, "vbp") + bars(tlb, "vbp")))
+    stops["vbp"].append((channel_b[2], [board.reach("vbp", bars(tla, "vbp")[0], channel_b[2])]))
+
+    # trunks, and ports on the top edge
+    device_right = max(out.right, pmos_right, units.box.right, cap.box.right - 0.6)
+    right_x = {net: snap(device_right + MARGIN + TRUNK / 2 + index * TRUNK_PITCH) for index, net in enumerate(RIGHT_TRUNKS)}
+    top = snap(vdd_y + TRACK / 2 + SPACE + 0.2 + PORT_HEIGHT)
     ports = {}
-    for index, net in enumerate(order):
-        x = snap(first + index * PORT_PITCH)
-        box = v.draw(cell, "met2", db.DBox(x, ceiling - PORT, x + PORT, ceiling))
-        v.pin(cell, "met2", box, net)
-        region.land(net, "met2", box)
-        ports[net] = box
-
-    # routing, power last
-    area = cell.dbbox()
-    router = Router(cell, db.DBox(area.left - 1, area.bottom - 1, area.right + 1, ceiling))
-    for net, lands in region.lands.items():
-        for land in lands:
-            router.add(net, land.layer, land.box)
-    failed = []
-    for net in sorted(router.lands, key=lambda net: (net in ("VSS", "VDD"), len(router.lands[net]))):
-        try:
-            router.route(net)
-        except RuntimeError as error:
-            failed.append(str(error))
-    router.close_notches()
-    if failed:
-        raise RuntimeError("unrouted: " + "; ".join(failed))
+    for net, x in {**left_x, **right_x}.items():
+        for y, xs in stops[net]:
+            board.track(net, y, xs + [x])
+        ys = [y for y, _ in stops[net]]
+        low = min(ys) - VIA_REACH
+        if net == "VSS":
+            low = diode_dummies[0].top - 0.5
+        board.column(net, x, low, top if net in PORTS else max(ys) + VIA_REACH)
+        if net in PORTS:
+            board.via(x, snap(top - 0.4))
+            ports[net] = board.box("met2", db.DBox(x - PORT_WIDTH / 2, top - PORT_HEIGHT, x + PORT_WIDTH / 2, top), net)
+            v.pin(cell, "met2", ports[net], net)
 
     # origin at the lower left corner
-    area = cell.dbbox()
-    shift = db.DTrans(-area.left, -area.bottom)
+    bounds = cell.dbbox()
+    shift = db.DTrans(db.DVector(-bounds.left, -bounds.bottom))
     cell.transform(shift)
     return cell, {net: shift * box for net, box in ports.items()}
 
@@ -504,7 +416,11 @@ def main() -> None:
     arguments = parser.parse_args()
     layout = db.Layout()
     layout.dbu = v.DBU
-    draw(layout)
+    cell, ports = draw(layout)
+    box = cell.dbbox()
+    print(f"{cell.name}: {box.width():.3f} x {box.height():.3f} um")
+    for net, port in ports.items():
+        print(f"  {net:5} met2 {port}")
     Path(arguments.output).parent.mkdir(parents=True, exist_ok=True)
     layout.write(arguments.output)
 
