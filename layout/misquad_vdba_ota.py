@@ -209,14 +209,17 @@ def chain(board: Board, row: primitives.Drawn, order: list[int], nodes: list[str
     return heads["top"][order[0]].box, heads[side][order[-1]].box
 
 
-def resistors(board: Board, x: float, y: float) -> tuple[dict[str, db.DBox], list[db.DBox]]:
+def resistors(board: Board, x: float, y: float) -> tuple[dict[str, db.DBox], list[db.DBox], float]:
     """The degeneration, tail and output sink chains side by side, each group between two dummies.
 
-    Returns the head of each chain's device end, and the heads and dummies to tie to VSS.
+    Returns the head of each chain's device end, the heads and dummies to tie to VSS,
+    and the longest segment drawn.
     """
-    ends, grounded = {}, []
+    ends, grounded, longest = {}, [], 0.0
     for group, count in (("deg", 14), ("tail", 6), ("cm", 10)):
-        row = primitives.resistor_row(board.cell, x, y, RESISTOR_WIDTH, RESISTOR_LENGTH, count, dummies=1)
+        length = RESISTOR_LENGTH
+        longest = max(longest, length)
+        row = primitives.resistor_row(board.cell, x, y, RESISTOR_WIDTH, length, count, dummies=1)
         x = grid(row.box.right + 0.2)
         for land in row.pins["dummy"]:
             board.shapes["met1"].append((land.box, "VSS"))
@@ -234,7 +237,7 @@ def resistors(board: Board, x: float, y: float) -> tuple[dict[str, db.DBox], lis
             nodes = [terminal + half] + [f"r_{group}{half}_{i}" for i in range(1, count // 2)] + ["VSS"]
             ends[terminal + half], last = chain(board, row, order, nodes)
             grounded.append(last)
-    return ends, grounded
+    return ends, grounded, longest
 
 
 # Region
@@ -278,10 +281,10 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     board.know(rail_tap.pins, {"tap": "VSS"})
     rail = board.box("met1", db.DBox(0.3, rail_y - 0.13, right_x["VSS"] + TRUNK / 2, rail_y - 0.13 + RAIL), "VSS")
     resistor_y = grid(rail_y + 0.34 + 0.8)
-    heads, grounded = resistors(board, 0.5, resistor_y)
+    heads, grounded, longest = resistors(board, 0.5, resistor_y)
     for head in grounded:
         board.box("met1", db.DBox(head.left, rail.bottom, head.right, head.bottom + 0.5), "VSS")
-    resistor_top = resistor_y + RESISTOR_LENGTH + 2 * primitives.RES_HEAD * primitives.DBU
+    resistor_top = resistor_y + longest + 2 * primitives.RES_HEAD * primitives.DBU
     trunks["VSS"] = [(grid(rail.center().y), [])]
 
     # channel over the resistors
