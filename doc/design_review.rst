@@ -132,9 +132,11 @@ slow and fast with 8 fixed mismatch samples each.
      - Rows f0, q5, f0_shift and hd3 bind with extracted VDBA cells but are
        judged on the schematic.
      - moderate
-     - Not built yet. The benches must load the extracted misquad_vdba once
-       it is drawn.
-     - own pending item ``extracted_vdba``.
+     - misquad_vdba is drawn, and every whole-circuit bench of
+       ``signoff/misquad.toml`` simulates its C-only extraction for both
+       instances.
+     - rows f0, q5, f0_shift and hd3 at every corner with 8 samples, on the
+       extraction.
    * - S-5
      - At 0.3 V input common mode and the slow corner, OTA2's sinks run out
        of current at Q = 2.
@@ -282,8 +284,9 @@ hand calculation before the current sources were redesigned.
        voltages and the filter's supply current only. Device margins and
        the tap switches' Ron moved to the ``margin`` bench, which runs on the
        schematic.
-     - ``margin`` bench, own row z_margin. The extraction itself comes with
-       the drawn cell.
+     - every whole-circuit bench of ``signoff/misquad.toml`` runs on the
+       extraction; the ``margin`` bench and own row z_margin run in
+       ``signoff/margin.toml`` on the schematic.
    * - P-4
      - The cmfb bench's loop-break copy was rebuilt from the schematic's
        blocks, so it could never simulate the extraction.
@@ -291,8 +294,8 @@ hand calculation before the current sources were redesigned.
      - misquad_vdba has the ports cmc and cmc_ota, joined at the top level,
        and ``scripts/probe_netlist.py`` puts the injection source between
        them, outside the cell.
-     - ``cmfb`` bench, rows cmfb_pm and cmfb_pm_input_cm_low, and the tests
-       of probe_netlist.py.
+     - ``cmfb`` bench on the extraction, rows cmfb_pm and
+       cmfb_pm_input_cm_low, and the tests of probe_netlist.py.
    * - P-5
      - Each res_high_po device adds a head of about 278 Ohm, so drawn
        segments raise Rs by about 1.4 kOhm and f0 at slow falls to the

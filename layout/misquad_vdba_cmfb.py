@@ -276,7 +276,7 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     lc_bottom, lc_top = lc.pins["a"][0].box, lc.pins["b"][0].box
     board.shapes["met1"] += [(lc_bottom, "lc"), (lc_top, "VSS")]
     bias = Row(board, snap(lc.box.right + 1.0), bias_bottom)
-    vi, off, dio = bias.group([("nfet_01v8", 4, 0.5, [("lc", "x", "cmc"), ("cmc", "x", "lc")] * 2),
+    vi, off, dio = bias.group([("nfet_01v8", 2, 0.5, [("lc", "x", "cmc"), ("cmc", "x", "lc")] * 2),
                                ("nfet_01v8", 1, 0.5, [("cmc", "en_b", "VSS")]),
                                ("nfet_01v8", 1, 0.6, [("dd", "cmc", "cmc"), ("cmc", "cmc", "dd"), ("dd", "cmc", "cmc")])])
     board.box("met1", db.DBox(lc_top.right, lc_top.bottom, bias.taps[0].right, lc_top.top), "VSS")

@@ -58,7 +58,7 @@ xr_lb1 lb r_lb_1 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64 $ matched to xr_la
 xr_lb2 r_lb_1 r_lb_2 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
 xr_lb3 r_lb_2 r_lb_3 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
 xr_lb4 r_lb_3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
-xm_vi cmc x lc VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 10.5 uA at balance
+xm_vi cmc x lc VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ small gate keeps the pole at x well above the loop crossover
 xr_lc lc VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3.35 $ 4.3k, one short segment, V to I gain
 
 * integrator
