@@ -10,9 +10,11 @@ read once more (P-1 to P-5). The tables keep each finding, what was done
 about it and the test or run that covers it. A finding whose test is not
 built yet says so, and its part stands in ``signoff/pending``.
 
-Figures quoted here without another source come from the ``signoff run``
-of the commit that last changed this file, on the schematic netlists, at tt,
-slow and fast with 8 fixed mismatch samples each.
+Figures quoted here without another source come from ``signoff run
+signoff/misquad.toml`` of commit 6d66667, with the extracted VDBA cell and
+the other blocks as schematics, at tt, slow and fast with 8 fixed mismatch
+samples each. Row z_margin comes from ``signoff/margin.toml`` of the same
+commit, on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -40,8 +42,8 @@ slow and fast with 8 fixed mismatch samples each.
        cascode with z at 19/29 of VDD, NMOS followers for the pins.
      - ``ac`` bench prints the z common mode. The schematic-only ``margin``
        bench prints the least VDS - VDSAT of the z-node devices at the
-       peaks of the 400 mVpp hd3 tone, judged by own row z_margin (0.021 V
-       at fast, 0.074 V at tt, 0.123 V at slow).
+       peaks of the 400 mVpp hd3 tone, judged by own row z_margin (0.020 V
+       at fast, 0.075 V at tt, 0.123 V at slow).
    * - DR-3
      - R2 carries 12 to 21 uA of DC current at Q = 2. A proportional CMFB with
        a 1 MHz unity gain has only 40 to 50 uS, so the z2 common mode moves
@@ -51,7 +53,7 @@ slow and fast with 8 fixed mismatch samples each.
        block bench ``benches/blocks/vdba_op.sp`` (tt). The OTA output branch
        carries about 28 uA a side (see S-5).
      - ``ac`` bench prints z2 common mode minus vzref at each qsel setting
-       (-14 to +14 mV over every corner and sample).
+       (-16 to +8 mV over every corner and sample).
    * - DR-4
      - Transmission-gate tap switches at a 0.9 V input common mode have tens
        of kOhm at the slow corner, and the capacitor shorts at the z level
@@ -77,9 +79,9 @@ slow and fast with 8 fixed mismatch samples each.
      - Three CMFB poles at 4x the unity gain give 48 deg, not 65 deg.
      - minor
      - Every non-dominant pole well above the crossover. The crossover was
-       later raised to meet the wake-up time (S-2) and now reads 2.3 to
-       4.4 MHz, and the cmc pole sits near 43 MHz (P-2). The margin reads
-       56.6 deg or more over the corners and samples.
+       later raised to meet the wake-up time (S-2) and now reads 2.2 to
+       4.0 MHz, and the cmc pole sits near 43 MHz (P-2). The margin reads
+       59.0 deg or more over the corners and samples.
      - ``cmfb`` bench, row cmfb_pm with 8 samples, and its unity-gain
        frequency.
    * - DR-8
@@ -117,8 +119,8 @@ slow and fast with 8 fixed mismatch samples each.
      - The CMFB takes the clamp signal (hold). While it is high, the
        integrator capacitor is emptied and returns to the balanced node g3, so
        the loop starts from its final state once the bias is up. The loop was
-       made faster (crossover now 2.3 to 4.4 MHz, PI zero near a quarter of
-       it). The worst case now reads 1.78 us, and 1.82 us with a 0.3 V input.
+       made faster (crossover now 2.2 to 4.0 MHz, PI zero near a quarter of
+       it). The worst case now reads 1.74 us, and 1.80 us with a 0.3 V input.
      - row wake_cm at every corner with 8 samples, and row
        wake_cm_input_cm_low.
    * - S-3
@@ -175,7 +177,7 @@ with mismatch and the pin gains. No dead or latched state appeared.
      - Current sources degenerated and long, every output sink under CMFB
        control behind 0.38 V of degeneration, tails on their own line vbnt,
        folding sources of 13 W=4 L=4 units, a low-threshold input pair of
-       W=16 L=0.5. The worst offset now reads 9.3 mV (bp) and 10.5 mV (lp).
+       W=16 L=0.5. The worst offset now reads 8.6 mV (bp) and 10.1 mV (lp).
      - ``offset`` bench, own rows offset and offset_lp (20 mV, every sample,
        every corner).
    * - R-2
@@ -185,8 +187,9 @@ with mismatch and the pin gains. No dead or latched state appeared.
      - The same redesign, in three recorded attempts (417, 292 and 309 uV,
        doc/notes.rst). The folding sources now carry 44% of the noise, almost
        all thermal, and have no headroom left for degeneration.
-     - ``noise`` bench, stretch row noise (309.5 uV). Stands in
-       ``signoff/pending`` as noise_stretch with that figure.
+     - ``noise`` bench, stretch row noise (302.7 uV with the extracted
+       cell, 309.5 uV on the schematic). Stands in ``signoff/pending`` as
+       noise_stretch with that figure.
    * - R-3
      - The startup bench ramped over 10 us and measured from the end of the
        ramp, so it read 0 in every sample and could not fail.
@@ -199,13 +202,13 @@ with mismatch and the pin gains. No dead or latched state appeared.
        power-on (doc/notes.rst). It now reads 0.94 us at worst.
      - row startup at every corner with 8 samples. The bench also prints
        the output common mode's settling on the 1 us ramp
-       (poweron_cm_settle_us, 1.63 us at worst).
+       (poweron_cm_settle_us, 1.56 us at worst).
    * - R-4
      - PSRR at f0 down to 21 dB and CMRR down to 33.5 dB under mismatch at
        tt. About 0.6 V/V of supply reaches the output common mode through
        vzref.
      - moderate
-     - Better matching (R-1). PSRR now reads 33.0 to 43.8 dB over every
+     - Better matching (R-1). PSRR now reads 29.4 to 42.5 dB over every
        corner and sample. CMRR has no bench, and the review figure stands.
      - ``offset`` bench prints psrr_db and supply_cm_gain.
    * - R-5
@@ -220,7 +223,7 @@ with mismatch and the pin gains. No dead or latched state appeared.
      - The pin gain at f0 is -2.1 to -2.8 dB. Unity at f0 holds at z2 only.
      - minor
      - The README states the pin gain.
-     - ``ac`` bench prints bp_peak_gain (0.740 to 0.809).
+     - ``ac`` bench prints bp_peak_gain (0.700 to 0.787).
    * - R-7
      - "Ready in 2 us" covers the common mode and the bias. A tone present
        at release builds up with the filter's own 2Q/w0, and Q switching
@@ -264,9 +267,9 @@ hand calculation before the current sources were redesigned.
      - A timed wake-up boost on the vbp branch (six more diode and six more
        sink units for about 0.5 us after release or power-on), with no
        static current. wake_bias now reads the filter's own supply current,
-       which is what the OTAs receive. ready_us reads 0.23 to 0.46 us.
-     - ``wake`` bench, rows wake_cm (1.78 us at worst) and wake_bias
-       (0.93 us at worst), and ready_us at every corner.
+       which is what the OTAs receive. ready_us reads 0.24 to 0.50 us.
+     - ``wake`` bench, rows wake_cm (1.74 us at worst) and wake_bias
+       (0.92 us at worst), and ready_us at every corner.
    * - P-2
      - A degenerated cmc diode drops the cmc pole to the CMFB crossover.
      - serious
@@ -274,8 +277,9 @@ hand calculation before the current sources were redesigned.
        fingers against nine in each OTA, and the sinks are short (L = 0.6) to
        keep the gate load on cmc small. The cmc pole sits near 43 MHz, about
        ten times the crossover at the fast corner.
-     - ``cmfb`` bench, rows cmfb_pm (56.6 deg) and cmfb_pm_input_cm_low
-       (56.9 deg), unity_mhz 2.3 to 4.4 MHz.
+     - ``cmfb`` bench, rows cmfb_pm (59.0 deg) and cmfb_pm_input_cm_low
+       (59.2 deg), unity_mhz 2.2 to 4.0 MHz. The drawn cell's wiring at
+       the error amplifier output first cost 1.9 deg (doc/notes.rst).
    * - P-3
      - Device probes in the whole-circuit benches end in an error on a flat
        extraction.
@@ -304,6 +308,7 @@ hand calculation before the current sources were redesigned.
      - Every resistor is written as the segments that are drawn, each of
        the 2.71 kOhm unit (w=1.41 l=10.58) in the OTA, and R_B is 11 of the
        same unit.
-     - rows f0 and q5 at slow (0.758 MHz and 4.87 at worst). The planted
+     - rows f0 and q5 at slow on the extraction (0.751 MHz and 4.72 at
+       worst). The planted
        fault ``rs_whole_length`` doubles every degeneration segment and is
        caught by row function_typical.

@@ -21,53 +21,54 @@ With w0 = sqrt(Gm1 Gm2 / C1 C2), the bandpass output is z2 = (s / R2 C2) / (s^2 
 
 ## Results
 
-Every figure in this table comes from one `signoff run signoff/misquad.toml` of commit 8b8baea, on the schematic netlists (no layout is extracted yet). "Typical" is the tt corner without mismatch, or the range over the 8 fixed-seed mismatch samples at tt where the row is judged with mismatch. "Worst" covers tt, slow (ss, 1.62 V, -40 C, R and C high) and fast (ff, 1.98 V, 85 C, R and C low), with their samples. The rows below the line of specification rows are the project's own. Rows still open stand in `signoff/pending`.
+Every figure in this table comes from one `signoff run signoff/misquad.toml` of commit 6d66667, with both VDBAs as the C-only extraction of the drawn misquad_vdba cell and the bias, switches and control as schematic netlists. Row z_margin comes from `signoff run signoff/margin.toml` of the same commit, on the schematic, because it probes devices by name. "Typical" is the tt corner without mismatch, or the range over the 8 fixed-seed mismatch samples at tt where the row is judged with mismatch. "Worst" covers tt, slow (ss, 1.62 V, -40 C, R and C high) and fast (ff, 1.98 V, 85 C, R and C low), with their samples. The rows below the line of specification rows are the project's own. Rows still open stand in `signoff/pending`.
 
 | Row | Bench figure | Limit | Typical | Worst, every corner and sample | Netlist |
 |---|---|---|---|---|---|
-| function_typical | ac.f0_mhz | 0.72 to 1.3 MHz | 0.9495 to 0.9573 MHz | 0.9495 to 0.9573 | schematic |
-| function | ac.f0_mhz | 0.72 to 1.3 MHz | 0.9495 to 0.9573 MHz | 0.7590 to 1.226 | schematic |
-| f0 | ac.f0_mhz | 0.72 to 1.3 MHz | 0.9479 to 0.9666 MHz | 0.7576 (slow sample 2) to 1.236 (fast sample 4) | schematic |
-| q5 | ac.q5 | 4.4 to 5.6 | 5.046 to 5.149 | 4.873 (slow sample 8) to 5.209 (fast sample 4) | schematic |
-| f0_shift | ac.f0_shift_pct | <= 3 % | 0.802 to 0.829 % | 0.853 (slow sample 8) | schematic |
-| wake_cm | wake.cm_settle_us | <= 2 us | 1.174 to 1.417 us | 1.783 (slow sample 7) | schematic |
-| wake_bias | wake.bias_settle_us | <= 2 us | 0.766 to 0.861 us | 0.933 (slow sample 3) | schematic |
-| hd3 | hd3.hd3_dbc | <= -40 dBc | -86.7 to -80.9 dBc | -65.3 (fast sample 3) | schematic |
-| idd_active | supply.idd_active_ua | <= 400 uA | 301.0 to 341.8 uA | 341.8 (tt sample 5) | schematic |
-| idd_powerdown | supply.idd_pd_ua | <= 1 uA | judged at fast only | 0.0035 (fast sample 6) | schematic |
-| cmfb_pm | cmfb.pm_deg | >= 55 deg | 58.7 to 66.6 deg | 56.6 (fast sample 7) | schematic |
-| loop_stability | ring.decay_np | >= 0 Np | 0.303 to 0.313 Np | 0.299 (fast sample 7) | schematic |
-| startup | startup.bias_settle_us | <= 2 us | 0 to 0.864 us | 0.940 (slow sample 3) | schematic |
-| noise | noise.bp_noise_uvrms | <= 300 uV (stretch) | 309.5 uV, missed | 309.5 (tt) | schematic |
+| function_typical | ac.f0_mhz | 0.72 to 1.3 MHz | 0.9418 to 0.9494 MHz | 0.9418 to 0.9494 | extracted VDBA |
+| function | ac.f0_mhz | 0.72 to 1.3 MHz | 0.9418 to 0.9494 MHz | 0.7528 to 1.215 | extracted VDBA |
+| f0 | ac.f0_mhz | 0.72 to 1.3 MHz | 0.9398 to 0.9587 MHz | 0.7506 (slow sample 8) to 1.225 (fast sample 1) | extracted VDBA |
+| q5 | ac.q5 | 4.4 to 5.6 | 4.870 to 4.970 | 4.717 (slow sample 8) to 5.014 (fast sample 1) | extracted VDBA |
+| f0_shift | ac.f0_shift_pct | <= 3 % | 0.798 to 0.827 % | 0.849 (slow sample 8) | extracted VDBA |
+| wake_cm | wake.cm_settle_us | <= 2 us | 1.188 to 1.412 us | 1.739 (slow sample 7) | extracted VDBA |
+| wake_bias | wake.bias_settle_us | <= 2 us | 0.665 to 0.840 us | 0.918 (slow sample 7) | extracted VDBA |
+| hd3 | hd3.hd3_dbc | <= -40 dBc | -87.7 to -81.4 dBc | -63.0 (fast sample 5) | extracted VDBA |
+| idd_active | supply.idd_active_ua | <= 400 uA | 301.3 to 342.1 uA | 342.1 (tt sample 5) | extracted VDBA |
+| idd_powerdown | supply.idd_pd_ua | <= 1 uA | judged at fast only | 0.0037 (fast sample 6) | extracted VDBA |
+| cmfb_pm | cmfb.pm_deg | >= 55 deg | 60.8 to 69.1 deg | 59.0 (fast sample 7) | extracted VDBA |
+| loop_stability | ring.decay_np | >= 0 Np | 0.324 to 0.336 Np | 0.323 (fast sample 7) | extracted VDBA |
+| startup | startup.bias_settle_us | <= 2 us | 0 to 0.823 us | 0.941 (slow sample 7) | extracted VDBA |
+| noise | noise.bp_noise_uvrms | <= 300 uV (stretch) | 302.7 uV, missed | 302.7 (tt) | extracted VDBA |
 | model_q | model.q_error_pct | <= 5 % | not built yet | | |
 | ctrl_bench | ctrl.failures | <= 0 | not built yet | | |
 | ctrl_reset | ctrl.unknown_outputs | <= 0 | not built yet | | |
 | ctrl_slack_slow | ctrl_flow.slack_slow_ns | >= 0 ns | not built yet | | |
 | ctrl_slack_fast | ctrl_flow.slack_fast_ns | >= 0 ns | not built yet | | |
 | ctrl_route | ctrl_flow.violations | <= 0 | not built yet | | |
-| vdba_area | misquad_vdba.area_um2 | reported (stretch) | not built yet | | |
-| function_input_cm_low | ac.f0_mhz at 0.3 V input | 0.72 to 1.3 MHz | 0.9494 to 0.9572 MHz | 0.7590 to 1.226 | schematic |
-| wake_cm_input_cm_low | wake.cm_settle_us at 0.3 V input | <= 2 us | 1.204 to 1.444 us | 1.821 (slow) | schematic |
-| cmfb_pm_input_cm_low | cmfb.pm_deg at 0.3 V input | >= 55 deg | 59.1 to 65.0 deg | 56.9 (fast) | schematic |
-| z_margin | margin.z_margin_min_v | >= 0 V | 0.074 V | 0.021 (fast) | schematic only |
-| offset | offset.bp_offset_mv | <= 20 mV | 0.19 to 9.13 mV | 9.33 (fast sample 8) | schematic |
-| offset_lp | offset.lp_offset_mv | <= 20 mV | 0.13 to 10.30 mV | 10.54 (fast sample 8) | schematic |
+| vdba_area | misquad_vdba.area_um2 | reported (stretch) | 8,772 um2 | | drawn cell |
+| function_input_cm_low | ac.f0_mhz at 0.3 V input | 0.72 to 1.3 MHz | 0.9417 to 0.9494 MHz | 0.7528 to 1.215 | extracted VDBA |
+| wake_cm_input_cm_low | wake.cm_settle_us at 0.3 V input | <= 2 us | 1.225 to 1.451 us | 1.798 (slow) | extracted VDBA |
+| cmfb_pm_input_cm_low | cmfb.pm_deg at 0.3 V input | >= 55 deg | 61.0 to 68.0 deg | 59.2 (fast) | extracted VDBA |
+| offset | offset.bp_offset_mv | <= 20 mV | 0.47 to 8.35 mV | 8.63 (fast sample 8) | extracted VDBA |
+| offset_lp | offset.lp_offset_mv | <= 20 mV | 0.98 to 9.93 mV | 10.10 (slow sample 2) | extracted VDBA |
+| z_margin | margin.z_margin_min_v | >= 0 V | 0.075 V | 0.020 (fast) | schematic only |
+| vdba_gm (signoff/vdba.toml) | vdba_gm.gm_us | 36.9 to 40.7 uS at tt | 38.33 uS | | extracted VDBA |
 
-The same run prints figures that no row judges. The pin gain at f0 (ac.bp_peak_gain) reads 0.740 to 0.809, the PSRR at f0 (offset.psrr_db) 33.0 to 43.8 dB, bias-good comes 0.23 to 0.46 us after release (wake.ready_us), and the output common mode settles within 1.63 us of the end of a 1 us power-on ramp with pd low (startup.poweron_cm_settle_us). The crossings of the specification's ranges are in doc/crossings.rst.
+The same run prints figures that no row judges. The pin gain at f0 (ac.bp_peak_gain) reads 0.700 to 0.787, the PSRR at f0 (offset.psrr_db) 29.4 to 42.5 dB, bias-good comes 0.24 to 0.50 us after release (wake.ready_us), and the output common mode settles within 1.56 us of the end of a 1 us power-on ramp with pd low (startup.poweron_cm_settle_us). The crossings of the specification's ranges are in doc/crossings.rst.
 
 ## Design at a glance
 
 | Block | File | Main figures at tt (block benches in benches/blocks/, schematic, no mismatch) |
 |---|---|---|
 | Bias | spice/misquad_bias.sp | constant-gm beta multiplier, K = 16, R_B of 11 unit segments (29.9 kOhm), I_U = 3.47 uA, vzref = 19/29 of VDD (1.178 V), timed wake-up boost on vbp, bias-good at 0.6 of the core current, 34.8 uA in all, bias-good 0.29 us after release |
-| OTA | spice/misquad_ota.sp | NMOS-input folded cascode, low-threshold input pair W=16 L=0.5 at 14.4 uA, bridged 2Rs of 2 x 7 unit segments, Gm 39.1 uS, 13 folding source units (42 uA), about 28 uA per output branch, every output sink under CMFB control, output resistance 17.2 MOhm |
-| CMFB | spice/misquad_cmfb.sp | resistive sense of the follower outputs with a 0.15 V level shift, replica follower reference, degenerated PMOS error amplifier, PI integrator preset while the clamps are closed, crossover 3.2 to 3.6 MHz with 58 to 63 deg |
+| OTA | spice/misquad_ota.sp | NMOS-input folded cascode, low-threshold input pair W=16 L=0.5 at 14.4 uA, bridged 2Rs of 2 x 7 unit segments, Gm 39.2 uS, 13 folding source units (42 uA), about 28 uA per output branch, every output sink under CMFB control, output resistance 17.2 MOhm |
+| CMFB | spice/misquad_cmfb.sp | resistive sense of the follower outputs with a 0.15 V level shift, replica follower reference, degenerated PMOS error amplifier, PI integrator preset while the clamps are closed, crossover 3.1 to 3.5 MHz with 63 to 69 deg |
 | Followers | spice/misquad_follower.sp | NMOS source followers, W=16 L=0.5 at 13 uA |
 | Switches | spice/misquad_switches.sp | NMOS tap switches W=96 L=0.15 (about 12 Ohm), NMOS z clamps W=4 L=0.5 |
 | Top level | spice/misquad.sp | 2 x 3.18 pF MIM per z node, R2 strings of res_high_po w=1.41 |
 | Control | rtl/misquad_ctrl.sv | 13 kit cells, qsel gated by NOR2 with pd |
 
-The bias cell draws 34.8 uA against the plan's 30 uA, and the CMFB crosses over at 2.3 to 4.4 MHz over the corners rather than 0.7 to 1.2 MHz, because the faster loop is what brings the wake-up under 2 us. The design notes in doc/notes.rst explain each change, and doc/design_review.rst lists every review finding with the test or run that covers it.
+The drawn VDBA cell measures 150.6 x 58.2 um (8,772 um2) against the plan's 5,000 um2. The bias cell draws 34.8 uA against the plan's 30 uA, and the CMFB crosses over at 2.2 to 4.0 MHz over the corners (extracted) rather than 0.7 to 1.2 MHz, because the faster loop is what brings the wake-up under 2 us. The design notes in doc/notes.rst explain each change, and doc/design_review.rst lists every review finding with the test or run that covers it.
 
 ## Layout
 
@@ -88,7 +89,7 @@ One VDBA cell, misquad_vdba, is drawn, and its extraction serves both instances 
 
 ## Gain and readiness
 
-The bandpass transfer is unity at f0 at the z2 nodes, inside the loop. The pins see it through the source followers, whose gain is 0.78 to 0.80, so the bandpass gain at f0 at the pins is -2.1 to -2.8 dB over the corners and Q settings. The ac bench prints it as bp_peak_gain.
+The bandpass transfer is unity at f0 at the z2 nodes, inside the loop. The pins see it through the source followers, whose gain is 0.78 to 0.80, so the bandpass gain at f0 at the pins is -2.1 to -3.1 dB over the corners, Q settings and samples (extracted VDBA cell). The ac bench prints it as bp_peak_gain.
 
 "Ready within 2 us" covers the output common mode (within 10 mV of final) and the bias current (within 2 %), from the falling edge of pd. A tone that is present at release builds up with the filter's own envelope time constant 2Q/w0, so at Q = 5 it is still 27 to 55 % short of its final amplitude 2 us after a power-down pulse. Switching Q while active moves the bandpass common mode by 50 to 107 mV for about 0.5 us.
 
