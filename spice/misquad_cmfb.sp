@@ -58,7 +58,7 @@ xr_lb1 lb r_lb_1 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64 $ matched to xr_la
 xr_lb2 r_lb_1 r_lb_2 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
 xr_lb3 r_lb_2 r_lb_3 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
 xr_lb4 r_lb_3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
-xm_vi cmc x lc VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ 10.5 uA at balance
+xm_vi cmc x lc VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ small gate keeps the pole at x well above the loop crossover
 xr_lc lc VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3.35 $ 4.3k, one short segment, V to I gain
 
 * integrator
@@ -77,9 +77,6 @@ xr_z7 r_z_6 r_z_7 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
 xr_z8 r_z_7 y VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
 xc_int y g3 sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.27 pF, smallest allowed unit
 
-* estimated wire loads: bottom plate of xc_int, 625 um2 of met3 at about
-* 0.02 fF/um2 to substrate, plus its route
-cw_g3 g3 VSS 15f
 
 * sink gate
 * The diode carries 10.5 uA through the same 0.43 V of degeneration as the
