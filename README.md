@@ -112,6 +112,7 @@ The bandpass transfer is unity at f0 at the z2 nodes, inside the loop. The pins 
 | Python 3 (standard library) | the control netlist generator, the loop-break generator and the waveform measurements |
 | KLayout 0.30 (klayout.db in Python) | draws the VDBA cell and renders its picture; its kit deck checks DRC |
 | Magic 8.3 and Netgen 1.5 | DRC in the full rules, extraction and LVS, run by signoff |
+| Icarus Verilog 13 | the real-number model's tests |
 | SKY130 PDK under $PDK_ROOT | sky130_fd_pr devices and sky130_fd_sc_hd cells |
 
 ## Files
@@ -120,6 +121,7 @@ The bandpass transfer is unity at f0 at the z2 nodes, inside the loop. The pins 
 |---|---|
 | spice/ | one hand-written subcircuit a file: misquad_bias, misquad_ota, misquad_cmfb, misquad_follower, misquad_vdba, misquad_switches and the top level misquad |
 | layout/ | the klayout.db scripts that draw misquad_vdba, and the script of its picture |
+| model/ | misquad.sv, the real-number model of the biquad (Gm, Rz, Cz, R2 with its switch, follower gain, clipping, wake-up), tested in Icarus by tests/test_model.py |
 | rtl/, flow/ | misquad_ctrl.sv and its Yosys script |
 | benches/ | the sign-off decks (ac, ring, wake, hd3, margin, supply, cmfb, startup, noise, offset), their fixture, and block benches in benches/blocks/, run from their folder with `ngspice -b` |
 | scripts/ | ctrl_spice.py (generated control netlist), probe_netlist.py (generated loop-break copy), measure.py (waveform figures) |
