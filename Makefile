@@ -11,7 +11,7 @@ KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 CROSSINGS := slow_hot fast_hot_low_supply fast_cold_low_supply slow_low_passives fast_high_passives
 CROSSING_BENCHES := ac wake cmfb startup hd3
 
-.PHONY: all sim check test signoff crossings picture clean
+.PHONY: all sim check test signoff crossings picture ctrl_flow clean
 
 PROBE_NETLIST := build/bench/misquad_probe.sp
 LAYOUT := build/layout/misquad_vdba.gds
@@ -25,6 +25,10 @@ build/ctrl/misquad_ctrl.json: rtl/misquad_ctrl.sv flow/ctrl_synth.tcl
 
 $(CTRL_NETLIST): build/ctrl/misquad_ctrl.json scripts/ctrl_spice.py
 	$(PYTHON) scripts/ctrl_spice.py build/ctrl/misquad_ctrl.json --cells $(KIT_CELLS) -o $@
+
+# control logic placed and routed by the stock OpenROAD flow, with its figures
+ctrl_flow:
+	bash flow/ctrl_flow.sh
 
 # CM loop-break copy of the filter for the cmfb bench
 $(PROBE_NETLIST): spice/misquad.sp spice/misquad_vdba.sp spice/misquad_ota.sp scripts/probe_netlist.py

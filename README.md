@@ -42,9 +42,9 @@ Every figure in this table comes from one `signoff run signoff/misquad.toml` of 
 | model_q | model.q_error_pct | <= 5 % | not built yet | | |
 | ctrl_bench | ctrl.failures | <= 0 | not built yet | | |
 | ctrl_reset | ctrl.unknown_outputs | <= 0 | not built yet | | |
-| ctrl_slack_slow | ctrl_flow.slack_slow_ns | >= 0 ns | not built yet | | |
-| ctrl_slack_fast | ctrl_flow.slack_fast_ns | >= 0 ns | not built yet | | |
-| ctrl_route | ctrl_flow.violations | <= 0 | not built yet | | |
+| ctrl_slack_slow | ctrl_flow.slack_slow_ns | >= 0 ns | 0.762 ns (hold; setup 3.535 ns), ss_n40C_1v60 | | routed control |
+| ctrl_slack_fast | ctrl_flow.slack_fast_ns | >= 0 ns | 0.315 ns (hold; setup 5.266 ns), ff_100C_1v95 | | routed control |
+| ctrl_route | ctrl_flow.violations | <= 0 | 0 (detailed-route DRC and antenna) | | routed control |
 | vdba_area | misquad_vdba.area_um2 | reported (stretch) | 8,772 um2 | | drawn cell |
 | function_input_cm_low | ac.f0_mhz at 0.3 V input | 0.72 to 1.3 MHz | 0.9417 to 0.9494 MHz | 0.7528 to 1.215 | extracted VDBA |
 | wake_cm_input_cm_low | wake.cm_settle_us at 0.3 V input | <= 2 us | 1.225 to 1.451 us | 1.798 (slow) | extracted VDBA |
@@ -55,6 +55,8 @@ Every figure in this table comes from one `signoff run signoff/misquad.toml` of 
 | vdba_gm (signoff/vdba.toml) | vdba_gm.gm_us | 36.9 to 40.7 uS at tt | 38.33 uS | | extracted VDBA |
 
 The same run prints figures that no row judges. The pin gain at f0 (ac.bp_peak_gain) reads 0.700 to 0.787, the PSRR at f0 (offset.psrr_db) 29.4 to 42.5 dB, bias-good comes 0.24 to 0.50 us after release (wake.ready_us), and the output common mode settles within 1.56 us of the end of a 1 us power-on ramp with pd low (startup.poweron_cm_settle_us). The crossings of the specification's ranges are in doc/crossings.rst.
+
+The three ctrl_flow rows come from `signoff sim signoff/misquad.toml ctrl_flow` of a later commit, on the control logic placed and routed by OpenROAD-flow-scripts in a 40 x 40 um die, each corner timed with its library alone, a 10 ns virtual clock, 0.25 pF on every output and a 5% derate. No port has a flow buffer: each qsel pin drives its NOR2 alone, which the bench checks. The flow sizes the three sel buffers up from buf_2 to buf_4, whose limit at the slow library (0.26 pF) covers that load where buf_2's (0.15 pF) does not; the whole-circuit benches still simulate the synthesised netlist with buf_2.
 
 ## Design at a glance
 
@@ -99,6 +101,7 @@ The bandpass transfer is unity at f0 at the z2 nodes, inside the loop. The pins 
     make sim      # the ac bench at the typical corner: f0 and Q at each qsel setting
     make check    # the script tests, then signoff run on every configuration in signoff/
     make crossings   # outside CI: the whole-circuit benches at the crossings of the ranges
+    make ctrl_flow   # the control logic through the OpenROAD flow into build/ctrl_flow/, with its slacks and routing violations
 
 `make check` is the test command that CI runs (`.ci/run`). It prints `signoff/pending`, the list of what is not met or not built yet, before the sign-off run. The crossings and their figures are in doc/crossings.rst.
 
@@ -109,6 +112,7 @@ The bandpass transfer is unity at f0 at the z2 nodes, inside the loop. The pins 
 | signoff | the project's sign-off: runs the benches at the corners and with mismatch, and judges every row of `signoff/misquad.limits.toml`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fails stands in `signoff/pending` |
 | ngspice 45 | every bench, run by signoff |
 | Yosys with read_slang | synthesis of the control logic onto sky130_fd_sc_hd |
+| OpenROAD and OpenROAD-flow-scripts (platform sky130hd, under $FLOW_HOME) | places and routes the control logic without port buffers, and times it at the slow and fast libraries, run by signoff |
 | Python 3 (standard library) | the control netlist generator, the loop-break generator and the waveform measurements |
 | KLayout 0.30 (klayout.db in Python) | draws the VDBA cell and renders its picture; its kit deck checks DRC |
 | Magic 8.3 and Netgen 1.5 | DRC in the full rules, extraction and LVS, run by signoff |
@@ -120,9 +124,9 @@ The bandpass transfer is unity at f0 at the z2 nodes, inside the loop. The pins 
 |---|---|
 | spice/ | one hand-written subcircuit a file: misquad_bias, misquad_ota, misquad_cmfb, misquad_follower, misquad_vdba, misquad_switches and the top level misquad |
 | layout/ | the klayout.db scripts that draw misquad_vdba, and the script of its picture |
-| rtl/, flow/ | misquad_ctrl.sv and its Yosys script |
+| rtl/, flow/ | misquad_ctrl.sv, its Yosys script, and its OpenROAD flow: configuration, constraints, runner and slack report |
 | benches/ | the sign-off decks (ac, ring, wake, hd3, margin, supply, cmfb, startup, noise, offset), their fixture, and block benches in benches/blocks/, run from their folder with `ngspice -b` |
-| scripts/ | ctrl_spice.py (generated control netlist), probe_netlist.py (generated loop-break copy), measure.py (waveform figures) |
+| scripts/ | ctrl_spice.py (generated control netlist), ctrl_flow_figures.py (figures of the control flow), probe_netlist.py (generated loop-break copy), measure.py (waveform figures) |
 | signoff/ | misquad.toml (the whole filter, with the extracted VDBA cell), the locked misquad.limits.toml, vdba.toml (the drawn cell alone), margin.toml (device margins on the schematic), pending |
 | crossings/ | the configuration that `make crossings` runs, with the crossing corners |
 | tests/ | tests of the scripts and of the layout's primitives and regions, their inputs in tests/cases/, planted faults in tests/faults/ |
