@@ -53,10 +53,11 @@ foreach port {qsel[0] qsel[1]} {
   set iterms [[$bterm getNet] getITerms]
   set names {}
   foreach iterm $iterms {
-    lappend names "[[$iterm getInst] getName]/[[$iterm getMTerm] getName] ([[[$iterm getInst] getMaster] getName])"
+    set inst [$iterm getInst]
+    lappend names "[$inst getName]/[[$iterm getMTerm] getName] ([[$inst getMaster] getName])"
   }
-  set master [[[lindex $iterms 0] getInst] getMaster]
-  if {[llength $iterms] != 1 || ![string match sky130_fd_sc_hd__nor2_* [$master getName]]} {
+  if {[llength $iterms] != 1
+      || ![string match "* (sky130_fd_sc_hd__nor2_*)" [lindex $names 0]]} {
     fail "$port drives [join $names {, }], not a lone NOR2"
   }
   lappend loads "$port drives [join $names {, }]"
