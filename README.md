@@ -56,7 +56,7 @@ Every figure in this table comes from one `signoff run signoff/misquad.toml` of 
 
 The same run prints figures that no row judges. The pin gain at f0 (ac.bp_peak_gain) reads 0.700 to 0.787, the PSRR at f0 (offset.psrr_db) 29.4 to 42.5 dB, bias-good comes 0.24 to 0.50 us after release (wake.ready_us), and the output common mode settles within 1.56 us of the end of a 1 us power-on ramp with pd low (startup.poweron_cm_settle_us). The crossings of the specification's ranges are in doc/crossings.rst.
 
-The three ctrl_flow rows come from `signoff sim signoff/misquad.toml ctrl_flow` of a later commit, on the control logic placed and routed by OpenROAD-flow-scripts in a 40 x 40 um die, each corner timed with its library alone, a 10 ns virtual clock, 0.25 pF on every output and a 5% derate. No port has a flow buffer: each qsel pin drives its NOR2 alone, which the bench checks. The flow sizes the three sel buffers up from buf_2 to buf_4, whose limit at the slow library (0.26 pF) covers that load where buf_2's (0.15 pF) does not; the whole-circuit benches still simulate the synthesised netlist with buf_2.
+The three ctrl_flow rows come from `signoff sim signoff/misquad.toml ctrl_flow` of commit 37b81fe, on the control logic placed and routed by OpenROAD-flow-scripts in a 40 x 40 um die, each corner timed with its library alone, a 10 ns virtual clock, 0.25 pF on every output and a 5% derate. No port has a flow buffer: each qsel pin drives its NOR2 alone, which the bench checks. The flow sizes the three sel buffers up from buf_2 to buf_4, whose limit at the slow library (0.26 pF) covers that load where buf_2's (0.15 pF) does not; the whole-circuit benches still simulate the synthesised netlist with buf_2.
 
 ## Design at a glance
 
