@@ -143,6 +143,10 @@ def snap_down(value: int) -> int:
     return value // GRID * GRID
 
 
+def snap(value_um: float) -> float:
+    return round(round(value_um / (GRID * DBU)) * GRID * DBU, 3)
+
+
 def um(box: db.Box) -> db.DBox:
     return box.to_dtype(DBU)
 
@@ -572,8 +576,7 @@ def assemble(layout: db.Layout) -> db.Cell:
         track = draw(top, "met3", db.DBox(left, y, right, y + TRACK_WIDTH))
         for box in nets[net]:
             draw(top, "met2", db.DBox(box.left, box.top - 0.1, box.right, y + TRACK_WIDTH))
-            x = round(box.center().x / 0.005) * 0.005
-            via_stack(top, x, y + TRACK_WIDTH / 2, bottom="met2", top="met3")
+            via_stack(top, snap(box.center().x), y + TRACK_WIDTH / 2, bottom="met2", top="met3")
         pin(top, "met3", db.DBox(left, y, left + 0.5, y + TRACK_WIDTH), net)
 
     # nets of one region keep their pin on that region's port box
@@ -610,19 +613,28 @@ def showcase(layout: db.Layout) -> db.Cell:
     return cell
 
 
+def new_layout() -> db.Layout:
+    layout = db.Layout()
+    layout.dbu = DBU
+    return layout
+
+
+def write(layout: db.Layout, output: str) -> None:
+    Path(output).parent.mkdir(parents=True, exist_ok=True)
+    layout.write(output)
+
+
 def main() -> None:
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("-o", "--output", default="build/layout/misquad_vdba.gds")
     parser.add_argument("--showcase", action="store_true", help="one of each primitive instead of the cell")
     arguments = parser.parse_args()
-    layout = db.Layout()
-    layout.dbu = DBU
+    layout = new_layout()
     if arguments.showcase:
         showcase(layout)
     else:
         assemble(layout)
-    Path(arguments.output).parent.mkdir(parents=True, exist_ok=True)
-    layout.write(arguments.output)
+    write(layout, arguments.output)
 
 
 if __name__ == "__main__":

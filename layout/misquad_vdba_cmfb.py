@@ -8,7 +8,6 @@ between the rows and climb met1 trunks at the left and right edges, which
 carry the ports at the top.
 """
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -16,20 +15,14 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import misquad_vdba as v  # noqa: E402
+import misquad_vdba_region as region  # noqa: E402
+from misquad_vdba_region import (  # noqa: E402
+    MARGIN, SPACE, TRACK, TRACK_PITCH, TRUNK, TRUNK_PITCH, VIA_REACH, bars, centres, nodes, snap, strips)
 
 NAME = "misquad_vdba_cmfb"
 PORTS = ["zp", "zn", "wp", "wn", "vzref", "cmc", "clamp", "vbn", "vbp", "en_b", "VDD", "VSS"]
 
 # Routing, um
-SPACE = 0.14
-TRACK = 0.30
-PITCH = 0.60
-VIA = 0.15
-VIA_REACH = 0.16        # via centre to the end of a wire, with via.5a and m2.5
-TRUNK = 0.32
-TRUNK_PITCH = 0.80
-MARGIN = 0.50
-PORT_WIDTH = 0.50
 PORT_HEIGHT = 0.80
 HEAD_LEVEL = 0.35       # first jumper over a resistor head, from its end
 HEAD_PITCH = 0.50       # four jumpers within the 2.16 um head
@@ -44,58 +37,8 @@ LEFT_TRUNKS = ("VSS", "cmc", "en_b", "clamp", "vbn", "vbp", "x", "s", "ea")
 RIGHT_TRUNKS = ("eb", "sref", "g3", "wp", "wn", "vzref", "zp", "zn", "VDD")
 
 
-def snap(value: float) -> float:
-    return round(round(value / 0.005) * 0.005, 3)
-
-
-class Board:
-    """The cell with every met1 and met2 shape by net, so that a wire of one net never comes near another."""
-
-    def __init__(self, cell: db.Cell):
-        self.cell = cell
-        self.shapes: dict[str, list[tuple[db.DBox, str]]] = {"met1": [], "met2": []}
-        self.vias: list[db.DPoint] = []
-
-    def know(self, pins: dict[str, list[v.Land]], names: dict[str, str] | None = None) -> None:
-        for net, lands in pins.items():
-            for land in lands:
-                if land.layer in self.shapes:
-                    self.shapes[land.layer].append((land.box, (names or {}).get(net, net)))
-
-    def clash(self, layer: str, box: db.DBox, net: str) -> tuple[db.DBox, str] | None:
-        for other, owner in self.shapes[layer]:
-            dx = max(other.left - box.right, box.left - other.right)
-            dy = max(other.bottom - box.top, box.bottom - other.top)
-            if owner == net and dx < 1e-6 and dy < 1e-6:
-                continue
-            if dx < SPACE - 1e-6 and dy < SPACE - 1e-6:
-                return other, owner
-        return None
-
-    def box(self, layer: str, box: db.DBox, net: str) -> db.DBox:
-        box = db.DBox(snap(box.left), snap(box.bottom), snap(box.right), snap(box.top))
-        found = self.clash(layer, box, net)
-        if found is not None:
-            raise ValueError(f"{net} on {layer} at {box} runs into {found[1]} at {found[0]}")
-        self.shapes[layer].append((box, net))
-        return v.draw(self.cell, layer, box)
-
-    def via(self, x: float, y: float) -> None:
-        """A via1 cut at (x, y), left out where another cut already joins the same wires."""
-        if any(abs(point.x - x) < VIA + 0.17 and abs(point.y - y) < VIA + 0.17 for point in self.vias):
-            return
-        self.vias.append(db.DPoint(x, y))
-        half = VIA / 2
-        v.draw(self.cell, "via", db.DBox(snap(x - half), snap(y - half), snap(x + half), snap(y + half)))
-
-    def track(self, net: str, y: float, xs: list[float]) -> db.DBox:
-        """A met2 track at y with a via at each x."""
-        for x in xs:
-            self.via(x, y)
-        return self.box("met2", db.DBox(min(xs) - VIA_REACH, y - TRACK / 2, max(xs) + VIA_REACH, y + TRACK / 2), net)
-
-    def column(self, net: str, x: float, low: float, high: float, width: float = TRUNK) -> db.DBox:
-        return self.box("met1", db.DBox(x - width / 2, low, x + width / 2, high), net)
+class Board(region.Board):
+    """The region's board, with met1 stubs from a land to a track and via stacks whose pads it keeps."""
 
     def reach(self, net: str, land: db.DBox, y: float) -> float:
         """Stretch a met1 land up or down to a track at y, a gate bar by a stub at its middle; returns the via position."""
@@ -104,21 +47,12 @@ class Board:
         self.box("met1", db.DBox(left, min(land.bottom, y - VIA_REACH), right, max(land.top, y + VIA_REACH)), net)
         return x
 
-
-# Device lands
-
-def strips(drawn: v.Drawn, net: str) -> list[db.DBox]:
-    return sorted((land.box for land in drawn.pins.get(net, []) if land.layer == "met1"
-                   and abs(land.box.width() - v.STRIP * v.DBU) < 1e-6), key=lambda box: box.left)
-
-
-def bars(drawn: v.Drawn, net: str) -> list[db.DBox]:
-    return [land.box for land in drawn.pins.get(net, []) if land.layer == "met1"
-            and abs(land.box.height() - v.HEAD_MET1 * v.DBU) < 1e-6]
-
-
-def centres(boxes: list[db.DBox]) -> list[float]:
-    return [snap(box.center().x) for box in boxes]
+    def stack(self, net: str, x: float, y: float, bottom: str, top: str) -> dict[str, db.DBox]:
+        pads = v.via_stack(self.cell, x, y, bottom, top)
+        for metal in self.shapes:
+            if metal in pads:
+                self.shapes[metal].append((pads[metal], net))
+        return pads
 
 
 # Resistor chains
@@ -127,32 +61,13 @@ def head_level(head: db.DBox, level: int) -> float:
     return snap(head.bottom + HEAD_LEVEL + level * HEAD_PITCH)
 
 
-def link(board: Board, heads: list[db.DBox], first: int, second: int, net: str, level: int) -> None:
-    """Join two heads of one side: met1 between neighbours, else a met2 jumper at level over the heads between."""
-    left, right = sorted((heads[first], heads[second]), key=lambda box: box.left)
-    if abs(first - second) == 1:
-        board.box("met1", db.DBox(left.right, left.bottom, right.left, left.top), net)
-        return
-    board.track(net, head_level(left, level), [snap(left.center().x), snap(right.center().x)])
+def at_level(level: int) -> region.Jumper:
+    """Jumpers over the heads at one of four heights, so that interleaved chains can pass over each other."""
+    return lambda board, left, right, net: head_level(left, level)
 
 
-def chain(board: Board, row: v.Drawn, order: list[int], nodes: list[str], level: int = 0) -> None:
-    """Segments of row in series in order, entering at the top head of the first; nodes name the heads from first to last."""
-    heads = {"bottom": [land.box for land in row.pins["a"]], "top": [land.box for land in row.pins["b"]]}
-    other = {"bottom": "top", "top": "bottom"}
-    side = "top"
-    for step, index in enumerate(order):
-        board.shapes["met1"].append((heads[side][index], nodes[step]))
-        board.shapes["met1"].append((heads[other[side]][index], nodes[step + 1]))
-        side = other[side]
-    side = "bottom"
-    for step in range(len(order) - 1):
-        link(board, heads[side], order[step], order[step + 1], nodes[step + 1], level)
-        side = other[side]
-
-
-def nodes(start: str, end: str, name: str, count: int) -> list[str]:
-    return [start] + [f"{name}_{index}" for index in range(1, count)] + [end]
+def chain(board: Board, row: v.Drawn, order: list[int], names: list[str], level: int = 0) -> None:
+    region.chain(board, row, order, names, at_level(level))
 
 
 # MOS rows
@@ -160,16 +75,13 @@ def nodes(start: str, end: str, name: str, count: int) -> list[str]:
 def mos(board: Board, left: float, bottom: float, model: str, w: float, l: float,
         fingers: list[tuple[str, str, str]], gate: str = "top") -> v.Drawn:
     """A mos_row placed by the lower left corner of its outline."""
-    drawn = v.mos_row(board.cell, snap(left + 0.2), snap(bottom + GATE_REACH[gate]), model, w, l, fingers, gate)
-    board.know(drawn.pins)
-    return drawn
+    return board.row(left, bottom + GATE_REACH[gate], model, w, l, fingers, gate)
 
 
 def ptap(board: Board, box: db.DBox, side: str) -> db.DBox:
     """A substrate tap along the left or right side of an NMOS outline, outlines touching; returns its met1."""
     x = box.left - 0.125 - 0.34 if side == "left" else box.right + 0.125
-    drawn = v.tap(board.cell, snap(x), snap(box.bottom + 0.6), snap(box.height() - 0.725), vertical=True)
-    board.know(drawn.pins, {"tap": "VSS"})
+    drawn = board.tap(snap(x), snap(box.bottom + 0.6), snap(box.height() - 0.725), "VSS", vertical=True)
     return drawn.pins["tap"][0].box
 
 
@@ -177,10 +89,9 @@ def ntap(board: Board, box: db.DBox, side: str, net: str) -> db.DBox:
     """An nwell tap along one side of a PMOS outline, its well merged with the row's; returns its met1."""
     if side in ("left", "right"):
         x = box.left - 0.25 - 0.34 if side == "left" else box.right + 0.25
-        drawn = v.tap(board.cell, snap(x), snap(box.bottom + 0.25), snap(box.height() - 0.5), kind="n", vertical=True)
+        drawn = board.tap(snap(x), snap(box.bottom + 0.25), snap(box.height() - 0.5), net, kind="n", vertical=True)
     else:
-        drawn = v.tap(board.cell, snap(box.left + 0.25), snap(box.top + 0.25), snap(box.width() - 0.5), kind="n")
-    board.know(drawn.pins, {"tap": net})
+        drawn = board.tap(snap(box.left + 0.25), snap(box.top + 0.25), snap(box.width() - 0.5), net, kind="n")
     return drawn.pins["tap"][0].box
 
 
@@ -211,7 +122,7 @@ class Row:
 def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     cell = layout.create_cell(NAME)
     board = Board(cell)
-    stops: dict[str, list[tuple[float, list[float]]]] = {net: [] for net in LEFT_TRUNKS + RIGHT_TRUNKS}
+    stops: region.Stops = {net: [] for net in LEFT_TRUNKS + RIGHT_TRUNKS}
     left_x = {net: snap(MARGIN + index * TRUNK_PITCH) for index, net in enumerate(LEFT_TRUNKS)}
     device_left = snap(left_x[LEFT_TRUNKS[-1]] + TRUNK / 2 + 0.6)
 
@@ -237,11 +148,11 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     for level, (start, end, name) in enumerate((("wp", "s", "r_senp"), ("wn", "s", "r_senn"),
                                                 ("wref", "sref", "r_refa"), ("wref", "sref", "r_refb"))):
         chain(board, units, list(range(26 + level, 42, 4)), nodes(start, end, name, 4), level=level)
-    link(board, tops, 14, 15, "VSS", 0)
+    region.link(board, tops, 14, 15, "VSS", at_level(0))
     board.track("VSS", head_level(tops[14], 2), [snap(unit_dummies[0].center().x), snap(tops[14].center().x)])
-    link(board, bottoms, 24, 25, "em", 0)
+    region.link(board, bottoms, 24, 25, "em", at_level(0))
     for first, net in ((28, "wref"), (38, "s"), (40, "sref")):
-        link(board, tops, first, first + 1, net, 0)
+        region.link(board, tops, first, first + 1, net, at_level(0))
 
     # dummies tied on a rail above the bottom heads
     rail_y = snap(grounded.top + 0.5)
@@ -255,20 +166,17 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     tab = cap.pins["bottom"][0].box
     lift = snap(plate.top + 0.2 + CAPM_CLEARANCE)
     v.draw(cell, "met4", db.DBox(lift_x - 0.5, plate.top - 1.0, lift_x + 0.5, lift + 0.3))
-    pads = v.via_stack(cell, lift_x, lift, "met1", "met4")
-    board.shapes["met1"].append((pads["met1"], "y"))
-    board.shapes["met2"].append((pads["met2"], "y"))
+    board.stack("y", lift_x, lift, "met1", "met4")
     board.box("met1", db.DBox(y_head.left, y_head.top - 0.5, y_head.right, lift), "y")
     tab_y = snap(tab.top - 0.6)
     tab_x = snap(tab.center().x)
-    pads = v.via_stack(cell, tab_x, tab_y, "met2", "met3")
-    board.shapes["met2"].append((pads["met2"], "g3"))
+    board.stack("g3", tab_x, tab_y, "met2", "met3")
     # The tab lies over the last dummy: its track takes no via1 there.
     board.vias.append(db.DPoint(tab_x, tab_y))
     stops["g3"].append((tab_y, [tab_x]))
 
     # channel over the diode string
-    channel_d = {net: snap(diode.box.top + 0.5 + index * PITCH) for index, net in enumerate(("dd", "lc", "cmc", "VSS"))}
+    channel_d = {net: snap(diode.box.top + 0.5 + index * TRACK_PITCH) for index, net in enumerate(("dd", "lc", "cmc", "VSS"))}
     bias_bottom = snap(channel_d["VSS"] + 0.5)
 
     # bias devices: V to I source resistor, V to I device, power-down switch and sink diode
@@ -296,7 +204,7 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
         stops[net].append((snap(bar.center().y), [snap(bar.center().x)]))
 
     # channel over the resistors and the integrator
-    channel_a = {net: snap(lift + 0.6 + index * PITCH)
+    channel_a = {net: snap(lift + 0.6 + index * TRACK_PITCH)
                  for index, net in enumerate(("ea", "x", "la", "lb", "g3", "wp", "wn", "wref", "s", "sref"))}
     channel_a["eb"] = channel_a["ea"]
     out_bottom = snap(channel_a["sref"] + 0.5)
@@ -313,7 +221,7 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     followers, = out.group([("nfet_01v8", 4, 0.5, [("wp", "zp", "VDD"), ("VDD", "zp", "wp")] * 2 + [("VDD", "vzref", "wref")]
                              + [("wn", "zn", "VDD"), ("VDD", "zn", "wn")] * 2)])
     out_y0 = snap(out_bottom + GATE_REACH["top"])
-    over = [snap(out_y0 + 0.5 + index * PITCH) for index in range(6)]
+    over = [snap(out_y0 + 0.5 + index * TRACK_PITCH) for index in range(6)]
 
     # diode-connected load gates tied to their drains, all gate bars on one track
     gate_bars = bars(loads, "g3")
@@ -346,7 +254,7 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
         stops[net].append((y, centres(strips(followers, net))))
 
     # channel over the NMOS row
-    channel_b = [snap(out_y0 + 5.2 + index * PITCH) for index in range(3)]
+    channel_b = [snap(out_y0 + 5.2 + index * TRACK_PITCH) for index in range(3)]
     rise = {"clamp": (0, [hold_x, hold_s]), "zp": (0, [followers]), "vbn": (1, [sink_p, sink_n]),
             "vzref": (1, [followers]), "zn": (2, [followers])}
     for net, (level, group) in rise.items():
@@ -368,7 +276,7 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     well = tla.box + tlb.box
     vdd_tap = ntap(board, well, "top", "VDD")
     pmos_right = snap(ear.box.right + TAP_SIDE)
-    over_p = [snap(y0p + 0.5 + index * PITCH) for index in range(3)]
+    over_p = [snap(y0p + 0.5 + index * TRACK_PITCH) for index in range(3)]
 
     stops["ea"].append((over_p[0], [snap(ea_tap.center().x)] + centres(strips(eas, "ea") + strips(tla, "ea"))))
     stops["eb"].append((over_p[0], centres(strips(tlb, "eb") + strips(ear, "eb")) + [snap(eb_tap.center().x)]))
@@ -389,41 +297,10 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     device_right = max(out.right, pmos_right, units.box.right, cap.box.right - 0.6)
     right_x = {net: snap(device_right + MARGIN + TRUNK / 2 + index * TRUNK_PITCH) for index, net in enumerate(RIGHT_TRUNKS)}
     top = snap(vdd_y + TRACK / 2 + SPACE + 0.2 + PORT_HEIGHT)
-    ports = {}
-    for net, x in {**left_x, **right_x}.items():
-        for y, xs in stops[net]:
-            board.track(net, y, xs + [x])
-        ys = [y for y, _ in stops[net]]
-        low = min(ys) - VIA_REACH
-        if net == "VSS":
-            low = diode_dummies[0].top - 0.5
-        board.column(net, x, low, top if net in PORTS else max(ys) + VIA_REACH)
-        if net in PORTS:
-            board.via(x, snap(top - 0.4))
-            ports[net] = board.box("met2", db.DBox(x - PORT_WIDTH / 2, top - PORT_HEIGHT, x + PORT_WIDTH / 2, top), net)
-            v.pin(cell, "met2", ports[net], net)
-
-    # origin at the lower left corner
-    bounds = cell.dbbox()
-    shift = db.DTrans(db.DVector(-bounds.left, -bounds.bottom))
-    cell.transform(shift)
-    return cell, {net: shift * box for net, box in ports.items()}
-
-
-def main() -> None:
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("-o", "--output", default="build/layout/misquad_vdba_cmfb.gds")
-    arguments = parser.parse_args()
-    layout = db.Layout()
-    layout.dbu = v.DBU
-    cell, ports = draw(layout)
-    box = cell.dbbox()
-    print(f"{cell.name}: {box.width():.3f} x {box.height():.3f} um")
-    for net, port in ports.items():
-        print(f"  {net:5} met2 {port}")
-    Path(arguments.output).parent.mkdir(parents=True, exist_ok=True)
-    layout.write(arguments.output)
+    floors = {"VSS": diode_dummies[0].top - 0.5}
+    ports = region.draw_trunks(board, {**left_x, **right_x}, stops, PORTS, top, PORT_HEIGHT, floors)
+    return region.to_origin(cell, ports)
 
 
 if __name__ == "__main__":
-    main()
+    region.main(draw, NAME, __doc__)

@@ -8,7 +8,6 @@ that join distant rows or leave the region climb met1 trunks at the left and
 right edges to met2 ports on the top edge.
 """
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -16,22 +15,16 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import misquad_vdba as primitives  # noqa: E402
+import misquad_vdba_region as region  # noqa: E402
+from misquad_vdba_region import (  # noqa: E402
+    MARGIN, TRACK_PITCH, TRUNK, TRUNK_PITCH, VIA_REACH, Board, bars, snap, strips)
 
 NAME = "misquad_vdba_ota"
 PORTS = ("inp", "inn", "outp", "outn", "cmc", "vbnt", "vbcn", "vbp", "vbcp", "VDD", "VSS")
 
 # Routing, um
-SPACE = 0.14
-TRACK = 0.30            # met2 track across a row
-TRACK_PITCH = 0.60
 TIGHT_PITCH = 0.45      # four tracks over the 2 um tail fingers
-VIA = 0.15
-VIA_REACH = 0.16        # via centre to the end of a wire, with via.5a and m2.5
-TRUNK = 0.32
-TRUNK_PITCH = 0.80      # ports at trunk pitch leave room for via2 landings
-MARGIN = 0.50
 WELL_GAP = 0.60         # substrate tap to nwell, with room
-PORT_WIDTH = 0.50
 PORT_HEIGHT = 1.50
 RAIL = 0.60             # met1 over the bottom tap
 
@@ -41,74 +34,7 @@ RIGHT_TRUNKS = ("VSS", "vbcn", "cmc", "vbnt", "outp", "outn", "dp", "dn")
 RESISTOR_WIDTH, RESISTOR_LENGTH = 1.41, 10.58
 
 
-def grid(value: float) -> float:
-    return round(round(value / 0.005) * 0.005, 3)
-
-
-class Board:
-    """The cell with every met1 and met2 shape by net, so that a wire of one net never comes near another."""
-
-    def __init__(self, cell: db.Cell):
-        self.cell = cell
-        self.shapes: dict[str, list[tuple[db.DBox, str]]] = {"met1": [], "met2": []}
-        self.vias: list[db.DPoint] = []
-
-    def know(self, pins: dict, names: dict | None = None) -> None:
-        for net, lands in pins.items():
-            for land in lands:
-                if land.layer in self.shapes:
-                    self.shapes[land.layer].append((land.box, (names or {}).get(net, net)))
-
-    def clash(self, layer: str, box: db.DBox, net: str) -> db.DBox | None:
-        for other, owner in self.shapes[layer]:
-            dx = max(other.left - box.right, box.left - other.right)
-            dy = max(other.bottom - box.top, box.bottom - other.top)
-            if owner == net and dx < 1e-6 and dy < 1e-6:
-                continue
-            if dx < SPACE - 1e-6 and dy < SPACE - 1e-6:
-                return other
-        return None
-
-    def box(self, layer: str, box: db.DBox, net: str, check: bool = True) -> db.DBox:
-        box = db.DBox(grid(box.left), grid(box.bottom), grid(box.right), grid(box.top))
-        if check:
-            other = self.clash(layer, box, net)
-            if other is not None:
-                raise ValueError(f"{net} on {layer} at {box} runs into {other}")
-        self.shapes[layer].append((box, net))
-        return primitives.draw(self.cell, layer, box)
-
-    def free(self, layer: str, box: db.DBox, net: str) -> bool:
-        return self.clash(layer, box, net) is None
-
-    def via(self, x: float, y: float) -> None:
-        """A via1 cut at (x, y), left out where another cut already joins the same wires."""
-        if any(abs(point.x - x) < VIA + 0.17 and abs(point.y - y) < VIA + 0.17 for point in self.vias):
-            return
-        self.vias.append(db.DPoint(x, y))
-        half = VIA / 2
-        primitives.draw(self.cell, "via", db.DBox(grid(x - half), grid(y - half), grid(x + half), grid(y + half)))
-
-    def track(self, net: str, y: float, xs: list[float]) -> db.DBox:
-        return self.box("met2", db.DBox(min(xs) - VIA_REACH, y - TRACK / 2, max(xs) + VIA_REACH, y + TRACK / 2), net)
-
-    def column(self, net: str, x: float, low: float, high: float, width: float = TRUNK) -> db.DBox:
-        return self.box("met1", db.DBox(x - width / 2, low, x + width / 2, high), net)
-
-
 # Device rows
-
-def strips(drawn: primitives.Drawn, net: str) -> list[db.DBox]:
-    return sorted((land.box for land in drawn.pins.get(net, []) if land.layer == "met1"
-                   and abs(land.box.width() - primitives.STRIP * primitives.DBU) < 1e-6), key=lambda box: box.left)
-
-
-def bars(drawn: primitives.Drawn, net: str, side: str) -> list[db.DBox]:
-    middle = drawn.box.center().y
-    found = [land.box for land in drawn.pins.get(net, []) if land.layer == "met1"
-             and abs(land.box.height() - primitives.HEAD_MET1 * primitives.DBU) < 1e-6]
-    return [box for box in found if (box.center().y < middle) == (side == "bottom")]
-
 
 def land_strips(board: Board, drawn: primitives.Drawn, net: str, y: float, extend: bool | str = False) -> list[float]:
     """Vias from the strips of net to a track at y.
@@ -118,7 +44,7 @@ def land_strips(board: Board, drawn: primitives.Drawn, net: str, y: float, exten
     """
     xs = []
     for strip in strips(drawn, net):
-        x = grid(strip.center().x)
+        x = snap(strip.center().x)
         low, high = y - VIA_REACH, y + VIA_REACH
         if strip.bottom > low or strip.top < high:
             if not extend:
@@ -139,10 +65,10 @@ def land_bars(board: Board, drawn: primitives.Drawn, net: str, side: str) -> tup
     found = bars(drawn, net, side)
     if not found:
         raise ValueError(f"no {side} gate bar of {net}")
-    y = grid(found[0].center().y)
+    y = snap(found[0].center().y)
     xs = []
     for bar in found:
-        x = grid(bar.center().x)
+        x = snap(bar.center().x)
         board.via(x, y)
         xs.append(x)
     return y, xs
@@ -166,47 +92,20 @@ def interdigit(runs: str, devices: dict[str, tuple[str, str, str]], dummy: tuple
 
 
 def measure(model: str, w: float, l: float, fingers: list, gate: str) -> db.DBox:
-    scratch = db.Layout()
-    scratch.dbu = primitives.DBU
+    scratch = primitives.new_layout()
     return primitives.mos_row(scratch.create_cell("scratch"), 0, 0, model, w, l, fingers, gate).box
 
 
 # Resistor chains
 
-def chain(board: Board, row: primitives.Drawn, order: list[int], nodes: list[str]) -> tuple[db.DBox, db.DBox]:
-    """Join the segments of row in order from the top head of the first; nodes name the heads from first to last.
-
-    Neighbouring segments are linked on met1 between their heads, others on a
-    met2 jumper over the heads between them. Returns the two end heads.
-    """
-    heads = {"bottom": row.pins["a"], "top": row.pins["b"]}
-    other = {"bottom": "top", "top": "bottom"}
-    side = "top"
-    for step, index in enumerate(order):
-        board.shapes["met1"].append((heads[side][index].box, nodes[step]))
-        board.shapes["met1"].append((heads[other[side]][index].box, nodes[step + 1]))
-        side = other[side]
-
-    side = "bottom"
-    for step in range(len(order) - 1):
-        first, second = order[step], order[step + 1]
-        net = nodes[step + 1]
-        here, there = heads[side][first].box, heads[side][second].box
-        if abs(first - second) == 1:
-            left, right = sorted((here, there), key=lambda box: box.left)
-            board.box("met1", db.DBox(left.right, left.bottom, right.left, left.top), net)
-        else:
-            xs = [grid(here.center().x), grid(there.center().x)]
-            for shift in (0, -0.6, 0.6):
-                y = grid(here.center().y + shift)
-                jumper = db.DBox(min(xs) - VIA_REACH, y - TRACK / 2, max(xs) + VIA_REACH, y + TRACK / 2)
-                if board.free("met2", jumper, net):
-                    break
-            board.track(net, y, xs)
-            for x in xs:
-                board.via(x, y)
-        side = other[side]
-    return heads["top"][order[0]].box, heads[side][order[-1]].box
+def free_jumper(board: Board, left: db.DBox, right: db.DBox, net: str) -> float:
+    """The first height, at the heads or a pitch below or above, where a met2 jumper stays clear of other nets."""
+    xs = region.centres([left, right])
+    for shift in (0, -0.6, 0.6):
+        y = snap(left.center().y + shift)
+        if board.free("met2", region.track_box(y, xs), net):
+            break
+    return y
 
 
 def resistors(board: Board, x: float, y: float) -> tuple[dict[str, db.DBox], list[db.DBox], float]:
@@ -220,22 +119,21 @@ def resistors(board: Board, x: float, y: float) -> tuple[dict[str, db.DBox], lis
         length = RESISTOR_LENGTH
         longest = max(longest, length)
         row = primitives.resistor_row(board.cell, x, y, RESISTOR_WIDTH, length, count, dummies=1)
-        x = grid(row.box.right + 0.2)
-        for land in row.pins["dummy"]:
-            board.shapes["met1"].append((land.box, "VSS"))
-            grounded.append(land.box)
+        x = snap(row.box.right + 0.2)
+        board.know({"VSS": row.pins["dummy"]})
+        grounded += [land.box for land in row.pins["dummy"]]
 
         # p and n segments in the pattern p n n p p n n p ...
         p_order = [i for i in range(count) if i % 4 in (0, 3)]
         n_order = [i for i in range(count) if i % 4 in (1, 2)]
         if group == "deg":
-            nodes = ["sp"] + [f"r_degp_{i}" for i in range(1, 7)] + ["sm"] + [f"r_degn_{i}" for i in range(1, 7)] + ["sn"]
-            ends["sp"], ends["sn"] = chain(board, row, p_order + n_order[::-1], nodes)
+            nodes = region.nodes("sp", "sm", "r_degp", 7) + region.nodes("sm", "sn", "r_degn", 7)[1:]
+            ends["sp"], ends["sn"] = region.chain(board, row, p_order + n_order[::-1], nodes, free_jumper)
             continue
         terminal = "t" if group == "tail" else "d"
         for half, order in (("p", p_order), ("n", n_order)):
-            nodes = [terminal + half] + [f"r_{group}{half}_{i}" for i in range(1, count // 2)] + ["VSS"]
-            ends[terminal + half], last = chain(board, row, order, nodes)
+            nodes = region.nodes(terminal + half, "VSS", f"r_{group}{half}", count // 2)
+            ends[terminal + half], last = region.chain(board, row, order, nodes, free_jumper)
             grounded.append(last)
     return ends, grounded, longest
 
@@ -245,7 +143,7 @@ def resistors(board: Board, x: float, y: float) -> tuple[dict[str, db.DBox], lis
 def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     cell = layout.create_cell(NAME)
     board = Board(cell)
-    trunks: dict[str, list[tuple[float, list[float]]]] = {}
+    trunks: region.Stops = {}
 
     # rows of fingers
     fold = {"A": ("VDD", "vbp", "fp"), "B": ("VDD", "vbp", "fn")}
@@ -262,36 +160,33 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     size = {name: measure(*spec) for name, spec in rows.items()}
 
     def place(name: str, left: float, y: float) -> primitives.Drawn:
-        drawn = primitives.mos_row(cell, grid(left + 0.2), grid(y), *rows[name])
-        board.know(drawn.pins)
-        return drawn
+        return board.row(left, y, *rows[name])
 
     # columns
-    left_x = {net: grid(MARGIN + index * TRUNK_PITCH) for index, net in enumerate(LEFT_TRUNKS)}
-    device_left = grid(left_x["VDD"] + TRUNK / 2 + MARGIN)
-    tails_left = grid(device_left + size["pair"].width() + 1.0)
-    ncas_left = grid(device_left + size["pcas"].width() + 2 * 0.25 + 0.34 + 1.0)
-    sinks_left = grid(ncas_left + (size["ncas"].width() - size["sinks"].width()) / 2)
+    left_x = {net: snap(MARGIN + index * TRUNK_PITCH) for index, net in enumerate(LEFT_TRUNKS)}
+    device_left = snap(left_x["VDD"] + TRUNK / 2 + MARGIN)
+    tails_left = snap(device_left + size["pair"].width() + 1.0)
+    ncas_left = snap(device_left + size["pcas"].width() + 2 * 0.25 + 0.34 + 1.0)
+    sinks_left = snap(ncas_left + (size["ncas"].width() - size["sinks"].width()) / 2)
     device_right = max(device_left + size["upper"].width(), tails_left + size["tails"].width(), ncas_left + size["ncas"].width())
-    right_x = {net: grid(device_right + MARGIN + TRUNK / 2 + index * TRUNK_PITCH) for index, net in enumerate(RIGHT_TRUNKS)}
+    right_x = {net: snap(device_right + MARGIN + TRUNK / 2 + index * TRUNK_PITCH) for index, net in enumerate(RIGHT_TRUNKS)}
 
     # bottom rail and resistors
     rail_y = 0.125
-    rail_tap = primitives.tap(cell, 0.3, rail_y, grid(right_x["VSS"] + TRUNK / 2 - 0.3))
-    board.know(rail_tap.pins, {"tap": "VSS"})
+    board.tap(0.3, rail_y, snap(right_x["VSS"] + TRUNK / 2 - 0.3), "VSS")
     rail = board.box("met1", db.DBox(0.3, rail_y - 0.13, right_x["VSS"] + TRUNK / 2, rail_y - 0.13 + RAIL), "VSS")
-    resistor_y = grid(rail_y + 0.34 + 0.8)
+    resistor_y = snap(rail_y + 0.34 + 0.8)
     heads, grounded, longest = resistors(board, 0.5, resistor_y)
     for head in grounded:
         board.box("met1", db.DBox(head.left, rail.bottom, head.right, head.bottom + 0.5), "VSS")
     resistor_top = resistor_y + longest + 2 * primitives.RES_HEAD * primitives.DBU
-    trunks["VSS"] = [(grid(rail.center().y), [])]
+    trunks["VSS"] = [(snap(rail.center().y), [])]
 
     # channel over the resistors
     channel_nets = ("sp", "sn", "tp", "tn", "dp", "dn")
-    channel = {net: grid(resistor_top + 0.5 + (len(channel_nets) - 1 - index) * TRACK_PITCH)
+    channel = {net: snap(resistor_top + 0.5 + (len(channel_nets) - 1 - index) * TRACK_PITCH)
                for index, net in enumerate(channel_nets)}
-    pair_y = grid(channel["sp"] + TRACK_PITCH + 0.32)
+    pair_y = snap(channel["sp"] + TRACK_PITCH + 0.32)
     pair = place("pair", device_left, pair_y)
     tails = place("tails", tails_left, pair_y + 2)
 
@@ -300,7 +195,7 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     for net in channel_nets:
         head, y = heads[net], channel[net]
         for shift in [0.0] + [sign * step * 0.1 for step in range(1, 6) for sign in (1, -1)]:
-            x = grid(head.center().x + shift)
+            x = snap(head.center().x + shift)
             reach = db.DBox(x - TRUNK / 2, head.top - 0.5, x + TRUNK / 2, y + VIA_REACH)
             if board.free("met1", reach, net):
                 break
@@ -312,7 +207,7 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
 
     # input pair and tails
     for index, net in enumerate(("tn", "tp", "sn", "sp")):
-        y = grid(pair_y + 2.3 + index * TIGHT_PITCH)
+        y = snap(pair_y + 2.3 + index * TIGHT_PITCH)
         xs = land_strips(board, tails, net, y)
         if net in ("sp", "sn"):
             xs += land_strips(board, pair, net, y)
@@ -320,21 +215,20 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     for net in ("sp", "sn", "tp", "tn"):
         board.track(net, channel[net], land_strips(board, tails, net, channel[net], extend=True) + [head_x[net]])
     for net, y in (("fp", pair_y + 0.5), ("fn", pair_y + 1.1)):
-        trunks[net] = [(grid(y), land_strips(board, pair, net, grid(y)))]
+        trunks[net] = [(snap(y), land_strips(board, pair, net, snap(y)))]
     for drawn, net, side in ((pair, "inp", "bottom"), (pair, "inn", "top"), (tails, "vbnt", "top")):
         trunks[net] = [land_bars(board, drawn, net, side)]
 
     # tap over the input pair and tails
-    tap_y = grid(max(pair.box.top, tails.box.top) + 0.125)
-    tap = primitives.tap(cell, device_left, tap_y, grid(right_x["VSS"] + TRUNK / 2 - device_left))
-    board.know(tap.pins, {"tap": "VSS"})
-    trunks["VSS"].append((grid(tap_y + 0.17), []))
+    tap_y = snap(max(pair.box.top, tails.box.top) + 0.125)
+    board.tap(device_left, tap_y, snap(right_x["VSS"] + TRUNK / 2 - device_left), "VSS")
+    trunks["VSS"].append((snap(tap_y + 0.17), []))
 
     # output sinks and NMOS cascodes, joined on a channel between them
-    sinks_y = grid(tap_y + 0.34 + 0.125 + 0.645)
+    sinks_y = snap(tap_y + 0.34 + 0.125 + 0.645)
     sinks = place("sinks", sinks_left, sinks_y)
-    band = {net: grid(sinks_y + 1.5 + index * TRACK_PITCH) for index, net in enumerate(("dn", "dp", "kn", "kp"))}
-    ncas_y = grid(band["kp"] + 0.5)
+    band = {net: snap(sinks_y + 1.5 + index * TRACK_PITCH) for index, net in enumerate(("dn", "dp", "kn", "kp"))}
+    ncas_y = snap(band["kp"] + 0.5)
     ncas = place("ncas", ncas_left, ncas_y)
     sink_xs = {net: land_strips(board, sinks, net, band[net], extend="all") for net in band}
     for net in ("dp", "dn"):
@@ -343,39 +237,37 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
         board.track(net, band[net], sink_xs[net] + land_strips(board, ncas, net, band[net], extend=True))
     ncas_tracks = {"kn": 0.5, "kp": 1.1, "outn": 2.3, "outp": 2.9}
     for net in ("kn", "kp"):
-        y = grid(ncas_y + ncas_tracks[net])
+        y = snap(ncas_y + ncas_tracks[net])
         board.track(net, y, land_strips(board, ncas, net, y))
     trunks["cmc"] = [land_bars(board, sinks, "cmc", "bottom")]
     trunks["vbcn"] = [land_bars(board, ncas, "vbcn", "top")]
 
     # PMOS cascodes over their nwell tap
-    pcas_tap_y = grid(tap_y + 0.34 + WELL_GAP + 0.25)
+    pcas_tap_y = snap(tap_y + 0.34 + WELL_GAP + 0.25)
     pcas = place("pcas", device_left, pcas_tap_y + 0.34 + 0.25 + 0.26)
-    pcas_tap = primitives.tap(cell, device_left + 0.2, pcas_tap_y, grid(pcas.box.width() - 0.4), kind="n")
-    board.know(pcas_tap.pins, {"tap": "VDD"})
+    board.tap(device_left + 0.2, pcas_tap_y, snap(pcas.box.width() - 0.4), "VDD", kind="n")
     for net in ("outn", "outp"):
-        y = grid(ncas_y + ncas_tracks[net])
+        y = snap(ncas_y + ncas_tracks[net])
         trunks[net] = [(y, land_strips(board, pcas, net, y) + land_strips(board, ncas, net, y))]
     for net, height in (("fp", 9.5), ("fn", 10.1)):
-        y = grid(pcas.box.bottom + 0.26 + height)
+        y = snap(pcas.box.bottom + 0.26 + height)
         trunks[net].append((y, land_strips(board, pcas, net, y)))
     trunks["vbcp"] = [land_bars(board, pcas, "vbcp", "top")]
-    trunks["VDD"] = [(grid(pcas_tap_y + 0.17), [])]
+    trunks["VDD"] = [(snap(pcas_tap_y + 0.17), [])]
 
     # folding sources around their nwell tap
     lower = place("lower", device_left, pcas.box.top + 0.645)
-    fold_tap_y = grid(lower.box.top + 0.25)
+    fold_tap_y = snap(lower.box.top + 0.25)
     upper = place("upper", device_left, fold_tap_y + 0.34 + 0.25 + 0.26)
-    fold_tap = primitives.tap(cell, device_left + 0.2, fold_tap_y, grid(upper.box.width() - 0.4), kind="n")
-    board.know(fold_tap.pins, {"tap": "VDD"})
+    board.tap(device_left + 0.2, fold_tap_y, snap(upper.box.width() - 0.4), "VDD", kind="n")
     for row in (lower, upper):
         for strip in strips(row, "VDD"):
             board.box("met1", db.DBox(strip.left, min(strip.bottom, fold_tap_y), strip.right, max(strip.top, fold_tap_y + 0.34)), "VDD")
         for net, height in (("fp", 1.5), ("fn", 2.5)):
-            y = grid(strips(row, net)[0].bottom - 0.03 + height)
+            y = snap(strips(row, net)[0].bottom - 0.03 + height)
             trunks[net].append((y, land_strips(board, row, net, y)))
     trunks["vbp"] = [land_bars(board, lower, "vbp", "bottom"), land_bars(board, upper, "vbp", "top")]
-    trunks["VDD"].append((grid(fold_tap_y + 0.17), []))
+    trunks["VDD"].append((snap(fold_tap_y + 0.17), []))
     for y in (pcas_tap_y, fold_tap_y):
         board.box("met1", db.DBox(left_x["VDD"], y, device_left + 0.3, y + 0.34), "VDD")
 
@@ -384,42 +276,10 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     primitives.draw(cell, "nwell", pcas.box + db.DBox(pcas.box.left, pcas_tap_y - 0.25, pcas.box.right, pcas.box.bottom))
 
     # trunks, and ports on the top edge
-    top = grid(upper.box.top + 0.2 + PORT_HEIGHT)
-    ports = {}
-    for net, x in {**left_x, **right_x}.items():
-        stops = trunks[net]
-        for y, xs in stops:
-            if xs:
-                board.track(net, y, xs + [x])
-                board.via(x, y)
-        ys = [y for y, _ in stops]
-        board.column(net, x, min(ys) - VIA_REACH, top if net in PORTS else max(ys) + VIA_REACH)
-        if net in PORTS:
-            board.via(x, grid(top - 0.4))
-            ports[net] = board.box("met2", db.DBox(x - PORT_WIDTH / 2, top - PORT_HEIGHT, x + PORT_WIDTH / 2, top), net)
-            primitives.pin(cell, "met2", ports[net], net)
-
-    # origin at the lower left corner
-    bounds = cell.dbbox()
-    shift = db.DTrans(db.DVector(-bounds.left, -bounds.bottom))
-    cell.transform(shift)
-    return cell, {net: shift * box for net, box in ports.items()}
-
-
-def main() -> None:
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("-o", "--output", default="build/layout/misquad_vdba_ota.gds")
-    arguments = parser.parse_args()
-    layout = db.Layout()
-    layout.dbu = primitives.DBU
-    cell, ports = draw(layout)
-    box = cell.dbbox()
-    print(f"{cell.name}: {box.width():.3f} x {box.height():.3f} um")
-    for net, port in ports.items():
-        print(f"  {net:5} met2 {port}")
-    Path(arguments.output).parent.mkdir(parents=True, exist_ok=True)
-    layout.write(arguments.output)
+    top = snap(upper.box.top + 0.2 + PORT_HEIGHT)
+    ports = region.draw_trunks(board, {**left_x, **right_x}, trunks, PORTS, top, PORT_HEIGHT)
+    return region.to_origin(cell, ports)
 
 
 if __name__ == "__main__":
-    main()
+    region.main(draw, NAME, __doc__)

@@ -1,27 +1,16 @@
 """Tests of the layout primitives: grid, landing boxes, outlines and resistor bodies."""
 
-import os
-import sys
 import unittest
 
 import klayout.db as db
 
-HERE = os.path.dirname(os.path.abspath(__file__))
-ROOT = os.path.dirname(HERE)
-sys.path.insert(0, os.path.join(ROOT, "layout"))
-
-import misquad_vdba as primitives  # noqa: E402
-
-
-def region(cell, name):
-    return db.Region(cell.shapes(primitives.layer(cell, name)))
+from layout_case import off_grid, primitives, shapes
 
 
 class Primitives(unittest.TestCase):
 
     def setUp(self):
-        self.layout = db.Layout()
-        self.layout.dbu = primitives.DBU
+        self.layout = primitives.new_layout()
 
     def new_cell(self):
         return self.layout.create_cell("t")
@@ -42,10 +31,7 @@ class Primitives(unittest.TestCase):
         cell = self.new_cell()
         self.draw_each(cell)
         primitives.via_stack(cell, 120, 5, "li1", "met4", columns=2, rows=3)
-        for index in cell.layout().layer_indexes():
-            for shape in cell.shapes(index).each(db.Shapes.SPolygons | db.Shapes.SBoxes):
-                for point in shape.polygon.each_point_hull():
-                    self.assertEqual((point.x % 5, point.y % 5), (0, 0), cell.layout().get_info(index))
+        self.assertEqual(off_grid(cell), [])
 
     def test_lands_lie_on_their_metal(self):
         cell = self.new_cell()
@@ -53,12 +39,12 @@ class Primitives(unittest.TestCase):
             for net, lands in drawn.pins.items():
                 for land in lands:
                     box = db.Region(land.box.to_itype(primitives.DBU))
-                    self.assertTrue((box - region(cell, land.layer)).is_empty(), f"{net} on {land.layer}")
+                    self.assertTrue((box - shapes(cell, land.layer)).is_empty(), f"{net} on {land.layer}")
 
     def test_shared_and_broken_diffusions(self):
         cell = self.new_cell()
         primitives.mos_row(cell, 0, 0, "nfet_01v8", 2, 0.5, [("a", "g", "b"), ("b", "g", "c"), ("x", "x", "x")])
-        diffusions = region(cell, "diff").merged()
+        diffusions = shapes(cell, "diff").merged()
         self.assertEqual(diffusions.count(), 2)
         self.assertTrue(diffusions.space_check(270).is_empty())
 
@@ -67,13 +53,13 @@ class Primitives(unittest.TestCase):
         first = primitives.mosfet(cell, 0, 0, "pfet_01v8", 4, 1, nf=2)
         second = primitives.mosfet(cell, round(first.box.width(), 3), 0, "pfet_01v8", 4, 1, nf=2)
         self.assertAlmostEqual(first.box.right, second.box.left)
-        self.assertTrue(region(cell, "diff").space_check(270).is_empty())
-        self.assertEqual(region(cell, "nwell").merged().count(), 1)
+        self.assertTrue(shapes(cell, "diff").space_check(270).is_empty())
+        self.assertEqual(shapes(cell, "nwell").merged().count(), 1)
 
     def test_resistor_body_is_the_drawn_length(self):
         cell = self.new_cell()
         drawn = primitives.resistor_row(cell, 0, 0, 1.41, 10.58, 3, dummies=1)
-        bodies = list(region(cell, "poly_res").each())
+        bodies = list(shapes(cell, "poly_res").each())
         self.assertEqual(len(bodies), 5)
         self.assertTrue(all(body.bbox().height() == 10580 and body.bbox().width() == 1410 for body in bodies))
         self.assertEqual([len(drawn.pins[name]) for name in ("a", "b", "dummy")], [3, 3, 2])

@@ -74,7 +74,7 @@ The drawn VDBA cell measures 150.6 x 58.2 um (8,772 um2) against the plan's 5,00
 
 ## Layout
 
-One VDBA cell, misquad_vdba, is drawn, and its extraction serves both instances in every whole-circuit bench. `layout/misquad_vdba.py` holds the device primitives (MOSFET rows, res_high_po segment rows, the MIM, taps and via stacks) and the top cell. The transconductor region (`layout/misquad_vdba_ota.py`) has the input pair in a common-centroid ABBA row with end dummies, interdigitated tails, folding sources, cascodes and output sinks, and the degeneration, tail and sink resistor segments interleaved p and n with dummies at the row ends. The common-mode region (`layout/misquad_vdba_cmfb.py`) holds the CMFB, with its sense and reference chains interleaved four ways, and the output followers. The two regions sit side by side and share zp, zn, vbp, VDD and VSS on met3 tracks above them. `make` draws the cell into build/layout/, and `make picture` renders doc/misquad_vdba.png. `signoff/vdba.toml` judges the cell alone: DRC in the kit's KLayout deck and in Magic's full rules, LVS with Magic and Netgen, its extraction and its transconductance into the z loads.
+One VDBA cell, misquad_vdba, is drawn, and its extraction serves both instances in every whole-circuit bench. `layout/misquad_vdba.py` holds the device primitives (MOSFET rows, res_high_po segment rows, the MIM, taps and via stacks) and the top cell. The transconductor region (`layout/misquad_vdba_ota.py`) has the input pair in a common-centroid ABBA row with end dummies, interdigitated tails, folding sources, cascodes and output sinks, and the degeneration, tail and sink resistor segments interleaved p and n with dummies at the row ends. The common-mode region (`layout/misquad_vdba_cmfb.py`) holds the CMFB, with its sense and reference chains interleaved four ways, and the output followers. Both regions are routed with `layout/misquad_vdba_region.py`, whose board keeps each met1 and met2 wire clear of other nets and which also draws the resistor chains and the edge trunks that carry the met2 ports. The two regions sit side by side and share zp, zn, vbp, VDD and VSS on met3 tracks above them. `make` draws the cell into build/layout/, and `make picture` renders doc/misquad_vdba.png. `signoff/vdba.toml` judges the cell alone: DRC in the kit's KLayout deck and in Magic's full rules, LVS with Magic and Netgen, its extraction and its transconductance into the z loads.
 
 ![misquad_vdba](doc/misquad_vdba.png)
 
