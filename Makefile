@@ -11,7 +11,7 @@ KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 CROSSINGS := slow_hot fast_hot_low_supply fast_cold_low_supply slow_low_passives fast_high_passives
 CROSSING_BENCHES := ac wake cmfb startup hd3
 
-.PHONY: all sim check test signoff crossings picture ctrl_flow clean
+.PHONY: all sim check test signoff crossings picture plots ctrl_flow clean
 
 PROBE_NETLIST := build/bench/misquad_probe.sp
 LAYOUT := build/layout/misquad_vdba.gds
@@ -73,6 +73,22 @@ crossings: all
 	@grep -hE "^[a-z0-9_]+ [a-z_]+( [a-z_]+=[0-9.]+)*:" build/crossings/*.log
 
 picture: doc/misquad_vdba.png
+
+# outside CI: the datasheet plots, from tt runs of three benches and the model's records
+MATPLOTLIB := matplotlib==3.11.2
+AC_RUN := build/signoff/misquad.sim.ac/spec/ac/tt
+WAKE_DATA := build/signoff/misquad.sim.wake/spec/wake/tt_vincm_0.5/wake.dat
+NOISE_DATA := build/signoff/misquad.sim.noise/spec/noise/tt/noise_bp.dat
+
+# Every wake row at the deck's own input common mode has mismatch samples, so
+# --samples 0 alone runs only the 0.3 V row. --at vincm=0.5 gives the nominal run.
+plots: all picture
+	$(PYTHON) -m pip install -q $(MATPLOTLIB)
+	$(SIGNOFF) sim signoff/misquad.toml ac --corner tt --samples 0
+	$(SIGNOFF) sim signoff/misquad.toml wake --corner tt --samples 0 --at vincm=0.5
+	$(SIGNOFF) sim signoff/misquad.toml noise --corner tt --samples 0
+	$(PYTHON) scripts/datasheet_plots.py simulated --ac $(AC_RUN) --wake $(WAKE_DATA) --noise $(NOISE_DATA) --out doc
+	$(PYTHON) scripts/datasheet_plots.py model --records doc/records --out doc
 
 check: test signoff
 

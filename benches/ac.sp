@@ -13,6 +13,8 @@ vinn inn_src 0 dc {vincm} ac 0.5 180
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 foreach code 0 1 2
   alterparam qcode=$code
@@ -46,6 +48,8 @@ foreach code 0 1 2
   echo "f0_mhz = $&f0_mhz"
   echo "q = $&quality"
   echo "bp_peak_gain = $&bp_peak"
+  let lp = mag(v(lpp)-v(lpn))
+  wrdata ac_q{$code}.dat bp lp
   end
 end
 

@@ -23,6 +23,10 @@ noise v(bpp,bpn) vinp dec 100 0.5meg 2meg
 setplot noise2
 let bp_noise_uvrms = onoise_total*1e6
 echo "bp_noise_uvrms = $&bp_noise_uvrms"
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_bp.dat onoise_spectrum
 end
 .endc
 .end
