@@ -95,6 +95,25 @@ The bandpass transfer is unity at f0 at the z2 nodes, inside the loop. The pins 
 
 "Ready within 2 us" covers the output common mode (within 10 mV of final) and the bias current (within 2 %), from the falling edge of pd. A tone that is present at release builds up with the filter's own envelope time constant 2Q/w0, so at Q = 5 it is still 27 to 55 % short of its final amplitude 2 us after a power-down pulse. Switching Q while active moves the bandpass common mode by 50 to 107 mV for about 0.5 us.
 
+## Datasheet plots
+
+`make plots` draws the datasheet's plots into doc/ with scripts/datasheet_plots.py. The first three come from `signoff sim` runs at tt without mismatch, on the whole filter with the extracted VDBA cell. The others come from long records of the behavioural model in doc/records/, which `make records` writes, and `make plots` stops with the name of any record that is missing. Each plot states its source below the axes.
+
+| Plot | Data | Commit of the run |
+|---|---|---|
+| doc/misquad_response.png | bandpass and lowpass gain at the pins at Q = 2, 5 and 10, from the ac bench (ac_q0.dat to ac_q2.dat) | 0343e0f |
+| doc/misquad_wake.png | bp and lp output common mode and supply current from pd release at Q = 2, from the wake bench (wake.dat) | 0343e0f |
+| doc/misquad_noise.png | differential output noise density at the bp pins at Q = 5, from the noise bench (noise_bp.dat) | 0343e0f |
+| doc/misquad_model_hd3.png | HD3 at the bp pins against the differential output amplitude at f0, Q = 5 | records not made yet |
+| doc/misquad_model_f0.png, doc/misquad_model_q.png | f0 and Q against temperature, a curve for each supply and a panel for each qsel setting | records not made yet |
+
+The records are CSV files with a header line, and their columns are read by name:
+
+| File | Columns | Rows |
+|---|---|---|
+| doc/records/model_hd3.csv | amplitude_mvpp, hd3_dbc | differential amplitude at the bp pins (mVpp) and HD3 there (dBc), in any order, each amplitude once |
+| doc/records/model_supply_temperature.csv | vdd, temp, qsel, f0_mhz, q | a full grid of supply (V) and temperature (C) at each qsel setting (00, 01, 10), each point once |
+
 ## Use
 
     make          # builds the control netlist and the loop-break copy for the cmfb bench
@@ -102,6 +121,7 @@ The bandpass transfer is unity at f0 at the z2 nodes, inside the loop. The pins 
     make check    # the script tests, then signoff run on every configuration in signoff/
     make crossings   # outside CI: the whole-circuit benches at the crossings of the ranges
     make ctrl_flow   # the control logic through the OpenROAD flow into build/ctrl_flow/, with its slacks and routing violations
+    make plots       # outside CI: the datasheet plots in doc/
 
 `make check` is the test command that CI runs (`.ci/run`). It prints `signoff/pending`, the list of what is not met or not built yet, before the sign-off run. The crossings and their figures are in doc/crossings.rst.
 
@@ -114,6 +134,7 @@ The bandpass transfer is unity at f0 at the z2 nodes, inside the loop. The pins 
 | Yosys with read_slang | synthesis of the control logic onto sky130_fd_sc_hd |
 | OpenROAD and OpenROAD-flow-scripts (platform sky130hd, under $FLOW_HOME) | places and routes the control logic without port buffers, and times it at the slow and fast libraries, run by signoff |
 | Python 3 (standard library) | the control netlist generator, the loop-break generator and the waveform measurements |
+| matplotlib 3.11.2 | the datasheet plots, installed by CI and by `make plots` |
 | KLayout 0.30 (klayout.db in Python) | draws the VDBA cell and renders its picture; its kit deck checks DRC |
 | Magic 8.3 and Netgen 1.5 | DRC in the full rules, extraction and LVS, run by signoff |
 | Icarus Verilog 13 | the real-number model's tests |
@@ -128,8 +149,8 @@ The bandpass transfer is unity at f0 at the z2 nodes, inside the loop. The pins 
 | model/ | misquad.sv, the real-number model of the biquad (Gm, Rz, Cz, R2 with its switch, follower gain, clipping, wake-up), tested in Icarus by tests/test_model.py |
 | rtl/, flow/ | misquad_ctrl.sv, its Yosys script, and its OpenROAD flow: configuration, constraints, runner and slack report |
 | benches/ | the sign-off decks (ac, ring, wake, hd3, margin, supply, cmfb, startup, noise, offset), their fixture, and block benches in benches/blocks/, run from their folder with `ngspice -b` |
-| scripts/ | ctrl_spice.py (generated control netlist), ctrl_flow_figures.py (figures of the control flow), probe_netlist.py (generated loop-break copy), measure.py (waveform figures) |
+| scripts/ | ctrl_spice.py (generated control netlist), ctrl_flow_figures.py (figures of the control flow), probe_netlist.py (generated loop-break copy), measure.py (waveform figures), datasheet_plots.py (datasheet plots) |
 | signoff/ | misquad.toml (the whole filter, with the extracted VDBA cell), the locked misquad.limits.toml, vdba.toml (the drawn cell alone), margin.toml (device margins on the schematic), pending |
 | crossings/ | the configuration that `make crossings` runs, with the crossing corners |
 | tests/ | tests of the scripts and of the layout's primitives and regions, their inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design review table, design notes, crossings, the picture of the layout (generated by `make picture`) |
+| doc/ | design review table, design notes, crossings, the picture of the layout (generated by `make picture`), the datasheet plots (generated by `make plots`) |
