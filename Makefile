@@ -6,7 +6,12 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 CTRL_NETLIST := build/ctrl/misquad_ctrl.spice
+CTRL_ROUTED := build/ctrl/misquad_ctrl.cdl build/ctrl/misquad_ctrl.v
+CTRL_RESULTS := build/ctrl_flow/results/sky130hd/misquad_ctrl/base
+CTRL_SOURCES := rtl/misquad_ctrl.sv flow/ctrl_config.mk flow/ctrl.sdc flow/ctrl_flow.sh flow/ctrl_report.tcl
+CTRL_PORTS := pd qsel0 qsel1 ready en en_b clamp sel_q2 sel_q5 sel_q10 VDD VSS
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+FLOW_CELLS := $(FLOW_HOME)/platforms/sky130hd/cdl/sky130hd.cdl
 
 CROSSINGS := slow_hot fast_hot_low_supply fast_cold_low_supply slow_low_passives fast_high_passives
 CROSSING_BENCHES := ac wake cmfb startup hd3
@@ -17,14 +22,20 @@ PROBE_NETLIST := build/bench/misquad_probe.sp
 LAYOUT := build/layout/misquad_vdba.gds
 LAYOUT_SOURCES := $(wildcard layout/misquad_vdba*.py)
 
-all: $(CTRL_NETLIST) $(PROBE_NETLIST) $(LAYOUT)
+all: $(CTRL_NETLIST) $(CTRL_ROUTED) $(PROBE_NETLIST) $(LAYOUT)
 
-# control logic: synthesis to kit cells, then the generated SPICE netlist
-build/ctrl/misquad_ctrl.json: rtl/misquad_ctrl.sv flow/ctrl_synth.tcl
-	TMPDIR=/tmp yosys -q -c flow/ctrl_synth.tcl
+# Control logic routed by the stock flow, its CDL and Verilog kept in
+# build/ctrl because the ctrl_flow bench empties build/ctrl_flow when it runs.
+$(CTRL_ROUTED) &: $(CTRL_SOURCES) scripts/ctrl_flow_figures.py
+	bash flow/ctrl_flow.sh
+	mkdir -p build/ctrl
+	cp $(CTRL_RESULTS)/6_final.cdl build/ctrl/misquad_ctrl.cdl
+	cp $(CTRL_RESULTS)/6_final.v build/ctrl/misquad_ctrl.v
 
-$(CTRL_NETLIST): build/ctrl/misquad_ctrl.json scripts/ctrl_spice.py
-	$(PYTHON) scripts/ctrl_spice.py build/ctrl/misquad_ctrl.json --cells $(KIT_CELLS) -o $@
+# SPICE netlist of the routed control logic, in the port order of xctrl
+$(CTRL_NETLIST): build/ctrl/misquad_ctrl.cdl scripts/ctrl_cdl.py
+	$(PYTHON) scripts/ctrl_cdl.py build/ctrl/misquad_ctrl.cdl --masters $(FLOW_CELLS) --cells $(KIT_CELLS) \
+	  --ports "$(CTRL_PORTS)" -o $@
 
 # control logic placed and routed by the stock OpenROAD flow, with its figures
 ctrl_flow:

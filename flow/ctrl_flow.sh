@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Route misquad_ctrl with the stock OpenROAD flow and print its sign-off figures
+# Route misquad_ctrl with the stock OpenROAD flow, write its CDL and print its sign-off figures
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
@@ -21,10 +21,13 @@ lib_dir=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 rm -rf "$work"
 mkdir -p "$work"
 if ! make -C "$work" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/ctrl_config.mk" \
-    WORK_HOME="$work" NUM_CORES="${NUM_CORES:-2}" TMPDIR=/tmp > "$work/flow.log" 2>&1; then
+    WORK_HOME="$work" NUM_CORES="${NUM_CORES:-2}" TMPDIR=/tmp all "$results/6_final.cdl" > "$work/flow.log" 2>&1; then
   tail -n 40 "$work/flow.log" >&2
   fail "the flow failed, log in $work/flow.log"
 fi
+for file in 6_final.odb 6_final.v 6_final.cdl; do
+  [ -s "$results/$file" ] || fail "the flow wrote no $file"
+done
 
 # slack, one library corner at a time
 for corner in slow fast; do

@@ -1,0 +1,3 @@
+.SUBCKT tiny y a VSS VDD
+X_0_ a VSS VSS VDD VDD y sky130_fd_sc_hd__inv_1
+.ENDS tiny

@@ -1,0 +1,2 @@
+.SUBCKT tiny y a VSS VDD
+X_0_ a VSS VSS VDD VDD y sky130_fd_sc_hd__buf_4

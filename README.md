@@ -56,7 +56,7 @@ Every figure in this table comes from one `signoff run signoff/misquad.toml` of 
 
 The same run prints figures that no row judges. The pin gain at f0 (ac.bp_peak_gain) reads 0.700 to 0.787, the PSRR at f0 (offset.psrr_db) 29.4 to 42.5 dB, bias-good comes 0.24 to 0.50 us after release (wake.ready_us), and the output common mode settles within 1.56 us of the end of a 1 us power-on ramp with pd low (startup.poweron_cm_settle_us). The crossings of the specification's ranges are in doc/crossings.rst.
 
-The three ctrl_flow rows come from `signoff sim signoff/misquad.toml ctrl_flow` of commit 37b81fe, on the control logic placed and routed by OpenROAD-flow-scripts in a 40 x 40 um die, each corner timed with its library alone, a 10 ns virtual clock, 0.25 pF on every output and a 5% derate. No port has a flow buffer: each qsel pin drives its NOR2 alone, which the bench checks. The flow sizes the three sel buffers up from buf_2 to buf_4, whose limit at the slow library (0.26 pF) covers that load where buf_2's (0.15 pF) does not; the whole-circuit benches still simulate the synthesised netlist with buf_2.
+The three ctrl_flow rows come from `signoff sim signoff/misquad.toml ctrl_flow` of commit 37b81fe, on the control logic placed and routed by OpenROAD-flow-scripts in a 40 x 40 um die, each corner timed with its library alone, a 10 ns virtual clock, 0.25 pF on every output and a 5% derate. No port has a flow buffer: each qsel pin drives its NOR2 alone, which the bench checks. The flow sizes the three sel buffers up from buf_2 to buf_4, whose limit at the slow library (0.26 pF) covers that load where buf_2's (0.15 pF) does not.
 
 ## Design at a glance
 
@@ -68,7 +68,7 @@ The three ctrl_flow rows come from `signoff sim signoff/misquad.toml ctrl_flow` 
 | Followers | spice/misquad_follower.sp | NMOS source followers, W=16 L=0.5 at 13 uA |
 | Switches | spice/misquad_switches.sp | NMOS tap switches W=96 L=0.15 (about 12 Ohm), NMOS z clamps W=4 L=0.5 |
 | Top level | spice/misquad.sp | 2 x 3.18 pF MIM per z node, R2 strings of res_high_po w=1.41 |
-| Control | rtl/misquad_ctrl.sv | 13 kit cells, qsel gated by NOR2 with pd |
+| Control | rtl/misquad_ctrl.sv | 13 kit cells as routed (6 buf_4, 3 nor2_1, nor3b_2, nand2b_1, and2_1, inv_1) and 13 tap cells, qsel gated by NOR2 with pd |
 
 The drawn VDBA cell measures 150.6 x 58.2 um (8,772 um2) against the plan's 5,000 um2. The bias cell draws 34.8 uA against the plan's 30 uA, and the CMFB crosses over at 2.2 to 4.0 MHz over the corners (extracted) rather than 0.7 to 1.2 MHz, because the faster loop is what brings the wake-up under 2 us. The design notes in doc/notes.rst explain each change, and doc/design_review.rst lists every review finding with the test or run that covers it.
 
@@ -95,9 +95,26 @@ The bandpass transfer is unity at f0 at the z2 nodes, inside the loop. The pins 
 
 "Ready within 2 us" covers the output common mode (within 10 mV of final) and the bias current (within 2 %), from the falling edge of pd. A tone that is present at release builds up with the filter's own envelope time constant 2Q/w0, so at Q = 5 it is still 27 to 55 % short of its final amplitude 2 us after a power-down pulse. Switching Q while active moves the bandpass common mode by 50 to 107 mV for about 0.5 us.
 
+## Control logic
+
+rtl/misquad_ctrl.sv decodes the pins into the bias enables, the z clamps and the R2 tap switches:
+
+| pd | qsel1, qsel0 | en | en_b | clamp | sel_q2 | sel_q5 | sel_q10 |
+|---|---|---|---|---|---|---|---|
+| 1 | any, including X or floating | 0 | 1 | 1 | 0 | 0 | 0 |
+| 0 | 00 | 1 | 0 | 1 until bias-good (ready), then 0 | 1 | 0 | 0 |
+| 0 | 01 | 1 | 0 | 1 until bias-good, then 0 | 0 | 1 | 0 |
+| 0 | 1x | 1 | 0 | 1 until bias-good, then 0 | 0 | 0 | 1 |
+
+The whole-circuit benches simulate the routed netlist. `make` runs flow/ctrl_flow.sh, which places and routes the logic with the stock OpenROAD flow and writes its CDL with power pins, and copies the CDL and the routed Verilog into build/ctrl/. We keep them there because the ctrl_flow bench empties build/ctrl_flow/ when it runs. scripts/ctrl_cdl.py then writes build/ctrl/misquad_ctrl.spice in the port order of xctrl in spice/misquad.sp, with bus bits such as qsel[0] renamed qsel0. It stops if a cell's pins differ in name or order between the platform's CDL and the kit's SPICE netlist, if a port is missing or reaches no cell, or if an inner net reaches only one pin. The netlist holds the 13 logic cells and 13 tap cells (sky130_fd_sc_hd__tapvpwrvgnd_1, which has no devices). The flow's fill cells are left out of the CDL by OpenROAD and have no devices in the kit's netlist either, and sky130hd places no decap cells. Every cell of the netlist must be listed in [library] cells of signoff/misquad.toml and signoff/margin.toml, because signoff supplies only the listed kit cells and ngspice stops on any other.
+
+Bench ctrl (tb/ctrl_bench.sh) runs a self-checking testbench and a reset test in Icarus, each on the RTL and on the routed Verilog, with the kit's functional cell models. The testbench (tb/misquad_ctrl_tb.sv) ties ready to the bias_good output of the real-number model and drives pd and qsel through power-down with qsel at X and floating, release, every qsel code, live Q changes, a pd pulse shorter than the bias wake-up and a pd pulse while the clamp still waits. It checks the table in the middle of every 1 ns model step, that the clamp opens no sooner than 0.9 of the bias wake-up after the last release, and that bp and lp stay at zero while clamped. It also checks that a tone at f0 passes at Q = 2, and that the ratio of the gain at f0 to the larger gain an octave away rises from Q = 2 to 5 to 10 (about 3.2, 7.6 and 15). The reset test (tb/misquad_ctrl_reset.sv) holds pd high from time zero and steps ready and both qsel bits through 0, 1, X and Z, 64 states in all. Its figure unknown_outputs counts the outputs, over those states, that are X or Z or not at the table's level.
+
+Until model/misquad.sv takes the control outputs in place of pd, qsel and ready, the testbench runs on tb/misquad_model_standin.sv, a small model with that port list (step_clk, en, clamp, sel_q2, sel_q5, sel_q10, vin, bp, lp, bias_good). tb/ctrl_bench.sh names the model file once.
+
 ## Use
 
-    make          # builds the control netlist and the loop-break copy for the cmfb bench
+    make          # routes the control logic and writes its netlist (about 50 s from clean), the loop-break copy for the cmfb bench and the VDBA layout
     make sim      # the ac bench at the typical corner: f0 and Q at each qsel setting
     make check    # the script tests, then signoff run on every configuration in signoff/
     make crossings   # outside CI: the whole-circuit benches at the crossings of the ranges
@@ -111,12 +128,12 @@ The bandpass transfer is unity at f0 at the z2 nodes, inside the loop. The pins 
 |---|---|
 | signoff | the project's sign-off: runs the benches at the corners and with mismatch, and judges every row of `signoff/misquad.limits.toml`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fails stands in `signoff/pending` |
 | ngspice 45 | every bench, run by signoff |
-| Yosys with read_slang | synthesis of the control logic onto sky130_fd_sc_hd |
+| Yosys | synthesis of the control logic onto sky130_fd_sc_hd, inside the OpenROAD flow |
 | OpenROAD and OpenROAD-flow-scripts (platform sky130hd, under $FLOW_HOME) | places and routes the control logic without port buffers, and times it at the slow and fast libraries, run by signoff |
-| Python 3 (standard library) | the control netlist generator, the loop-break generator and the waveform measurements |
+| Python 3 (standard library) | the writer of the routed control netlist, the loop-break generator and the waveform measurements |
 | KLayout 0.30 (klayout.db in Python) | draws the VDBA cell and renders its picture; its kit deck checks DRC |
 | Magic 8.3 and Netgen 1.5 | DRC in the full rules, extraction and LVS, run by signoff |
-| Icarus Verilog 13 | the real-number model's tests |
+| Icarus Verilog 13 | the real-number model's tests, and the control testbench and reset test of bench ctrl |
 | SKY130 PDK under $PDK_ROOT | sky130_fd_pr devices and sky130_fd_sc_hd cells |
 
 ## Files
@@ -126,9 +143,10 @@ The bandpass transfer is unity at f0 at the z2 nodes, inside the loop. The pins 
 | spice/ | one hand-written subcircuit a file: misquad_bias, misquad_ota, misquad_cmfb, misquad_follower, misquad_vdba, misquad_switches and the top level misquad |
 | layout/ | the klayout.db scripts that draw misquad_vdba, and the script of its picture |
 | model/ | misquad.sv, the real-number model of the biquad (Gm, Rz, Cz, R2 with its switch, follower gain, clipping, wake-up), tested in Icarus by tests/test_model.py |
-| rtl/, flow/ | misquad_ctrl.sv, its Yosys script, and its OpenROAD flow: configuration, constraints, runner and slack report |
+| rtl/, flow/ | misquad_ctrl.sv and its OpenROAD flow: configuration, constraints, runner and slack report |
+| tb/ | the control testbench, its reset test, the stand-in model they run on, and ctrl_bench.sh, the command of bench ctrl |
 | benches/ | the sign-off decks (ac, ring, wake, hd3, margin, supply, cmfb, startup, noise, offset), their fixture, and block benches in benches/blocks/, run from their folder with `ngspice -b` |
-| scripts/ | ctrl_spice.py (generated control netlist), ctrl_flow_figures.py (figures of the control flow), probe_netlist.py (generated loop-break copy), measure.py (waveform figures) |
+| scripts/ | ctrl_cdl.py (SPICE netlist of the routed control logic), ctrl_flow_figures.py (figures of the control flow), probe_netlist.py (generated loop-break copy), measure.py (waveform figures) |
 | signoff/ | misquad.toml (the whole filter, with the extracted VDBA cell), the locked misquad.limits.toml, vdba.toml (the drawn cell alone), margin.toml (device margins on the schematic), pending |
 | crossings/ | the configuration that `make crossings` runs, with the crossing corners |
 | tests/ | tests of the scripts and of the layout's primitives and regions, their inputs in tests/cases/, planted faults in tests/faults/ |
