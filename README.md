@@ -40,8 +40,8 @@ Every figure in this table comes from one `signoff run signoff/misquad.toml` of 
 | startup | startup.bias_settle_us | <= 2 us | 0 to 0.823 us | 0.941 (slow sample 7) | extracted VDBA |
 | noise | noise.bp_noise_uvrms | <= 300 uV (stretch) | 302.7 uV, missed | 302.7 (tt) | extracted VDBA |
 | model_q | model.q_error_pct | <= 5 % | not built yet | | |
-| ctrl_bench | ctrl.failures | <= 0 | not built yet | | |
-| ctrl_reset | ctrl.unknown_outputs | <= 0 | not built yet | | |
+| ctrl_bench | ctrl.failures | <= 0 | 0 of 697,422 checks failed, on the RTL and on the routed netlist alike | | RTL and routed control |
+| ctrl_reset | ctrl.unknown_outputs | <= 0 | 0 of 384 outputs (64 power-down states, 6 outputs), on the RTL and on the routed netlist alike | | RTL and routed control |
 | ctrl_slack_slow | ctrl_flow.slack_slow_ns | >= 0 ns | 0.762 ns (hold; setup 3.535 ns), ss_n40C_1v60 | | routed control |
 | ctrl_slack_fast | ctrl_flow.slack_fast_ns | >= 0 ns | 0.315 ns (hold; setup 5.266 ns), ff_100C_1v95 | | routed control |
 | ctrl_route | ctrl_flow.violations | <= 0 | 0 (detailed-route DRC and antenna) | | routed control |
@@ -56,7 +56,9 @@ Every figure in this table comes from one `signoff run signoff/misquad.toml` of 
 
 The same run prints figures that no row judges. The pin gain at f0 (ac.bp_peak_gain) reads 0.700 to 0.787, the PSRR at f0 (offset.psrr_db) 29.4 to 42.5 dB, bias-good comes 0.24 to 0.50 us after release (wake.ready_us), and the output common mode settles within 1.56 us of the end of a 1 us power-on ramp with pd low (startup.poweron_cm_settle_us). The crossings of the specification's ranges are in doc/crossings.rst.
 
-The three ctrl_flow rows come from `signoff sim signoff/misquad.toml ctrl_flow` of commit 37b81fe, on the control logic placed and routed by OpenROAD-flow-scripts in a 40 x 40 um die, each corner timed with its library alone, a 10 ns virtual clock, 0.25 pF on every output and a 5% derate. No port has a flow buffer: each qsel pin drives its NOR2 alone, which the bench checks. The flow sizes the three sel buffers up from buf_2 to buf_4, whose limit at the slow library (0.26 pF) covers that load where buf_2's (0.15 pF) does not.
+The three ctrl_flow rows come from `signoff sim signoff/misquad.toml ctrl_flow` of commit 37b81fe, on the control logic placed and routed by OpenROAD-flow-scripts in a 40 x 40 um die, each corner timed with its library alone, a 10 ns virtual clock, 0.25 pF on every output and a 5% derate. No port has a flow buffer: each qsel pin drives its NOR2 alone, which the bench checks. The flow sizes the three sel buffers up from buf_2 to buf_4, whose limit at the slow library (0.26 pF) covers that load where buf_2's (0.15 pF) does not. The two ctrl rows come from `signoff sim signoff/misquad.toml ctrl` of commit 805e6bc, on the stand-in model described under Control logic.
+
+Since commit 805e6bc the whole-circuit benches simulate the routed control netlist in place of the synthesised one. Without mismatch the figures are unchanged: ac at tt still reads f0 0.9418 to 0.9494 MHz and q5 4.922, wake at slow with a 0.3 V input common mode still settles in 1.798 us, and the active current at fast without mismatch reads 432.2 uA with either netlist. The power-down current at fast rises by about 0.4 nA, the leakage of the larger routed cells. The control's transistors take part in the mismatch draws, though, so every sample now draws differently and the sample figures above will move in the next whole run. On that commit the tt samples read f0 0.9436 to 0.9589 MHz, q5 4.867 to 4.947 and idd_active 325.5 to 358.3 uA, idd_powerdown reads at most 0.0036 uA at fast, and wake_cm and wake_bias read at most 1.625 and 0.815 us at slow.
 
 ## Design at a glance
 
