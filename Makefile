@@ -11,7 +11,7 @@ KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 CROSSINGS := slow_hot fast_hot_low_supply fast_cold_low_supply slow_low_passives fast_high_passives
 CROSSING_BENCHES := ac wake cmfb startup hd3
 
-.PHONY: all sim check test signoff crossings picture plots ctrl_flow clean
+.PHONY: all sim check test signoff crossings picture plots table ctrl_flow clean
 
 PROBE_NETLIST := build/bench/misquad_probe.sp
 LAYOUT := build/layout/misquad_vdba.gds
@@ -89,6 +89,17 @@ plots: all picture
 	$(SIGNOFF) sim signoff/misquad.toml noise --corner tt --samples 0
 	$(PYTHON) scripts/datasheet_plots.py simulated --ac $(AC_RUN) --wake $(WAKE_DATA) --noise $(NOISE_DATA) --out doc
 	$(PYTHON) scripts/datasheet_plots.py model --records doc/records --out doc
+
+# the datasheet table, from the last whole run of each configuration. report.json
+# does not record the commit, so TABLE_RUN names it, for example
+# make table TABLE_RUN="signoff run signoff/misquad.toml of commit 1577024"
+table:
+	@test -n "$(TABLE_RUN)" || { echo 'make table: name the runs and their commit in TABLE_RUN="..."' >&2; exit 1; }
+	$(PYTHON) scripts/datasheet_table.py --run "$(TABLE_RUN)" \
+	  --values signoff/misquad.toml build/signoff/misquad/spec/values.csv \
+	  --values signoff/margin.toml build/signoff/margin/spec/values.csv \
+	  --values signoff/vdba.toml build/signoff/vdba/spec/values.csv \
+	  -o doc/datasheet_table.rst
 
 check: test signoff
 
