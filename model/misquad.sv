@@ -1,40 +1,51 @@
-// Real-number model of the Misquad biquad. Two Gm-C integrators in a loop,
-// each z node with its output resistance Rz and parasitic capacitance Cz,
-// R2 from the input to z2 through the selected tap switch and the source
-// resistance, followers of gain beta to the pins, clipping of the z swing and
-// the wake-up delay after pd falls. Every quantity is differential, and the
-// state advances by the trapezoidal rule at each rising edge of step_clk.
+// Real-number model of the Misquad biquad, driven by the control logic's
+// outputs. Two Gm-C integrators in a loop, each z pair with its output
+// resistance Rz and parasitic capacitance Cz, R2 from the input to z2 through
+// the closed tap switch and the source resistance, followers of gain beta to
+// the pins. Each OTA's current lags its input by tau and compresses as a tanh
+// towards i_lim, and the z swing clips at z_clip. Every quantity is
+// differential, and the state advances by the trapezoidal rule at each rising
+// edge of step_clk.
 
 module misquad_model #(
-  parameter real GM       = 38.8e-6,  // transconductance of each OTA, S
-  parameter real RZ       = 17.2e6,   // output resistance at each z pair, Ohm
-  parameter real C        = 6.36e-12, // integrating capacitance per side, F
-  parameter real CZ       = 0.14e-12, // z-node parasitic capacitance per side, F
-  parameter real R2_Q2    = 51.6e3,   // R2 per side at each Q setting, Ohm
-  parameter real R2_Q5    = 129.0e3,
-  parameter real R2_Q10   = 258.0e3,
+  parameter real GM       = 38.3e-6,  // transconductance of each OTA, S
+  parameter real TAU      = 0.26e-9,  // excess delay of each OTA, s
+  parameter real I_LIM    = 20.0e-6,  // tanh limit of each OTA's differential current, A
+  parameter real RZ       = 17.2e6,   // output resistance per side at each z pair, Ohm
+  parameter real C        = 6.40e-12, // integrating capacitance per side, F
+  parameter real CZ       = 0.20e-12, // z-node parasitic capacitance per side, F
+  parameter real R2_Q2    = 52.0e3,   // R2 per side to each tap, Ohm
+  parameter real R2_Q5    = 130.0e3,
+  parameter real R2_Q10   = 260.0e3,
   parameter real R_SWITCH = 12.0,     // tap switch on-resistance, Ohm
   parameter real R_SOURCE = 1.0e3,    // source resistance per side, Ohm
   parameter real BETA     = 0.79,     // follower gain
   parameter real Z_CLIP   = 0.6,      // largest differential z swing, V
-  parameter real T_WAKE   = 1.5e-6,   // pd release to ready, s
+  parameter real T_BIAS   = 0.4e-6,   // en to bias-good, s
+  parameter real T_SETTLE = 1.0e-6,   // clamp release to a settled output common mode, s
   parameter real T_STEP   = 1.0e-9    // step_clk period, s
 ) (
-  input  logic       step_clk,
-  input  logic       pd,
-  input  logic [1:0] qsel,
-  input  real        vin,
-  output real        bp,
-  output real        lp,
-  output logic       ready
+  input  logic step_clk,
+  input  logic en,
+  input  logic clamp,
+  input  logic sel_q2,
+  input  logic sel_q5,
+  input  logic sel_q10,
+  input  real  vin,
+  output real  bp,
+  output real  lp,
+  output logic bias_good,
+  output logic settled
 );
 
-  real z1, z2;
-  real awake_time;
-  real r2, c_total;
-  real a11, a12, a21, a22, b2;
-  real m11, m12, m21, m22, det;
-  real p1, p2, vin_last;
+  real z1, z2, vin_last;
+  real bias_time, settle_time;
+  real g_r2, c_total;
+  real gm_a, gm_b;
+  real m11, m12, m21, m22;
+  real a11, a12, a21, a22;
+  real l11, l12, l21, l22, det;
+  real p1, p2;
 
   function automatic real clip(input real value);
     if (value > Z_CLIP) return Z_CLIP;
@@ -42,55 +53,85 @@ module misquad_model #(
     return value;
   endfunction
 
-  // R2 of the selected tap, with the switch and the source in series
-  function automatic real tap_resistance(input logic [1:0] code);
-    case (code)
-      2'b00:   return R2_Q2 + R_SWITCH + R_SOURCE;
-      2'b01:   return R2_Q5 + R_SWITCH + R_SOURCE;
-      default: return R2_Q10 + R_SWITCH + R_SOURCE;
-    endcase
+  // secant transconductance of i = I_LIM tanh(GM v / I_LIM)
+  function automatic real gm_secant(input real v);
+    real x;
+    x = GM * v / I_LIM;
+    if (x < 1.0e-6 && x > -1.0e-6) return GM;
+    return I_LIM * ((2.0 / (1.0 + $exp(-2.0 * x))) - 1.0) / v;
   endfunction
 
-  assign r2 = tap_resistance(qsel);
+  // R2 from the input to z2: a closed tap nearer z2 shorts the string beyond
+  // it, and with no tap closed the input is open (zero conductance)
+  function automatic real tap_conductance(input logic q2, input logic q5, input logic q10);
+    if (q2)  return 1.0 / (R2_Q2 + R_SWITCH + R_SOURCE);
+    if (q5)  return 1.0 / (R2_Q5 + R_SWITCH + R_SOURCE);
+    if (q10) return 1.0 / (R2_Q10 + R_SWITCH + R_SOURCE);
+    return 0.0;
+  endfunction
 
-  // state equations, C dz1/dt = -Gm z2 - z1/Rz and
-  // C dz2/dt = Gm z1 - z2/Rz + (vin - z2)/R2
+  assign g_r2 = tap_conductance(sel_q2, sel_q5, sel_q10);
   assign c_total = C + CZ;
-  assign a11 = -1.0 / (RZ * c_total);
-  assign a12 = -GM / c_total;
-  assign a21 = GM / c_total;
-  assign a22 = -(1.0 / RZ + 1.0 / r2) / c_total;
-  assign b2  = 1.0 / (r2 * c_total);
 
   initial begin
     z1 = 0.0;
     z2 = 0.0;
     vin_last = 0.0;
-    awake_time = 0.0;
-    ready = 1'b0;
+    bias_time = 0.0;
+    settle_time = 0.0;
+    bias_good = 1'b0;
+    settled = 1'b0;
   end
 
+  // bias and common-mode wake-up
   always @(posedge step_clk) begin
-    if (pd) begin
-      // clamps hold both z pairs at zero while the part is down
+    if (!en) begin
+      bias_time <= 0.0;
+      bias_good <= 1'b0;
+    end else if (!bias_good) begin
+      bias_time <= bias_time + T_STEP;
+      bias_good <= (bias_time + T_STEP >= T_BIAS);
+    end
+
+    if (!en || clamp) begin
+      settle_time <= 0.0;
+      settled <= 1'b0;
+    end else if (!settled) begin
+      settle_time <= settle_time + T_STEP;
+      settled <= (settle_time + T_STEP >= T_SETTLE);
+    end
+  end
+
+  // z state: clamped, idle without bias, or one trapezoidal step of
+  //   Ct z1' = -Gb (z2 - tau z2') - z1 / Rz
+  //   Ct z2' =  Ga (z1 - tau z1') - z2 / Rz + (vin - z2) / R2
+  // written as M x' = A x + b vin and solved as
+  //   (M - h A / 2) x+ = (M + h A / 2) x + h b (vin + vin+) / 2
+  always @(posedge step_clk) begin
+    if (!en || clamp) begin
       z1 <= 0.0;
       z2 <= 0.0;
-      awake_time <= 0.0;
-      ready <= 1'b0;
-    end else if (!ready) begin
-      awake_time <= awake_time + T_STEP;
-      ready <= (awake_time + T_STEP >= T_WAKE);
-    end else begin
-      // trapezoidal step: (I - hA/2) x' = (I + hA/2) x + h b (u + u')/2
-      m11 = 1.0 - 0.5 * T_STEP * a11;
-      m12 = -0.5 * T_STEP * a12;
-      m21 = -0.5 * T_STEP * a21;
-      m22 = 1.0 - 0.5 * T_STEP * a22;
-      det = m11 * m22 - m12 * m21;
-      p1 = z1 + 0.5 * T_STEP * (a11 * z1 + a12 * z2);
-      p2 = z2 + 0.5 * T_STEP * (a21 * z1 + a22 * z2) + 0.5 * T_STEP * b2 * (vin_last + vin);
-      z1 <= clip((m22 * p1 - m12 * p2) / det);
-      z2 <= clip((m11 * p2 - m21 * p1) / det);
+    end else if (bias_good) begin
+      gm_a = gm_secant(z1);
+      gm_b = gm_secant(z2);
+
+      m11 = c_total;       m12 = -gm_b * TAU;
+      m21 = gm_a * TAU;    m22 = c_total;
+      a11 = -1.0 / RZ;     a12 = -gm_b;
+      a21 = gm_a;          a22 = -(1.0 / RZ + g_r2);
+
+      l11 = m11 - 0.5 * T_STEP * a11;
+      l12 = m12 - 0.5 * T_STEP * a12;
+      l21 = m21 - 0.5 * T_STEP * a21;
+      l22 = m22 - 0.5 * T_STEP * a22;
+      det = l11 * l22 - l12 * l21;
+
+      p1 = (m11 + 0.5 * T_STEP * a11) * z1 + (m12 + 0.5 * T_STEP * a12) * z2;
+      p2 = (m21 + 0.5 * T_STEP * a21) * z1 + (m22 + 0.5 * T_STEP * a22) * z2
+           + 0.5 * T_STEP * g_r2 * (vin_last + vin);
+
+      z1 <= clip((l22 * p1 - l12 * p2) / det);
+      z2 <= clip((l11 * p2 - l21 * p1) / det);
     end
     vin_last <= vin;
   end

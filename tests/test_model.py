@@ -1,116 +1,109 @@
-"""Known-answer tests of the real-number model in Icarus: f0, Q, peak gain, clipping and wake-up."""
+"""Known-answer tests of the real-number model and its bench in Icarus: f0, Q, peak gain, distortion, clipping, wake-up."""
 
+import cmath
 import math
 import os
-import subprocess
+import sys
 import tempfile
 import unittest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-ROOT = os.path.dirname(HERE)
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "model"))
 
-# the model's default parameters, as the bench leaves them
-GM, RZ, C, CZ = 38.8e-6, 17.2e6, 6.36e-12, 0.14e-12
-R2_Q5, R_SWITCH, R_SOURCE, BETA, Z_CLIP, T_WAKE = 129.0e3, 12.0, 1.0e3, 0.79, 0.6, 1.5e-6
+import model_bench  # noqa: E402
 
-
-def expected():
-    """f0, Q and peak bandpass gain of the model's state equations at Q = 5."""
-    c_total = C + CZ
-    r2 = R2_Q5 + R_SWITCH + R_SOURCE
-    a11, a12 = -1.0 / (RZ * c_total), -GM / c_total
-    a21, a22 = GM / c_total, -(1.0 / RZ + 1.0 / r2) / c_total
-    w0 = math.sqrt(a11 * a22 - a12 * a21)
-    bandwidth = -(a11 + a22)
-    return w0 / (2 * math.pi), w0 / bandwidth, BETA * (1.0 / (r2 * c_total)) / bandwidth
+# a parameter set unlike the bench defaults, with a lagging OTA
+MODEL = {"GM": 36.0e-6, "TAU": 0.5e-9, "I_LIM": 60e-6, "RZ": 12.0e6, "C": 6.0e-12, "CZ": 0.2e-12,
+         "R2_Q2": 50.0e3, "R2_Q5": 125.0e3, "R2_Q10": 250.0e3, "R_SWITCH": 10.0, "R_SOURCE": 1.0e3,
+         "BETA": 0.8, "Z_CLIP": 0.5, "T_BIAS": 0.3e-6, "T_SETTLE": 0.9e-6}
 
 
-def run_model():
-    with tempfile.TemporaryDirectory() as folder:
-        binary = os.path.join(folder, "model_tb")
-        subprocess.run(["iverilog", "-g2012", "-o", binary,
-                        os.path.join(ROOT, "model", "misquad.sv"),
-                        os.path.join(HERE, "model", "misquad_model_tb.sv")],
-                       check=True, capture_output=True, text=True)
-        return subprocess.run(["vvp", "-n", binary], check=True, capture_output=True, text=True).stdout
+def expected(qcode):
+    """f0, Q and peak bandpass gain at the pins from the model's small-signal equations."""
+    r2 = MODEL[("R2_Q2", "R2_Q5", "R2_Q10")[qcode]] + MODEL["R_SWITCH"] + MODEL["R_SOURCE"]
+    ct, gm, tau, gz = MODEL["C"] + MODEL["CZ"], MODEL["GM"], MODEL["TAU"], 1 / MODEL["RZ"]
 
+    def gain(f):
+        s = 2j * math.pi * f
+        determinant = (s * ct + gz) * (s * ct + gz + 1 / r2) + (gm * (1 - s * tau)) ** 2
+        return abs(MODEL["BETA"] * (s * ct + gz) / r2 / determinant)
 
-def parse(text):
-    points, figures = [], {}
-    for line in text.splitlines():
-        fields = line.split()
-        if fields[:1] == ["point"]:
-            points.append(tuple(float(value) for value in fields[1:4]))
-        elif len(fields) == 3 and fields[1] == "=":
-            figures[fields[0]] = float(fields[2])
-    if len(points) < 10 or not {"ready_us", "clipped_bp"} <= figures.keys():
-        raise ValueError("the model bench printed no complete sweep")
-    return points, figures
-
-
-def band(points):
-    """Centre frequency and Q from the -3 dB points of the bandpass sweep."""
-    gains = [point[1] for point in points]
-    peak = max(gains)
-    level = peak / math.sqrt(2)
-    top = gains.index(peak)
-
-    def crossing(indices):
-        for this, that in zip(indices, indices[1:]):
-            if (gains[this] - level) * (gains[that] - level) <= 0:
-                share = (level - gains[this]) / (gains[that] - gains[this])
-                return points[this][0] * (points[that][0] / points[this][0]) ** share
-        raise ValueError("the sweep does not reach both -3 dB points")
-
-    low = crossing(list(range(top, -1, -1)))
-    high = crossing(list(range(top, len(points))))
-    centre = math.sqrt(low * high)
-    return centre, centre / (high - low), peak
+    a2 = ct ** 2 + (gm * tau) ** 2
+    a1 = ct * (2 * gz + 1 / r2) - 2 * gm ** 2 * tau
+    a0 = gz * (gz + 1 / r2) + gm ** 2
+    w0 = math.sqrt(a0 / a2)
+    peak = max(gain(w0 / (2 * math.pi) * (1 + k * 1e-4)) for k in range(-500, 501))
+    return w0 / (2 * math.pi), w0 / (a1 / a2), peak
 
 
 class Model(unittest.TestCase):
 
     @classmethod
     def setUpClass(cls):
-        cls.points, cls.figures = parse(run_model())
+        cls.folder = tempfile.TemporaryDirectory()
+        cls.env = {"SIGNOFF_DIR": cls.folder.name}
+        cls.sweeps = {}
+        for qcode in (0, 1):
+            text = model_bench.run_model(cls.env, MODEL, {**model_bench.SWEEP, "QCODE": qcode, "MODE": 0},
+                                         f"sweep{qcode}")
+            cls.sweeps[qcode] = (text, model_bench.sweep_points(text))
 
-    def test_centre_frequency_and_q(self):
-        f0, quality, gain = expected()
-        measured_f0, measured_q, measured_gain = band(self.points)
-        self.assertAlmostEqual(measured_f0 / f0, 1.0, delta=0.01)
-        self.assertAlmostEqual(measured_q / quality, 1.0, delta=0.03)
-        self.assertAlmostEqual(measured_gain / gain, 1.0, delta=0.02)
+    @classmethod
+    def tearDownClass(cls):
+        cls.folder.cleanup()
 
-    def test_clipping(self):
-        self.assertLessEqual(self.figures["clipped_bp"], BETA * Z_CLIP + 1e-9)
-        self.assertGreater(self.figures["clipped_bp"], 0.9 * BETA * Z_CLIP)
+    def tone(self, amplitude):
+        text = model_bench.run_model(self.env, MODEL, {"MODE": 1, "QCODE": 1, "AMPLITUDE": amplitude,
+                                                       "F_TONE": expected(1)[0]}, "tone")
+        return model_bench.harmonics(text)
+
+    def test_centre_frequency_q_and_gain(self):
+        for qcode in (0, 1):
+            f0, quality, peak = expected(qcode)
+            measured_f0, measured_q, measured_peak = model_bench.band(self.sweeps[qcode][1])
+            self.assertAlmostEqual(measured_f0 / f0, 1.0, delta=0.003)
+            self.assertAlmostEqual(measured_q / quality, 1.0, delta=0.01)
+            self.assertAlmostEqual(measured_peak / peak, 1.0, delta=0.01)
+
+    def test_q_follows_the_tap(self):
+        q2 = model_bench.band(self.sweeps[0][1])[1]
+        q5 = model_bench.band(self.sweeps[1][1])[1]
+        self.assertAlmostEqual(q5 / q2, expected(1)[1] / expected(0)[1], delta=0.02)
 
     def test_wake_up(self):
-        self.assertAlmostEqual(self.figures["ready_us"], T_WAKE * 1e6, delta=0.01)
+        figures = model_bench.figures(self.sweeps[1][0], "model")
+        self.assertAlmostEqual(figures["bias_good_us"], 0.3, delta=0.011)
+        self.assertAlmostEqual(figures["settled_us"], 1.2, delta=0.021)
+
+    def test_third_harmonic_grows_with_the_square_of_the_amplitude(self):
+        small, large = self.tone(0.05), self.tone(0.1)
+        hd3_small = 20 * math.log10(small[2] / small[0])
+        hd3_large = 20 * math.log10(large[2] / large[0])
+        self.assertLess(hd3_small, -40)
+        self.assertAlmostEqual(hd3_large - hd3_small, 12.04, delta=1.0)
+        self.assertAlmostEqual(large[0] / small[0], 2.0, delta=0.05)
+
+    def test_clipping(self):
+        harmonics = self.tone(2.0)
+        self.assertLessEqual(harmonics[0], 4 / math.pi * MODEL["BETA"] * MODEL["Z_CLIP"] * 1.001)
+        self.assertGreater(harmonics[0], 0.9 * MODEL["BETA"] * MODEL["Z_CLIP"])
+        self.assertGreater(harmonics[2] / harmonics[0], 0.05)
 
 
 class Parser(unittest.TestCase):
 
-    def test_band_of_a_known_peak(self):
-        # a resonance with f0 = 1 MHz and Q = 4, sampled on a log grid
-        points = []
-        for k in range(201):
-            f = 0.5e6 * 4 ** (k / 200)
-            x = f / 1e6 - 1e6 / f
-            points.append((f, 1 / math.sqrt(1 + (4 * x) ** 2), 0.0))
-        centre, quality, peak = band(points)
-        self.assertAlmostEqual(centre / 1e6, 1.0, delta=0.002)
-        self.assertAlmostEqual(quality, 4.0, delta=0.05)
-        self.assertAlmostEqual(peak, 1.0, delta=0.001)
+    def test_garbled_sweep_line_fails(self):
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.sweep_points("point 1e6 0.5\n")
 
-    def test_garbled_output_fails(self):
-        with self.assertRaises(ValueError):
-            parse("ready_us = 1.5\npoint 1e6\n")
+    def test_missing_harmonics_fail(self):
+        with self.assertRaises(model_bench.BenchError):
+            model_bench.harmonics("bias_good_us = 0.3\ndone\n")
 
-    def test_sweep_missing_an_edge_fails(self):
-        points = [(1e6 + k, 1.0 - 0.001 * k, 0.0) for k in range(20)]
-        with self.assertRaises(ValueError):
-            band(points)
+    def test_model_that_does_not_finish_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(model_bench.BenchError):
+                model_bench.run_model({"SIGNOFF_DIR": folder}, MODEL, {"MODE": 0, "POINTS": 1}, "bad")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,4 @@
+* Blocks of a test case
+.subckt block a b VDD VSS
+r1 a b 1k
+.ends block

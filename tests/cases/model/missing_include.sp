@@ -1,0 +1,4 @@
+* Top level of a test case whose include is missing
+.include nothere.sp
+.subckt top a VDD VSS
+.ends top
