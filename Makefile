@@ -16,7 +16,7 @@ FLOW_CELLS := $(FLOW_HOME)/platforms/sky130hd/cdl/sky130hd.cdl
 CROSSINGS := slow_hot fast_hot_low_supply fast_cold_low_supply slow_low_passives fast_high_passives
 CROSSING_BENCHES := ac wake cmfb startup hd3
 
-.PHONY: all sim check test signoff crossings picture plots table ctrl_flow clean
+.PHONY: all sim check test signoff crossings picture plots table records ctrl_flow clean
 
 PROBE_NETLIST := build/bench/misquad_probe.sp
 LAYOUT := build/layout/misquad_vdba.gds
@@ -111,6 +111,10 @@ table:
 	  --values signoff/margin.toml build/signoff/margin/spec/values.csv \
 	  --values signoff/vdba.toml build/signoff/vdba/spec/values.csv \
 	  -o doc/datasheet_table.rst
+
+# outside CI: the model's long records and the live Q change, written to doc/records/
+records: all
+	$(PYTHON) model/records.py --jobs 4
 
 check: test signoff
 

@@ -290,9 +290,6 @@ def block_parameters(env):
     top = os.path.join(folder, "model_misquad_top.sp")
     with open(top, "w") as handle:
         handle.write(top_level(env["SIGNOFF_NETLIST"]))
-    control = os.path.join(ROOT, "build", "ctrl", "misquad_ctrl.spice")
-    if not os.path.isfile(control):
-        raise BenchError(f"no control netlist at {control}; run make first")
 
     # the whole filter at Q = 5, which also sets the measuring frequency
     whole = run_deck(env, "q5", fragment("misquad_q5"),
@@ -319,7 +316,7 @@ def block_parameters(env):
     _, drive, swing = wrdata(os.path.join(folder, "model_swing_sweep.dat"), ("time", "iz", "zd"))
     z_clip = clip_level(resample(drive, swing))
 
-    wake = run_deck(env, "wake", fragment("wake"), {"control": control})
+    wake = run_deck(env, "wake", fragment("wake"), {"top": top})
     bias_good_us, release_us = need(wake, ("bias_good_us", "clamp_release_us"), "deck wake")
     settle_us = settle_after(os.path.join(folder, "model_wake.dat"), 0.2025e-6 + release_us * 1e-6, 0.01) * 1e6
 

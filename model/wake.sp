@@ -1,6 +1,7 @@
 * Model block: wake-up of the bias, the control and both VDBA cells with their
-* z capacitors and clamps, from pd release; the R2 strings and the input stay out
-.include @control@
+* z capacitors and clamps, from pd release; the R2 strings and the input stay out.
+* The top level is included for its control netlist only.
+.include @top@
 
 vdd VDD 0 {vdd}
 vss VSS 0 0
