@@ -4,7 +4,7 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 
 cells=${PDK_ROOT:-}/sky130A/libs.ref/sky130_fd_sc_hd/verilog
-model=tb/misquad_model_standin.sv
+model=model/misquad.sv
 routed=${CTRL_ROUTED_NETLIST:-build/ctrl/misquad_ctrl.v}
 work=${SIGNOFF_DIR:-build/ctrl_bench}
 
