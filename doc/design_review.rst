@@ -31,9 +31,12 @@ commit, on the schematic.
        has right-half-plane poles at the fast corner.
      - serious
      - Each OTA takes its input from the other VDBA's z nodes. The followers
-       drive only the pins, outside the loop.
+       drive only the pins, outside the loop. The model carries the OTA's
+       remaining excess phase as a delay tau on each transconductance.
      - ``ring`` bench, row loop_stability; ``ac`` bench, rows q5 and
-       function at every corner.
+       function at every corner; the ``model`` bench prints the tau it
+       extracts at f0 (tau_ns) and row model_q compares the model's Q with
+       the whole filter's.
    * - DR-2
      - A PMOS follower VSG of 1.07 to 1.20 V drops the z nodes to 0.0 to 0.2 V
        at the slow corner, where the sinks leave saturation and Q collapses.
@@ -127,9 +130,12 @@ commit, on the schematic.
      - The stock flow buffers every input port, so a buffer sits ahead of
        each qsel NOR2 and draws crowbar current with qsel floating.
      - serious
-     - Not built yet. The flow of the control logic must turn off input
-       buffering, and the benches must then use its routed netlist.
-     - pending until the flow exists.
+     - The flow runs with ``DONT_BUFFER_PORTS=1``, and every whole-circuit
+       bench simulates its routed netlist (the flow's CDL, written into
+       build/ctrl/ by ``make``).
+     - ``ctrl_flow`` bench checks that each qsel pin drives its NOR2 alone;
+       ``supply`` bench, row idd_powerdown with qsel floating, on the routed
+       netlist.
    * - S-4
      - Rows f0, q5, f0_shift and hd3 bind with extracted VDBA cells but are
        judged on the schematic.
@@ -229,8 +235,11 @@ with mismatch and the pin gains. No dead or latched state appeared.
        at release builds up with the filter's own 2Q/w0, and Q switching
        moves the bp common mode for about 0.5 us.
      - minor
-     - The README states what ready covers.
-     - ``wake`` bench, rows wake_cm and wake_bias.
+     - The datasheet states what ready covers and the common-mode bump of a
+       live Q change.
+     - ``wake`` bench, rows wake_cm and wake_bias; the ``qswitch`` bench of
+       ``make records`` measures the bump and its settling at tt, slow and
+       fast (doc/records/summary.rst).
    * - R-8
      - Bias-good rose at 0.65 to 0.96 V of supply on a slow ramp while the
        bias current was a few % of final, so the clamps could open early.

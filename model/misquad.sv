@@ -2,15 +2,16 @@
 // outputs. Two Gm-C integrators in a loop, each z pair with its output
 // resistance Rz and parasitic capacitance Cz, R2 from the input to z2 through
 // the closed tap switch and the source resistance, followers of gain beta to
-// the pins. Each OTA's current lags its input by tau and compresses as a tanh
-// towards i_lim, and the z swing clips at z_clip. Every quantity is
+// the pins. Each OTA's current lags its input by tau, bends with a cubic term
+// and saturates at i_max, and the z swing clips at z_clip. Every quantity is
 // differential, and the state advances by the trapezoidal rule at each rising
 // edge of step_clk.
 
 module misquad_model #(
   parameter real GM       = 38.3e-6,  // transconductance of each OTA, S
   parameter real TAU      = 0.26e-9,  // excess delay of each OTA, s
-  parameter real I_LIM    = 20.0e-6,  // tanh limit of each OTA's differential current, A
+  parameter real A3       = -0.05,    // cubic term of each OTA, i = GM v (1 + A3 v^2), 1/V^2
+  parameter real I_MAX    = 27.0e-6,  // saturated differential current of each OTA, A
   parameter real RZ       = 17.2e6,   // output resistance per side at each z pair, Ohm
   parameter real C        = 6.40e-12, // integrating capacitance per side, F
   parameter real CZ       = 0.20e-12, // z-node parasitic capacitance per side, F
@@ -53,12 +54,14 @@ module misquad_model #(
     return value;
   endfunction
 
-  // secant transconductance of i = I_LIM tanh(GM v / I_LIM)
+  // secant transconductance of i = GM v (1 + A3 v^2), held to |i| <= I_MAX
   function automatic real gm_secant(input real v);
-    real x;
-    x = GM * v / I_LIM;
-    if (x < 1.0e-6 && x > -1.0e-6) return GM;
-    return I_LIM * ((2.0 / (1.0 + $exp(-2.0 * x))) - 1.0) / v;
+    real g;
+    g = GM * (1.0 + A3 * v * v);
+    if (g < 0.0) g = 0.0;
+    if (g * v > I_MAX) return I_MAX / v;
+    if (g * v < -I_MAX) return -I_MAX / v;
+    return g;
   endfunction
 
   // R2 from the input to z2: a closed tap nearer z2 shorts the string beyond

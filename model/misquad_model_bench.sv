@@ -7,7 +7,8 @@ module misquad_model_bench;
   // model parameters, set from the block simulations with -P
   parameter real GM       = 38.3e-6;
   parameter real TAU      = 0.26e-9;
-  parameter real I_LIM    = 20.0e-6;
+  parameter real A3       = -0.05;
+  parameter real I_MAX    = 27.0e-6;
   parameter real RZ       = 17.2e6;
   parameter real C        = 6.40e-12;
   parameter real CZ       = 0.20e-12;
@@ -51,7 +52,7 @@ module misquad_model_bench;
   always @(posedge step_clk) clamp <= !(en && bias_good);
 
   misquad_model #(
-    .GM(GM), .TAU(TAU), .I_LIM(I_LIM), .RZ(RZ), .C(C), .CZ(CZ),
+    .GM(GM), .TAU(TAU), .A3(A3), .I_MAX(I_MAX), .RZ(RZ), .C(C), .CZ(CZ),
     .R2_Q2(R2_Q2), .R2_Q5(R2_Q5), .R2_Q10(R2_Q10), .R_SWITCH(R_SWITCH), .R_SOURCE(R_SOURCE),
     .BETA(BETA), .Z_CLIP(Z_CLIP), .T_BIAS(T_BIAS), .T_SETTLE(T_SETTLE), .T_STEP(T_STEP)
   ) dut (

@@ -192,27 +192,31 @@ def harmonics(text):
     raise BenchError("the model printed no harmonics")
 
 
-def clip_level(points, slope_share=0.1):
-    """First differential level at which the incremental gain falls below slope_share of its start.
+def clip_level(points, slope_limit):
+    """First level past the steepest part of a swing sweep at which its incremental gain falls below slope_limit.
 
-    points are (drive, level) pairs of a DC sweep, drive rising from zero.
+    points are (drive, level) pairs, drive rising from zero. The search starts
+    at the steepest slope, because a ramped sweep lags at its start.
     """
     if len(points) < 5:
         raise BenchError("the swing sweep has fewer than 5 points")
-    first = (points[1][1] - points[0][1]) / (points[1][0] - points[0][0])
-    if first <= 0:
-        raise BenchError("the swing sweep does not rise from its start")
-    for (drive_a, level_a), (drive_b, level_b) in zip(points, points[1:]):
-        if (level_b - level_a) / (drive_b - drive_a) < slope_share * first:
-            return level_a
+    slopes = [(level_b - level_a) / (drive_b - drive_a)
+              for (drive_a, level_a), (drive_b, level_b) in zip(points, points[1:])]
+    steepest = max(slopes)
+    if steepest <= slope_limit:
+        raise BenchError("the swing sweep is never steeper than its clipping slope")
+    start = slopes.index(steepest)
+    for index in range(start, len(slopes)):
+        if slopes[index] < slope_limit:
+            return points[index][1]
     raise BenchError("the swing sweep never clips")
 
 
-def current_limit(points, span=0.5):
-    """tanh limit of the differential output current whose cubic term matches a DC sweep.
+def cubic_term(points, span=0.5):
+    """Relative cubic term a3 of i = g1 v (1 + a3 v^2) from a DC sweep of (vd, id), in 1/V^2.
 
-    points are (vd, id) pairs; i / v = g1 + g3 v^2 + g5 v^4 is fitted by least
-    squares over 0 < vd <= span, and i = I tanh(g1 v / I) has g3 = -g1^3 / (3 I^2).
+    i / v = g1 + g3 v^2 + g5 v^4 is fitted by least squares over 0 < vd <= span,
+    and a3 = g3 / g1; the fifth-order term only keeps the fit honest.
     """
     rows = [(vd * vd, current / vd) for vd, current in points if 0 < vd <= span]
     if len(rows) < 10:
@@ -223,9 +227,19 @@ def current_limit(points, span=0.5):
     g1, g3, _ = solve3(sums, rhs)
     if g1 <= 0:
         raise BenchError("the input sweep gives no positive transconductance")
-    if g3 >= 0 or -g3 * span * span < 1e-4 * g1:
-        raise BenchError("the input sweep does not compress, so no tanh limit fits it")
-    return math.sqrt(g1 ** 3 / (3 * -g3))
+    return g3 / g1
+
+
+def saturation(points):
+    """Largest differential output current of the input sweep, which must have levelled off."""
+    currents = [abs(current) for _, current in points]
+    if len(currents) < 10:
+        raise BenchError("the input sweep has fewer than 10 points")
+    top = max(currents)
+    tail = currents[-len(currents) // 10:]
+    if min(tail) < 0.95 * top or (tail[-1] - tail[0]) > 0.02 * top:
+        raise BenchError("the input sweep does not level off, so it shows no saturated current")
+    return top
 
 
 def solve3(matrix, rhs):
@@ -309,12 +323,15 @@ def block_parameters(env):
     r2 = need(passive, ("r2_kohm_0", "r2_kohm_1", "r2_kohm_2"), "deck passives")
     switch_ohm, c_pf = need(passive, ("switch_ohm_1", "c_pf"), "deck passives")
 
-    ramp = {"v_in_stop": 1.2, "i_z_stop": 0.2e-6, "t_ramp": 200e-6, "t_step": 0.5e-6}
+    ramp = {"v_in_stop": 1.2, "i_z_stop": 0.6e-6, "t_ramp": 200e-6, "t_step": 0.5e-6}
     run_deck(env, "vdba_dc", fragment("vdba_dc"), ramp)
     _, vd, current = wrdata(os.path.join(folder, "model_input_sweep.dat"), ("time", "vdin", "id"))
-    i_lim = current_limit(resample(vd, current))
+    sweep = resample(vd, current)
+    a3, i_max = cubic_term(sweep), saturation(sweep)
     _, drive, swing = wrdata(os.path.join(folder, "model_swing_sweep.dat"), ("time", "iz", "zd"))
-    z_clip = clip_level(resample(drive, swing))
+    # The z pair clips where its own incremental loss, 2 / (dzd / diz) per side,
+    # reaches that of the Q = 10 string, so the swing starts to set the damping.
+    z_clip = clip_level(resample(drive, swing), 2 * r2[2] * 1e3)
 
     wake = run_deck(env, "wake", fragment("wake"), {"top": top})
     bias_good_us, release_us = need(wake, ("bias_good_us", "clamp_release_us"), "deck wake")
@@ -324,7 +341,8 @@ def block_parameters(env):
     model = {
         "GM": gm_us * 1e-6,
         "TAU": -math.radians(phase_deg) / omega,
-        "I_LIM": i_lim,
+        "A3": a3,
+        "I_MAX": i_max,
         "RZ": 1e6 / gz_us,
         "C": c_pf * 1e-12,
         "CZ": (cz_ff + cin_ff) * 1e-15,
@@ -348,7 +366,7 @@ def model_band(env, model, qcode, tag):
 
 
 PRINTED = (
-    ("gm_us", "GM", 1e6), ("tau_ns", "TAU", 1e9), ("i_lim_ua", "I_LIM", 1e6), ("rz_mohm", "RZ", 1e-6),
+    ("gm_us", "GM", 1e6), ("tau_ns", "TAU", 1e9), ("a3_per_v2", "A3", 1.0), ("i_max_ua", "I_MAX", 1e6), ("rz_mohm", "RZ", 1e-6),
     ("c_pf", "C", 1e12), ("cz_ff", "CZ", 1e15), ("r2_q2_kohm", "R2_Q2", 1e-3), ("r2_q5_kohm", "R2_Q5", 1e-3),
     ("r2_q10_kohm", "R2_Q10", 1e-3), ("switch_ohm", "R_SWITCH", 1.0), ("beta", "BETA", 1.0),
     ("z_clip_v", "Z_CLIP", 1.0), ("t_bias_us", "T_BIAS", 1e6), ("t_settle_us", "T_SETTLE", 1e6),

@@ -13,7 +13,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(HERE), "model"))
 import model_bench  # noqa: E402
 
 # a parameter set unlike the bench defaults, with a lagging OTA
-MODEL = {"GM": 36.0e-6, "TAU": 0.5e-9, "I_LIM": 60e-6, "RZ": 12.0e6, "C": 6.0e-12, "CZ": 0.2e-12,
+MODEL = {"GM": 36.0e-6, "TAU": 0.5e-9, "A3": -0.08, "I_MAX": 30e-6, "RZ": 12.0e6, "C": 6.0e-12, "CZ": 0.2e-12,
          "R2_Q2": 50.0e3, "R2_Q5": 125.0e3, "R2_Q10": 250.0e3, "R_SWITCH": 10.0, "R_SOURCE": 1.0e3,
          "BETA": 0.8, "Z_CLIP": 0.5, "T_BIAS": 0.3e-6, "T_SETTLE": 0.9e-6}
 

@@ -65,24 +65,35 @@ class Limits(unittest.TestCase):
         # 16 MOhm until 0.4 V, then 0.5 MOhm
         points = [(k * 1e-9, min(k * 1e-9 * 16e6, 0.4 + max(k * 1e-9 - 0.025e-6, 0) * 0.5e6))
                   for k in range(200)]
-        self.assertAlmostEqual(model_bench.clip_level(points), 0.4, delta=0.02)
+        self.assertAlmostEqual(model_bench.clip_level(points, 1e6), 0.4, delta=0.02)
 
     def test_sweep_that_never_clips_fails(self):
         with self.assertRaises(BenchError):
-            model_bench.clip_level([(k * 1e-9, k * 1e-9 * 16e6) for k in range(100)])
+            model_bench.clip_level([(k * 1e-9, k * 1e-9 * 16e6) for k in range(100)], 1e6)
 
     def test_falling_sweep_fails(self):
         with self.assertRaises(BenchError):
-            model_bench.clip_level([(k * 1e-9, -k * 1e-9 * 16e6) for k in range(100)])
+            model_bench.clip_level([(k * 1e-9, -k * 1e-9 * 16e6) for k in range(100)], 1e6)
 
-    def test_tanh_limit_is_recovered(self):
-        for limit in (30e-6, 60e-6):
-            points = [(k * 0.01, limit * math.tanh(40e-6 * k * 0.01 / limit)) for k in range(121)]
-            self.assertAlmostEqual(model_bench.current_limit(points) / limit, 1.0, delta=0.02)
+    def test_clip_of_a_sweep_that_lags_at_its_start(self):
+        points = [(k * 1e-9, min(k * 1e-9 * 16e6, 0.4 + max(k * 1e-9 - 0.025e-6, 0) * 0.5e6))
+                  for k in range(200)]
+        points[1] = (points[1][0], points[1][1] * 0.2)
+        self.assertAlmostEqual(model_bench.clip_level(points, 1e6), 0.4, delta=0.02)
 
-    def test_linear_sweep_has_no_limit(self):
+    def test_cubic_term_of_either_sign(self):
+        for a3 in (-0.08, 0.02):
+            points = [(k * 0.01, 40e-6 * k * 0.01 * (1 + a3 * (k * 0.01) ** 2)) for k in range(121)]
+            self.assertAlmostEqual(model_bench.cubic_term(points), a3, delta=0.002)
+
+    def test_saturated_current(self):
+        points = [(k * 0.01, min(40e-6 * k * 0.01, 27e-6)) for k in range(151)]
+        self.assertAlmostEqual(model_bench.saturation(points) / 27e-6, 1.0, delta=0.01)
+        self.assertAlmostEqual(model_bench.saturation([(v, -i) for v, i in points]) / 27e-6, 1.0, delta=0.01)
+
+    def test_sweep_that_does_not_level_off_fails(self):
         with self.assertRaises(BenchError):
-            model_bench.current_limit([(k * 0.01, 40e-6 * k * 0.01) for k in range(121)])
+            model_bench.saturation([(k * 0.01, 40e-6 * k * 0.01) for k in range(121)])
 
     def test_resample_is_uniform_and_exact_on_a_line(self):
         drive = [0.0, 0.05, 0.1, 0.2, 0.3, 0.45, 0.5, 0.7, 0.8, 0.9, 1.0]
@@ -94,7 +105,7 @@ class Limits(unittest.TestCase):
     def test_short_wrdata_sweep_fails(self):
         _, vd, current = model_bench.wrdata(os.path.join(CASES, "short_sweep.dat"), ("time", "vdin", "id"))
         with self.assertRaises(BenchError):
-            model_bench.current_limit(model_bench.resample(vd, current))
+            model_bench.cubic_term(model_bench.resample(vd, current))
 
     def test_missing_wrdata_file_fails(self):
         with self.assertRaises(BenchError):

@@ -131,7 +131,28 @@ The whole-circuit benches simulate the routed netlist. `make` runs flow/ctrl_flo
 
 Bench ctrl (tb/ctrl_bench.sh) runs a self-checking testbench and a reset test in Icarus, each on the RTL and on the routed Verilog, with the kit's functional cell models. The testbench (tb/misquad_ctrl_tb.sv) ties ready to the bias_good output of the real-number model and drives pd and qsel through power-down with qsel at X and floating, release, every qsel code, live Q changes, a pd pulse shorter than the bias wake-up and a pd pulse while the clamp still waits. It checks the table in the middle of every 1 ns model step, that the clamp opens no sooner than 0.9 of the bias wake-up after the last release, and that bp and lp stay at zero while clamped. It also checks that a tone at f0 passes at Q = 2, and that the ratio of the gain at f0 to the larger gain an octave away rises from Q = 2 to 5 to 10 (about 3.2, 7.6 and 15). The reset test (tb/misquad_ctrl_reset.sv) holds pd high from time zero and steps ready and both qsel bits through 0, 1, X and Z, 64 states in all. Its figure unknown_outputs counts the outputs, over those states, that are X or Z or not at the table's level.
 
-Until model/misquad.sv takes the control outputs in place of pd, qsel and ready, the testbench runs on tb/misquad_model_standin.sv, a small model with that port list (step_clk, en, clamp, sel_q2, sel_q5, sel_q10, vin, bp, lp, bias_good). tb/ctrl_bench.sh names the model file once.
+## Behavioural model
+
+model/misquad.sv is a real-number model of the filter driven by the control outputs (en, clamp and the three tap selects). It keeps the loop as two differential state equations, advanced by the trapezoidal rule at each step of a 5 ns clock (1 ns in the control testbench):
+
+    Ct z1' = -Gb (z2 - tau z2') - z1 / Rz
+    Ct z2' =  Ga (z1 - tau z1') - z2 / Rz + (vin - z2) / (R2 + Rswitch + Rsource)
+
+Ct is C + Cz per side, and Ga and Gb are the secant transconductances of i = Gm v (1 + a3 v^2), held to |i| <= Imax, at the OTA inputs. The pins see beta z2 and -beta z1, the z swing clips at z_clip, bias-good rises T_BIAS after en, and the output common mode is taken as settled T_SETTLE after the clamps open.
+
+Bench model (model/model_bench.py) takes every parameter from block simulations at the corner of the run, through the sign-off's header and netlist, with the VDBA cell as its C-only extraction:
+
+| Deck | What it simulates | Parameters |
+|---|---|---|
+| model/misquad_q5.sp | the whole filter, AC at Q = 5 | transistor_f0_mhz, transistor_q5, and the frequency at which the others are measured |
+| model/vdba_ac.sp | one bias cell loading two VDBA cells; one with a differential test current into z, one with its z pair shorted for AC | Gm and its phase (tau), Rz and Cz of the z pair, the input capacitance (added to Cz), beta |
+| model/passives.sp | the R2 strings and capacitor units as designed, with the tap switches | R2 to each tap, the switch's share, C |
+| model/vdba_dc.sp | slow ramps of differential input and of z current | a3 from a fit of the input sweep, Imax where it levels off, z_clip where the z pair's own incremental loss reaches that of the Q = 10 string |
+| model/wake.sp | bias, control and both VDBA cells with their capacitors and clamps, from pd release | T_BIAS, T_SETTLE |
+
+It then sweeps the model in Icarus (model/misquad_model_bench.sv) and prints q_error_pct, the model's Q at Q = 5 against the whole filter's. At tt it reads 0.61 % (model Q 4.892, transistors 4.922, f0 0.950 against 0.946 MHz; `signoff sim signoff/misquad.toml model --corner tt` of commit 4f7a396). The string in model/passives.sp is written once more on purpose, so a slip in the top level's R2 shows as a Q error: the planted fault tests/faults/r2_q5_segment_length.patch gives the middle segment the first one's length and row model_q reads 25 %.
+
+`make records` runs the long records on the model: the model bench at each supply (1.62, 1.8, 1.98 V) and temperature (-40, 27, 85 C) of the tt corner, the model's f0 and Q at every Q setting there, HD3 against amplitude at 1.8 V and 27 C, and the whole filter's common-mode bump when Q is switched live (bench qswitch of records/records.toml). model/records.py writes the CSV files and doc/records/summary.rst, failures included.
 
 ## Datasheet table
 
@@ -144,6 +165,7 @@ Until model/misquad.sv takes the control outputs in place of pd, qsel and ready,
     make check    # the script tests, then signoff run on every configuration in signoff/
     make crossings   # outside CI: the whole-circuit benches at the crossings of the ranges
     make ctrl_flow   # the control logic through the OpenROAD flow into build/ctrl_flow/, with its slacks and routing violations
+    make records     # outside CI: the long records on the model and the live Q change, in doc/records/
     make plots       # outside CI: the datasheet plots in doc/
     make table TABLE_RUN="..."   # outside CI: doc/datasheet_table.rst from the last signoff run of each configuration
 
@@ -170,9 +192,10 @@ Until model/misquad.sv takes the control outputs in place of pd, qsel and ready,
 |---|---|
 | spice/ | one hand-written subcircuit a file: misquad_bias, misquad_ota, misquad_cmfb, misquad_follower, misquad_vdba, misquad_switches and the top level misquad |
 | layout/ | the klayout.db scripts that draw misquad_vdba, and the script of its picture |
-| model/ | misquad.sv, the real-number model of the biquad (Gm, Rz, Cz, R2 with its switch, follower gain, clipping, wake-up), tested in Icarus by tests/test_model.py |
+| model/ | misquad.sv, the real-number model, its Icarus bench, the block decks and model_bench.py of bench model, and records.py of `make records` |
 | rtl/, flow/ | misquad_ctrl.sv and its OpenROAD flow: configuration, constraints, runner and slack report |
-| tb/ | the control testbench, its reset test, the stand-in model they run on, and ctrl_bench.sh, the command of bench ctrl |
+| tb/ | the control testbench, its reset test and ctrl_bench.sh, the command of bench ctrl |
+| records/ | the configuration that `make records` runs for the live Q change |
 | benches/ | the sign-off decks (ac, ring, wake, hd3, margin, supply, cmfb, startup, noise, offset), their fixture, and block benches in benches/blocks/, run from their folder with `ngspice -b` |
 | scripts/ | ctrl_cdl.py (SPICE netlist of the routed control logic), ctrl_flow_figures.py (figures of the control flow), probe_netlist.py (generated loop-break copy), measure.py (waveform figures), datasheet_plots.py (datasheet plots), datasheet_table.py (datasheet table) |
 | signoff/ | misquad.toml (the whole filter, with the extracted VDBA cell), the locked misquad.limits.toml, vdba.toml (the drawn cell alone), margin.toml (device margins on the schematic), pending |
