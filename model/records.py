@@ -213,11 +213,12 @@ def summary(path, points, sweep, hd3, qswitch, failures, commands):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--out", default=os.path.join(ROOT, "doc", "records"), help="folder for the records")
-    parser.add_argument("--runs", default=os.path.join(ROOT, "build", "records"), help="folder for the runs")
+    parser.add_argument("--out", default="doc/records", help="folder for the records, from the project root")
+    parser.add_argument("--runs", default="build/records", help="folder for the runs, from the project root")
     parser.add_argument("--jobs", type=int, default=4, help="cores for the block simulations")
     parser.add_argument("--reuse", action="store_true", help="read the runs already in --runs")
     args = parser.parse_args(argv)
+    os.chdir(ROOT)
     if args.jobs < 1:
         parser.error("--jobs must be 1 or more")
 
@@ -236,7 +237,7 @@ def main(argv=None):
         failures = [f"model bench at {vdd} V, {temp:g} C: no run" for vdd, temp in missing]
         work = os.path.join(args.runs, "model_records")
         os.makedirs(work, exist_ok=True)
-        env = {"SIGNOFF_DIR": work}
+        env = {"SIGNOFF_DIR": os.path.abspath(work)}
         sweep, sweep_failures = sweep_rows(env, points, args.jobs)
         failures += sweep_failures
         nominal = next((figures for (vdd, temp), figures in points.items()
