@@ -14,6 +14,9 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL = os.path.join(ROOT, "model")
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+
+import measure  # noqa: E402
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -277,8 +280,6 @@ def resample(drive, level, points=200):
 
 
 def wrdata(path, names):
-    sys.path.insert(0, os.path.join(ROOT, "scripts"))
-    import measure
     try:
         columns = measure.read_wrdata(path)
         return [measure.column(columns, name, path) for name in names]
@@ -288,8 +289,6 @@ def wrdata(path, names):
 
 def settle_after(path, start, tolerance):
     """Worst settling time of the bp and lp common modes after start, against their final mean."""
-    sys.path.insert(0, os.path.join(ROOT, "scripts"))
-    import measure
     time, bp, lp = wrdata(path, ("time", "bpcm", "lpcm"))
     try:
         return max(measure.settle_time(time, values, start, measure.tail_mean(time, values, 0.5e-6), tolerance)
@@ -334,8 +333,8 @@ def block_parameters(env):
     z_clip = clip_level(resample(drive, swing), 2 * r2[2] * 1e3)
 
     wake = run_deck(env, "wake", fragment("wake"), {"top": top})
-    bias_good_us, release_us = need(wake, ("bias_good_us", "clamp_release_us"), "deck wake")
-    settle_us = settle_after(os.path.join(folder, "model_wake.dat"), 0.2025e-6 + release_us * 1e-6, 0.01) * 1e6
+    bias_good_us, clamp_fall_us = need(wake, ("bias_good_us", "clamp_fall_us"), "deck wake")
+    settle_us = settle_after(os.path.join(folder, "model_wake.dat"), clamp_fall_us * 1e-6, 0.01) * 1e6
 
     omega = 2 * math.pi * f_meas
     model = {

@@ -55,6 +55,8 @@ let bias_good_us = (ready_rise - 0.2025e-6)*1e6
 let clamp_release_us = (clamp_fall - 0.2025e-6)*1e6
 echo "bias_good_us = $&bias_good_us"
 echo "clamp_release_us = $&clamp_release_us"
+let clamp_fall_us = clamp_fall*1e6
+echo "clamp_fall_us = $&clamp_fall_us"
 linearize bpcm lpcm
 wrdata model_wake.dat bpcm lpcm
 .endc
