@@ -1,0 +1,3 @@
+* tt
+.temp 85
+.param vdd=1.62

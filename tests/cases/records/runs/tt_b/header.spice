@@ -1,0 +1,3 @@
+* tt
+.temp -40
+.param vdd=1.8
