@@ -35,7 +35,7 @@ The datasheet is doc/datasheet.rst. Its table of every row, doc/datasheet_table.
 | cmfb_pm | at least 55 deg | 59.3 deg |
 | loop_stability | at least 0 Np | 0.326 Np |
 | startup | at most 2 us | 0.853 us |
-| model_q (tt) | at most 5 % | 0.61 % |
+| model_q (tt, model against the whole filter with the extracted VDBA) | at most 5 % | 0.61 % |
 | ctrl_bench, ctrl_reset | 0 | 0 failures, 0 unknown outputs |
 | ctrl_slack_slow, ctrl_slack_fast, ctrl_route | at least 0 ns, 0 violations | 0.762 ns, 0.315 ns, 0 |
 | offset, offset_lp (own) | at most 20 mV | 12.1 mV, 9.4 mV |
