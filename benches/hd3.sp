@@ -6,12 +6,16 @@ xdut VDD VSS inp inn pd qsel0 qsel1 bpp bpn lpp lpn misquad
 vpd pd_src 0 0
 vq0 q0_src 0 {vdd}
 vq1 q1_src 0 0
-vinp inp_src 0 dc 0.5 ac 0.5 sin(0.5 0 1meg)
-vinn inn_src 0 dc 0.5 ac 0.5 180 sin(0.5 0 1meg 0 0 180)
+* vincm lets a run check the top of the input common-mode range
+.param vincm=0.5
+vinp inp_src 0 dc {vincm} ac 0.5 sin({vincm} 0 1meg)
+vinn inn_src 0 dc {vincm} ac 0.5 180 sin({vincm} 0 1meg 0 0 180)
 
 .control
 set num_threads=1
 op
+let incm = v(inp_src)
+set incm = "$&incm"
 let ibias_ua = -v(xdut.xbias.rb)*i(vcal)*1e6
 echo "bias_ua = $&ibias_ua"
 let live = v(xdut.ready)/v(VDD)
@@ -35,8 +39,8 @@ echo "f0_mhz = $&f0_mhz"
 * 0.2 V peak differential at the pins, half of the input on each side
 let amplitude = 0.1/gain
 echo "input_amplitude_v = $&amplitude"
-alter @vinp[sin] = [ 0.5 $&amplitude $&f0 ]
-alter @vinn[sin] = [ 0.5 $&amplitude $&f0 0 0 180 ]
+alter @vinp[sin] = [ $incm $&amplitude $&f0 ]
+alter @vinn[sin] = [ $incm $&amplitude $&f0 0 0 180 ]
 let step = 1/(f0*200)
 set tone = "$&f0"
 tran $&step 25u 0 $&step

@@ -321,3 +321,68 @@ hand calculation before the current sources were redesigned.
        worst). The planted
        fault ``rs_whole_length`` doubles every degeneration segment and is
        caught by row function_typical.
+
+Review of the plan for the trim, the other responses and the CMFB error amplifier
+---------------------------------------------------------------------------------
+
+One reader, with the specification, the plan's sections on the f0 trim, the
+highpass, bandstop and allpass responses and the CMFB error amplifier, and
+the netlists, worked by hand calculation. The trim and the modes are not
+built yet (``f0_trim`` and ``modes`` in ``signoff/pending``), so these rows
+name the test that will cover each finding when its part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - T-1
+     - A trim bank sized on 3.4 pF a node puts f0 at 1.35 to 2.54 MHz at
+       tt, because each z node carries 6.45 pF with its parasitics.
+     - serious
+     - The bank spans 4.5 to 8.6 pF a node (C_lsb about 132 fF), with
+       C_fixed and the MSB in units of 25 um or more and every bit's switch
+       at tau of 0.25 ns or less.
+     - Comes with the f0 trim, not built: the trim bench at every corner
+       and sample, and the ac bench at the reset code (rows f0 and q5).
+   * - T-2
+     - In highpass and bandstop the joined R2 taps float at z2's common
+       mode, where no switch with its gate at a rail conducts, so R2 opens
+       and the filter oscillates.
+     - serious
+     - The joined taps meet on a node returned to VSS through a
+       diode-connected NMOS that carries R2's DC current.
+     - Comes with the modes, not built: highpass and bandstop benches at
+       slow with 8 samples, and the ring bench in those modes.
+   * - T-3
+     - A pfet_01v8 second pair on OTA1 runs out of headroom at slow and
+       cold, and its tail current folded into the controlled sinks takes
+       their margin.
+     - serious
+     - A pfet_01v8_lvt pair with its own fixed, degenerated NMOS sinks at
+       the folding nodes; its tail's VSD at slow sets the stated input
+       common-mode range of those modes.
+     - Comes with the modes, not built: z_margin on the schematic in every
+       mode, and the mode benches at slow.
+   * - T-4
+     - The notch budget added the far-plate switches' lag to the
+       transconductors' lag, but the two cancel at the notch, leaving 5.5 to
+       6 mrad against the 6.3 mrad that a 30 dB notch allows.
+     - serious
+     - A deliberate res_high_po resistor in the far-plate path cancels the
+       transconductors' lag at tt. In bandpass the far plates return to VSS
+       through a low-resistance switch outside it.
+     - Comes with the modes, not built: bandstop bench at every corner with
+       8 samples, and q5 at the reset code.
+   * - T-5
+     - Running the specification's rows at each corner's trimmed code would
+       judge an untrimmed limit on a trimmed part.
+     - serious
+     - Every bench that judges a row of the specification runs at the reset
+       code. Only the trim and mode rows use a searched code.
+     - Comes with the f0 trim, not built: the ac bench prints the code it
+       ran at, and the trim bench judges the trimmed rows.
