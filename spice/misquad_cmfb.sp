@@ -4,18 +4,19 @@
 * en, vbcn and vbcp are not used inside. They keep the port list of the cell,
 * and power-down reaches this block through vbn, vbp and en_b.
 
-* sense of wp and wn
-* Both the sensed level and the reference are pulled down by one unit through
-* matched resistors, so the PMOS pair keeps its tail saturated at the slow corner.
-xr_senp1 wp r_senp_1 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64 $ 86k, 0.15 V shift, light pin load
-xr_senp2 r_senp_1 r_senp_2 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
-xr_senp3 r_senp_2 r_senp_3 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
-xr_senp4 r_senp_3 s VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
-xr_senn1 wn r_senn_1 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64 $ matched to xr_senp
-xr_senn2 r_senn_1 r_senn_2 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
-xr_senn3 r_senn_2 r_senn_3 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
-xr_senn4 r_senn_3 s VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
-xm_shs s vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit of current
+* sense of wp and wn, one chain a side
+* Each pin has its own chain and shift sink, so the chains no longer join the
+* pins through a common node, and each pair of the amplifier sees one side.
+xr_sena1 wp r_sena_1 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64 $ 86k, 0.15 V shift at half a unit, light pin load
+xr_sena2 r_sena_1 r_sena_2 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
+xr_sena3 r_sena_2 r_sena_3 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
+xr_sena4 r_sena_3 sa VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
+xr_senb1 wn r_senb_1 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64 $ matched to xr_sena
+xr_senb2 r_senb_1 r_senb_2 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
+xr_senb3 r_senb_2 r_senb_3 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
+xr_senb4 r_senb_3 sb VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
+xm_sha sa vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a unit
+xm_shb sb vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xm_sha
 
 * reference from vzref
 xm_rep VDD vzref wref VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one follower finger at follower current density
@@ -27,16 +28,22 @@ xr_refb1 wref r_refb_1 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64 $ same chain
 xr_refb2 r_refb_1 r_refb_2 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
 xr_refb3 r_refb_2 r_refb_3 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
 xr_refb4 r_refb_3 sref VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
-xm_shr sref vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xm_shs
+xm_shr sref vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit for both reference chains
 
-* error amplifier
-* A tail mismatch flows through the bridge and shows up as an input offset of
-* dI R/2, so the tails are drawn long and large.
-xm_eas x s ea ea sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ own well, low VSG at the slow corner
-xm_ear g3 sref eb eb sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xm_eas
+* differential-difference error amplifier
+* Pair A compares the sensed wp with the reference and pair B the sensed wn,
+* and both share one load, so x follows (sa - sref) + (sb - sref). A tail
+* mismatch flows through its bridge and shows up as an input offset of dI R/2,
+* so the tails are drawn long and large.
+xm_eaa x sa ea ea sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pair A, sensed wp, own well
+xm_eab g3 sref eb eb sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pair A, reference
+xm_eba x sb fa fa sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pair B, sensed wn
+xm_ebb g3 sref fb fb sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pair B, reference
 xm_tla ea vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half a unit, long for matching
 xm_tlb eb vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xm_tla
-xr_ea1 ea r_ea_1 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64 $ 2 x 108k, sets the loop crossover
+xm_tlc fa vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xm_tla
+xm_tld fb vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xm_tla
+xr_ea1 ea r_ea_1 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64 $ 2 x 108k a pair
 xr_ea2 r_ea_1 r_ea_2 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
 xr_ea3 r_ea_2 r_ea_3 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
 xr_ea4 r_ea_3 r_ea_4 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
@@ -46,6 +53,16 @@ xr_eb2 r_eb_1 r_eb_2 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
 xr_eb3 r_eb_2 r_eb_3 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
 xr_eb4 r_eb_3 r_eb_4 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
 xr_eb5 r_eb_4 eb VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
+xr_fa1 fa r_fa_1 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64 $ same bridge for pair B
+xr_fa2 r_fa_1 r_fa_2 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
+xr_fa3 r_fa_2 r_fa_3 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
+xr_fa4 r_fa_3 r_fa_4 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
+xr_fa5 r_fa_4 fm VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
+xr_fb1 fm r_fb_1 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64 $ matched half
+xr_fb2 r_fb_1 r_fb_2 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
+xr_fb3 r_fb_2 r_fb_3 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
+xr_fb4 r_fb_3 r_fb_4 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
+xr_fb5 r_fb_4 fb VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
 
 * loads and V to I
 xm_lda g3 g3 la VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low VGS keeps the hold switch conducting
@@ -59,7 +76,7 @@ xr_lb2 r_lb_1 r_lb_2 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
 xr_lb3 r_lb_2 r_lb_3 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
 xr_lb4 r_lb_3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
 xm_vi cmc x lc VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ small gate keeps the pole at x well above the loop crossover
-xr_lc lc VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3.35 $ 4.3k, one short segment, V to I gain
+xr_lc lc VSS VSS sky130_fd_pr__res_high_po w=0.35 l=6.7 $ 8.6k, one short segment, halves the V to I gain against the two pairs
 
 * integrator
 * xc_int returns to g3, not to VSS. It is empty while held, and when the bias
@@ -103,7 +120,8 @@ xr_dio15 r_dio_14 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
 
 * hold preset
 xm_hx x hold g3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ empties the integrator
-xm_hs s hold sref VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ zero error while clamped
+xm_hsa sa hold sref VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ zero error while clamped
+xm_hsb sb hold sref VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xm_hsa
 
 * power-down
 xm_off cmc en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, only parks cmc
