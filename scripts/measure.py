@@ -58,6 +58,13 @@ def column(columns, name, path="waveform"):
     return columns[name]
 
 
+def constant_column(columns, name, path="waveform"):
+    values = column(columns, name, path)
+    if max(values) - min(values) > 1e-9 * abs(values[0]):
+        raise MeasureError(f"{path}: column {name} is not constant")
+    return values[0]
+
+
 # Settling
 
 def tail_mean(time, values, span):
@@ -128,6 +135,62 @@ def harmonic_dbc(time, values, frequency, order=3, periods=10):
     if harmonic <= 0:
         return -300.0
     return 20 * math.log10(harmonic / fundamental)
+
+
+# Two-tone intermodulation
+
+def coherent_amplitude(time, values, frequency):
+    """Amplitude of one component by a DFT over samples that span whole periods of it."""
+    count = len(values)
+    mean = sum(values) / count
+    omega = 2 * math.pi * frequency
+    start = time[0]
+    real = sum((v - mean) * math.cos(omega * (t - start)) for t, v in zip(time, values))
+    imag = sum((v - mean) * math.sin(omega * (t - start)) for t, v in zip(time, values))
+    return 2 * math.hypot(real, imag) / count
+
+
+def intermod(time, values, low, high, window):
+    """Tones and third-order products of a two-tone signal over the last `window` seconds.
+
+    Returns (low tone, high tone, product at 2 low - high, product at 2 high - low),
+    each a peak amplitude. The window must hold a whole number of periods of every
+    one of them, so that none leaks into another's bin.
+    """
+    if not 0 < low < high:
+        raise MeasureError("the tones must be positive, low below high")
+    lower = 2 * low - high
+    if lower <= 0:
+        raise MeasureError("the lower product 2 low - high is not above zero")
+    upper = 2 * high - low
+    for frequency in (low, high, lower, upper):
+        cycles = frequency * window
+        if abs(cycles - round(cycles)) > 1e-6 * max(cycles, 1.0):
+            raise MeasureError(f"the window of {window:g} s holds {cycles:g} periods of {frequency:g} Hz, not a whole number")
+    step = uniform(time, values)
+    count = int(round(window / step))
+    if abs(count * step - window) > 1e-6 * window:
+        raise MeasureError("the window is not a whole number of samples")
+    if count > len(values):
+        raise MeasureError("the waveform is shorter than the window")
+    if upper * step > 0.25:
+        raise MeasureError("the samples are too coarse for the upper product")
+    window_t = time[-count:]
+    window_v = values[-count:]
+    return tuple(coherent_amplitude(window_t, window_v, frequency) for frequency in (low, high, lower, upper))
+
+
+def im3_figures(tones):
+    """IM3 in dBc (worse product against the smaller tone) and OIP3 as a peak amplitude."""
+    low, high, lower, upper = tones
+    smaller = min(low, high)
+    if smaller <= 0:
+        raise MeasureError("a tone is missing from the waveform")
+    worse = max(lower, upper)
+    if worse <= 0:
+        raise MeasureError("both products are exactly zero")
+    im3_dbc = 20 * math.log10(worse / smaller)
+    return im3_dbc, smaller * 10 ** (-im3_dbc / 40)
 
 
 # Ring-down
@@ -201,6 +264,14 @@ def main(argv=None):
     hd.add_argument("--periods", type=int, default=10)
     hd.add_argument("--name", required=True)
 
+    im3 = sub.add_parser("intermod", help="two-tone IM3 in dBc and OIP3 of a column")
+    im3.add_argument("file")
+    im3.add_argument("--column", required=True)
+    im3.add_argument("--low-column", required=True, help="column holding the lower tone frequency")
+    im3.add_argument("--high-column", required=True, help="column holding the upper tone frequency")
+    im3.add_argument("--window", type=float, required=True, help="span in s at the end of the waveform")
+    im3.add_argument("--prefix", default="", help="put before each figure name")
+
     ring = sub.add_parser("decay", help="ring-down decay in Np per cycle of a column")
     ring.add_argument("file")
     ring.add_argument("--column", required=True)
@@ -222,20 +293,32 @@ def main(argv=None):
         elif args.measure == "harmonic":
             frequency = args.frequency
             if args.frequency_column:
-                frequencies = column(columns, args.frequency_column, args.file)
-                if max(frequencies) - min(frequencies) > 1e-9 * abs(frequencies[0]):
-                    raise MeasureError(f"{args.file}: column {args.frequency_column} is not constant")
-                frequency = frequencies[0]
+                frequency = constant_column(columns, args.frequency_column, args.file)
             if not frequency or frequency <= 0:
                 raise MeasureError("the tone frequency must be positive")
             result = harmonic_dbc(time, values, frequency, args.order, args.periods)
+        elif args.measure == "intermod":
+            low = constant_column(columns, args.low_column, args.file)
+            high = constant_column(columns, args.high_column, args.file)
+            tones = intermod(time, values, low, high, args.window)
+            im3_dbc, oip3 = im3_figures(tones)
+            figures = [
+                ("im3_dbc", im3_dbc),
+                ("oip3_vpp", 2 * oip3),
+                ("low_tone_vpp", 2 * tones[0]),
+                ("high_tone_vpp", 2 * tones[1]),
+            ]
         else:
             final = tail_mean(time, values, args.tail)
             result = decay_per_cycle(time, values, args.start, final)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 2
-    print(f"{args.name} = {result:.6g}")
+    if args.measure == "intermod":
+        for name, value in figures:
+            print(f"{args.prefix}{name} = {value:.6g}")
+    else:
+        print(f"{args.name} = {result:.6g}")
     return 0
 
 

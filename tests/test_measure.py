@@ -158,6 +158,77 @@ class DecayTest(unittest.TestCase):
             measure.decay_per_cycle(time, [0.3] * len(time), 1e-6, 0.3)
 
 
+class IntermodTest(unittest.TestCase):
+    # Tones at 180 and 220 kHz over 60 us, a start-up ring in the first 10 us,
+    # a 5th-order product at -30 dBc and a third harmonic at -35 dBc. The
+    # worse product is -45 dBc against the smaller tone of 0.09 V, and the
+    # other one -51 dBc.
+    def run_case(self, name, *extra):
+        return run_cli("intermod", os.path.join(CASES, name), "--column", "bpd",
+                       "--low-column", "low", "--high-column", "high", "--window", "50e-6", *extra)
+
+    def figures(self, done):
+        self.assertEqual(done.returncode, 0, done.stderr)
+        return {line.split("=")[0].strip(): float(line.split("=")[1]) for line in done.stdout.splitlines()}
+
+    def test_lower_product_worse(self):
+        figures = self.figures(self.run_case("intermod_lower_worse.dat"))
+        self.assertAlmostEqual(figures["im3_dbc"], -45, delta=0.1)
+        self.assertAlmostEqual(figures["oip3_vpp"], 0.18 * 10 ** (45 / 40), delta=0.01)
+        self.assertAlmostEqual(figures["low_tone_vpp"], 0.2, delta=0.001)
+        self.assertAlmostEqual(figures["high_tone_vpp"], 0.18, delta=0.001)
+
+    def test_upper_product_worse(self):
+        figures = self.figures(self.run_case("intermod_upper_worse.dat", "--prefix", "z2_"))
+        self.assertAlmostEqual(figures["z2_im3_dbc"], -45, delta=0.1)
+        self.assertAlmostEqual(figures["z2_low_tone_vpp"], 0.18, delta=0.001)
+        self.assertAlmostEqual(figures["z2_high_tone_vpp"], 0.2, delta=0.001)
+
+    def test_each_product(self):
+        columns = measure.read_wrdata(os.path.join(CASES, "intermod_lower_worse.dat"))
+        low, high, lower, upper = measure.intermod(columns["time"], columns["bpd"], 180e3, 220e3, 50e-6)
+        self.assertAlmostEqual(20 * math.log10(lower / 0.09), -45, delta=0.1)
+        self.assertAlmostEqual(20 * math.log10(upper / 0.09), -51, delta=0.1)
+
+    def test_incoherent_window_fails(self):
+        done = run_cli("intermod", os.path.join(CASES, "intermod_lower_worse.dat"), "--column", "bpd",
+                       "--low-column", "low", "--high-column", "high", "--window", "45e-6")
+        self.assertEqual(done.returncode, 2)
+        self.assertEqual(done.stdout, "")
+
+    def test_window_longer_than_waveform_fails(self):
+        columns = measure.read_wrdata(os.path.join(CASES, "intermod_lower_worse.dat"))
+        with self.assertRaises(measure.MeasureError):
+            measure.intermod(columns["time"], columns["bpd"], 180e3, 220e3, 100e-6)
+
+    def test_tones_in_wrong_order_fail(self):
+        columns = measure.read_wrdata(os.path.join(CASES, "intermod_lower_worse.dat"))
+        with self.assertRaises(measure.MeasureError):
+            measure.intermod(columns["time"], columns["bpd"], 220e3, 180e3, 50e-6)
+
+    def test_missing_tone_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.im3_figures((0.0, 0.1, 1e-3, 1e-3))
+
+    def test_missing_file_fails(self):
+        done = self.run_case("intermod_absent.dat")
+        self.assertEqual(done.returncode, 2)
+        self.assertIn("measure:", done.stderr)
+        self.assertEqual(done.stdout, "")
+
+    def test_garbled_file_fails(self):
+        done = self.run_case("intermod_garbled.dat")
+        self.assertEqual(done.returncode, 2)
+        self.assertIn("measure:", done.stderr)
+        self.assertEqual(done.stdout, "")
+
+    def test_missing_frequency_column_fails(self):
+        done = run_cli("intermod", os.path.join(CASES, "intermod_lower_worse.dat"), "--column", "bpd",
+                       "--low-column", "f1", "--high-column", "high", "--window", "50e-6")
+        self.assertEqual(done.returncode, 2)
+        self.assertEqual(done.stdout, "")
+
+
 class InputTest(unittest.TestCase):
     def check_fails(self, path, column="v(a)"):
         done = run_cli("settle", path, "--column", column, "--start", "0",
