@@ -59,7 +59,10 @@ xrcal11 cal_10 0 0 sky130_fd_pr__res_high_po w=1.41 l=10.58
 * their operating point only through ngspice's transient fallback. The
 * extraction names these nets xcmfb_x and xcmfb_g3, and ngspice ignores, with
 * a warning, the names that the netlist of a run does not hold.
-.nodeset v(xdut.xvdba1.xcmfb.x)=0.7 v(xdut.xvdba2.xcmfb.x)=0.7
-.nodeset v(xdut.xvdba1.xcmfb.g3)=0.7 v(xdut.xvdba2.xcmfb.g3)=0.7
-.nodeset v(xdut.xvdba1.xcmfb_x)=0.7 v(xdut.xvdba2.xcmfb_x)=0.7
-.nodeset v(xdut.xvdba1.xcmfb_g3)=0.7 v(xdut.xvdba2.xcmfb_g3)=0.7
+* With the differential-difference amplifier, x sits at 0.77 to 0.85 V and g3
+* at 0.93 to 0.99 V over the corners. The older guess of 0.7 V for both left
+* the Q = 2 operating point at the slow corner without a solution.
+.nodeset v(xdut.xvdba1.xcmfb.x)=0.8 v(xdut.xvdba2.xcmfb.x)=0.8
+.nodeset v(xdut.xvdba1.xcmfb.g3)=0.95 v(xdut.xvdba2.xcmfb.g3)=0.95
+.nodeset v(xdut.xvdba1.xcmfb_x)=0.8 v(xdut.xvdba2.xcmfb_x)=0.8
+.nodeset v(xdut.xvdba1.xcmfb_g3)=0.95 v(xdut.xvdba2.xcmfb_g3)=0.95
