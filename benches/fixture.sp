@@ -59,7 +59,7 @@ xrcal11 cal_10 0 0 sky130_fd_pr__res_high_po w=1.41 l=10.58
 * their operating point only through ngspice's transient fallback. The
 * extraction names these nets xcmfb_x and xcmfb_g3, and ngspice ignores, with
 * a warning, the names that the netlist of a run does not hold.
-.nodeset v(xdut.xvdba1.xcmfb.x)=0.7 v(xdut.xvdba2.xcmfb.x)=0.7
-.nodeset v(xdut.xvdba1.xcmfb.g3)=0.7 v(xdut.xvdba2.xcmfb.g3)=0.7
-.nodeset v(xdut.xvdba1.xcmfb_x)=0.7 v(xdut.xvdba2.xcmfb_x)=0.7
-.nodeset v(xdut.xvdba1.xcmfb_g3)=0.7 v(xdut.xvdba2.xcmfb_g3)=0.7
+.nodeset v(xdut.xvdba1.xcmfb.x)=0.88 v(xdut.xvdba2.xcmfb.x)=0.88
+.nodeset v(xdut.xvdba1.xcmfb.g3)=0.78 v(xdut.xvdba2.xcmfb.g3)=0.78
+.nodeset v(xdut.xvdba1.xcmfb_x)=0.88 v(xdut.xvdba2.xcmfb_x)=0.88
+.nodeset v(xdut.xvdba1.xcmfb_g3)=0.78 v(xdut.xvdba2.xcmfb_g3)=0.78
