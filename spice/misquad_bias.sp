@@ -147,8 +147,8 @@ xzref_t6 zt5 zt6 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 10 a
 xzref_t7 zt6 zt7 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 10 above vzref
 xzref_t8 zt7 zt8 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 10 above vzref
 xzref_t9 zt8 zt9 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 10 above vzref
-xzref_t10 zt9 vzref VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 10 above vzref
-xzref_b1 vzref zb1 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 19 below vzref
+xzref_t10 zt9 zdiv VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 10 above vzref
+xzref_b1 zdiv zb1 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 19 below vzref
 xzref_b2 zb1 zb2 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 19 below vzref
 xzref_b3 zb2 zb3 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 19 below vzref
 xzref_b4 zb3 zb4 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 19 below vzref
@@ -167,6 +167,70 @@ xzref_b16 zb15 zb16 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 1
 xzref_b17 zb16 zb17 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 19 below vzref
 xzref_b18 zb17 zb18 VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 19 below vzref
 xzref_b19 zb18 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=130 $ divider unit, 19 below vzref
+
+* z reference filter
+* The divider alone hands 19/29 of any supply ripple to vzref and so to the
+* z common mode, where mismatch turns it differential. The series chain and
+* the two MIM units put a pole near 90 kHz on vzref. That is far too slow for
+* the wake-up, so the precharge divider below charges it.
+xzref_f1 zdiv zf1 VSS sky130_fd_pr__res_high_po w=0.35 l=41.28 $ 12 x 43k, carries no DC current, so the level is the divider's
+xzref_f2 zf1 zf2 VSS sky130_fd_pr__res_high_po w=0.35 l=41.28
+xzref_f3 zf2 zf3 VSS sky130_fd_pr__res_high_po w=0.35 l=41.28
+xzref_f4 zf3 zf4 VSS sky130_fd_pr__res_high_po w=0.35 l=41.28
+xzref_f5 zf4 zf5 VSS sky130_fd_pr__res_high_po w=0.35 l=41.28
+xzref_f6 zf5 zf6 VSS sky130_fd_pr__res_high_po w=0.35 l=41.28
+xzref_f7 zf6 zf7 VSS sky130_fd_pr__res_high_po w=0.35 l=41.28
+xzref_f8 zf7 zf8 VSS sky130_fd_pr__res_high_po w=0.35 l=41.28
+xzref_f9 zf8 zf9 VSS sky130_fd_pr__res_high_po w=0.35 l=41.28
+xzref_f10 zf9 zf10 VSS sky130_fd_pr__res_high_po w=0.35 l=41.28
+xzref_f11 zf10 zf11 VSS sky130_fd_pr__res_high_po w=0.35 l=41.28
+xzref_f12 zf11 vzref VSS sky130_fd_pr__res_high_po w=0.35 l=41.28
+xzref_ca vzref VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.27 pF unit
+xzref_cb vzref VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ second unit
+
+* z reference precharge
+* While the wake-up boost runs, and only with en high, a divider of the same
+* ratio in the OTA's 2.71k segment drives vzref directly (23 uA at tt). The
+* top switch opens on pre_b and the bottom one an inverter later, and in that
+* gap vzref falls by about 8 mV/ns, so both edges are kept sharp. What is
+* left, -4.6 to +3.3 mV over the corners, decays through the filter.
+xpre_nand_pa pre_b en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, en only falls in power-down
+xpre_nand_pb pre_b boost_on VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sharp edge on the top switch
+xpre_nand_na pre_b en pre_s VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small logic
+xpre_nand_nb pre_s boost_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small logic
+xpre_inv_p pre pre_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the bottom switch
+xpre_inv_n pre pre_b VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sharp falling edge
+xpre_on ptop pre_b VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ with xpre_off, the precharged level lands within 2.2 mV of the divider's
+xpre_off pbot pre VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ sized against xpre_on for the ratio
+xpre_t1 ptop pt1 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58 $ precharge unit, 10 above vzref
+xpre_t2 pt1 pt2 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xpre_t3 pt2 pt3 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xpre_t4 pt3 pt4 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xpre_t5 pt4 pt5 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xpre_t6 pt5 pt6 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xpre_t7 pt6 pt7 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xpre_t8 pt7 pt8 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xpre_t9 pt8 pt9 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xpre_t10 pt9 vzref VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xpre_b1 vzref pb1 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58 $ precharge unit, 19 below vzref
+xpre_b2 pb1 pb2 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xpre_b3 pb2 pb3 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xpre_b4 pb3 pb4 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xpre_b5 pb4 pb5 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xpre_b6 pb5 pb6 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xpre_b7 pb6 pb7 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xpre_b8 pb7 pb8 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xpre_b9 pb8 pb9 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xpre_b10 pb9 pb10 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xpre_b11 pb10 pb11 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xpre_b12 pb11 pb12 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xpre_b13 pb12 pb13 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xpre_b14 pb13 pb14 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xpre_b15 pb14 pb15 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xpre_b16 pb15 pb16 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xpre_b17 pb16 pb17 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xpre_b18 pb17 pb18 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
+xpre_b19 pb18 pbot VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
 
 * estimated wire loads
 * About 300 um of minimum-width metal to the two VDBAs at 0.1 fF/um.
