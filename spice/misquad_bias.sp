@@ -193,14 +193,15 @@ xzref_cb vzref VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ second unit
 * ratio in the OTA's 2.71k segment drives vzref directly (23 uA at tt). The
 * top switch opens on pre_b and the bottom one an inverter later, and in that
 * gap vzref falls by about 8 mV/ns, so both edges are kept sharp. What is
-* left, -4.6 to +3.3 mV over the corners, decays through the filter.
+* left, within 5 mV 1 us after release at every corner, decays through the
+* filter.
 xpre_nand_pa pre_b en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, en only falls in power-down
 xpre_nand_pb pre_b boost_on VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sharp edge on the top switch
 xpre_nand_na pre_b en pre_s VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small logic
 xpre_nand_nb pre_s boost_on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small logic
 xpre_inv_p pre pre_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the bottom switch
 xpre_inv_n pre pre_b VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ sharp falling edge
-xpre_on ptop pre_b VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ with xpre_off, the precharged level lands within 2.2 mV of the divider's
+xpre_on ptop pre_b VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ with xpre_off, the precharged level lands within 2.4 mV of the divider's
 xpre_off pbot pre VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ sized against xpre_on for the ratio
 xpre_t1 ptop pt1 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58 $ precharge unit, 10 above vzref
 xpre_t2 pt1 pt2 VSS sky130_fd_pr__res_high_po w=1.41 l=10.58
