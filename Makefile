@@ -20,7 +20,7 @@ CROSSING_BENCHES := ac wake cmfb startup hd3
 
 PROBE_NETLIST := build/bench/misquad_probe.sp
 LAYOUT := build/layout/misquad_vdba.gds
-LAYOUT_SOURCES := $(wildcard layout/misquad_vdba*.py)
+LAYOUT_SOURCES := layout/devices.py layout/wiring.py layout/misquad_vdba.py layout/misquad_vdba_ota.py layout/misquad_vdba_cmfb.py
 
 all: $(CTRL_NETLIST) $(CTRL_ROUTED) $(PROBE_NETLIST) $(LAYOUT)
 

@@ -8,16 +8,11 @@ between the rows and climb met1 trunks at the left and right edges, which
 carry the ports at the top.
 """
 
-import sys
-from pathlib import Path
-
 import klayout.db as db
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import misquad_vdba as v  # noqa: E402
-import misquad_vdba_region as region  # noqa: E402
-from misquad_vdba_region import (  # noqa: E402
-    MARGIN, SPACE, TRACK, TRACK_PITCH, TRUNK, TRUNK_PITCH, VIA_REACH, bars, centres, nodes, snap, strips)
+import devices
+import wiring
+from wiring import MARGIN, SPACE, TRACK, TRACK_PITCH, TRUNK, TRUNK_PITCH, Board, bars, centres, nodes, snap, strips
 
 NAME = "misquad_vdba_cmfb"
 PORTS = ["zp", "zn", "wp", "wn", "vzref", "cmc", "clamp", "vbn", "vbp", "en_b", "VDD", "VSS"]
@@ -37,43 +32,25 @@ LEFT_TRUNKS = ("VSS", "cmc", "en_b", "clamp", "vbn", "vbp", "x", "s", "ea")
 RIGHT_TRUNKS = ("eb", "sref", "g3", "wp", "wn", "vzref", "zp", "zn", "VDD")
 
 
-class Board(region.Board):
-    """The region's board, with met1 stubs from a land to a track and via stacks whose pads it keeps."""
-
-    def reach(self, net: str, land: db.DBox, y: float) -> float:
-        """Stretch a met1 land up or down to a track at y, a gate bar by a stub at its middle; returns the via position."""
-        x = snap(land.center().x)
-        left, right = (x - TRUNK / 2, x + TRUNK / 2) if land.width() > 2 * TRUNK else (land.left, land.right)
-        self.box("met1", db.DBox(left, min(land.bottom, y - VIA_REACH), right, max(land.top, y + VIA_REACH)), net)
-        return x
-
-    def stack(self, net: str, x: float, y: float, bottom: str, top: str) -> dict[str, db.DBox]:
-        pads = v.via_stack(self.cell, x, y, bottom, top)
-        for metal in self.shapes:
-            if metal in pads:
-                self.shapes[metal].append((pads[metal], net))
-        return pads
-
-
 # Resistor chains
 
 def head_level(head: db.DBox, level: int) -> float:
     return snap(head.bottom + HEAD_LEVEL + level * HEAD_PITCH)
 
 
-def at_level(level: int) -> region.Jumper:
+def at_level(level: int) -> wiring.Jumper:
     """Jumpers over the heads at one of four heights, so that interleaved chains can pass over each other."""
     return lambda board, left, right, net: head_level(left, level)
 
 
-def chain(board: Board, row: v.Drawn, order: list[int], names: list[str], level: int = 0) -> None:
-    region.chain(board, row, order, names, at_level(level))
+def chain(board: Board, row: devices.Drawn, order: list[int], names: list[str], level: int = 0) -> None:
+    wiring.chain(board, row, order, names, at_level(level))
 
 
 # MOS rows
 
 def mos(board: Board, left: float, bottom: float, model: str, w: float, l: float,
-        fingers: list[tuple[str, str, str]], gate: str = "top") -> v.Drawn:
+        fingers: list[tuple[str, str, str]], gate: str = "top") -> devices.Drawn:
     """A mos_row placed by the lower left corner of its outline."""
     return board.row(left, bottom + GATE_REACH[gate], model, w, l, fingers, gate)
 
@@ -105,9 +82,9 @@ class Row:
         self.taps: list[db.DBox] = []
         self.right = left
 
-    def group(self, devices: list[tuple], space: float = 1.0) -> list[v.Drawn]:
+    def group(self, specs: list[tuple], space: float = 1.0) -> list[devices.Drawn]:
         placed = []
-        for model, w, l, fingers in devices:
+        for model, w, l, fingers in specs:
             drawn = mos(self.board, self.cursor, self.bottom, model, w, l, fingers)
             placed.append(drawn)
             self.cursor = snap(drawn.box.right + space)
@@ -122,12 +99,12 @@ class Row:
 def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     cell = layout.create_cell(NAME)
     board = Board(cell)
-    stops: region.Stops = {net: [] for net in LEFT_TRUNKS + RIGHT_TRUNKS}
+    stops: wiring.Stops = {net: [] for net in LEFT_TRUNKS + RIGHT_TRUNKS}
     left_x = {net: snap(MARGIN + index * TRUNK_PITCH) for index, net in enumerate(LEFT_TRUNKS)}
     device_left = snap(left_x[LEFT_TRUNKS[-1]] + TRUNK / 2 + 0.6)
 
     # diode string from the right end down to the left dummy
-    diode = v.resistor_row(cell, 0.2, 0.2, 1.41, 10.58, 15, dummies=1, gap=0.3)
+    diode = devices.resistor_row(cell, 0.2, 0.2, 1.41, 10.58, 15, dummies=1, gap=0.3)
     diode_dummies = [land.box for land in diode.pins["dummy"]]
     board.know({"VSS": diode.pins["dummy"]})
     chain(board, diode, list(range(14, -1, -1)), nodes("dd", "VSS", "r_dio", 15))
@@ -135,7 +112,7 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     board.box("met1", db.DBox(diode_dummies[0].right, grounded.bottom, grounded.left, grounded.top), "VSS")
 
     # unit row: PI zero, loads, bridge, then sense and reference
-    units = v.resistor_row(cell, snap(diode.box.right + 1.2), 0.2, 0.35, 20.64, 42, dummies=1, gap=UNIT_GAP)
+    units = devices.resistor_row(cell, snap(diode.box.right + 1.2), 0.2, 0.35, 20.64, 42, dummies=1, gap=UNIT_GAP)
     unit_dummies = [land.box for land in units.pins["dummy"]]
     board.know({"VSS": units.pins["dummy"]})
     tops = [land.box for land in units.pins["b"]]
@@ -148,11 +125,11 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     for level, (start, end, name) in enumerate((("wp", "s", "r_senp"), ("wn", "s", "r_senn"),
                                                 ("wref", "sref", "r_refa"), ("wref", "sref", "r_refb"))):
         chain(board, units, list(range(26 + level, 42, 4)), nodes(start, end, name, 4), level=level)
-    region.link(board, tops, 14, 15, "VSS", at_level(0))
+    wiring.link(board, tops, 14, 15, "VSS", at_level(0))
     board.track("VSS", head_level(tops[14], 2), [snap(unit_dummies[0].center().x), snap(tops[14].center().x)])
-    region.link(board, bottoms, 24, 25, "em", at_level(0))
+    wiring.link(board, bottoms, 24, 25, "em", at_level(0))
     for first, net in ((28, "wref"), (38, "s"), (40, "sref")):
-        region.link(board, tops, first, first + 1, net, at_level(0))
+        wiring.link(board, tops, first, first + 1, net, at_level(0))
 
     # dummies tied on a rail above the bottom heads
     rail_y = snap(grounded.top + 0.5)
@@ -161,11 +138,11 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     # integrator over the unit row, top plate lifted at the end of the zero chain
     y_head = tops[7]
     lift_x = snap(y_head.center().x)
-    cap = v.mim_cap(cell, snap(lift_x - 1.0 - 0.4), 0, 25, 25)
+    cap = devices.mim_cap(cell, snap(lift_x - 1.0 - 0.4), 0, 25, 25)
     plate = cap.pins["top"][0].box
     tab = cap.pins["bottom"][0].box
     lift = snap(plate.top + 0.2 + CAPM_CLEARANCE)
-    v.draw(cell, "met4", db.DBox(lift_x - 0.5, plate.top - 1.0, lift_x + 0.5, lift + 0.3))
+    devices.draw(cell, "met4", db.DBox(lift_x - 0.5, plate.top - 1.0, lift_x + 0.5, lift + 0.3))
     board.stack("y", lift_x, lift, "met1", "met4")
     board.box("met1", db.DBox(y_head.left, y_head.top - 0.5, y_head.right, lift), "y")
     tab_y = snap(tab.top - 0.6)
@@ -180,7 +157,7 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     bias_bottom = snap(channel_d["VSS"] + 0.5)
 
     # bias devices: V to I source resistor, V to I device, power-down switch and sink diode
-    lc = v.resistor_row(cell, snap(device_left + 0.2), snap(channel_d["lc"] - 1.0), 0.35, 3.35, 1)
+    lc = devices.resistor_row(cell, snap(device_left + 0.2), snap(channel_d["lc"] - 1.0), 0.35, 3.35, 1)
     lc_bottom, lc_top = lc.pins["a"][0].box, lc.pins["b"][0].box
     board.shapes["met1"] += [(lc_bottom, "lc"), (lc_top, "VSS")]
     bias = Row(board, snap(lc.box.right + 1.0), bias_bottom)
@@ -212,7 +189,7 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     # NMOS row: loads with the hold of x, the sinks around the hold of s, and the followers
     out = Row(board, device_left, out_bottom)
     loads, hold_x = out.group([
-        ("nfet_01v8", 4, 1, v.arrange(["a", "b", "b", "a"], {"a": ("la", "g3", "g3"), "b": ("lb", "g3", "x")})),
+        ("nfet_01v8", 4, 1, devices.arrange(["a", "b", "b", "a"], {"a": ("la", "g3", "g3"), "b": ("lb", "g3", "x")})),
         ("nfet_01v8", 2, 0.5, [("g3", "clamp", "x")])])
     sink_p, hold_s, sink_n = out.group([
         ("nfet_01v8", 2, 4, [("VSS", "vbn", "wp"), ("wp", "vbn", "VSS"), ("VSS", "vbn", "s")]),
@@ -298,9 +275,9 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     right_x = {net: snap(device_right + MARGIN + TRUNK / 2 + index * TRUNK_PITCH) for index, net in enumerate(RIGHT_TRUNKS)}
     top = snap(vdd_y + TRACK / 2 + SPACE + 0.2 + PORT_HEIGHT)
     floors = {"VSS": diode_dummies[0].top - 0.5}
-    ports = region.draw_trunks(board, {**left_x, **right_x}, stops, PORTS, top, PORT_HEIGHT, floors)
-    return region.to_origin(cell, ports)
+    ports = wiring.draw_trunks(board, {**left_x, **right_x}, stops, PORTS, top, PORT_HEIGHT, floors)
+    return wiring.to_origin(cell, ports)
 
 
 if __name__ == "__main__":
-    region.main(draw, NAME, __doc__)
+    wiring.main(draw, NAME, __doc__)

@@ -8,16 +8,11 @@ that join distant rows or leave the region climb met1 trunks at the left and
 right edges to met2 ports on the top edge.
 """
 
-import sys
-from pathlib import Path
-
 import klayout.db as db
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import misquad_vdba as primitives  # noqa: E402
-import misquad_vdba_region as region  # noqa: E402
-from misquad_vdba_region import (  # noqa: E402
-    MARGIN, TRACK_PITCH, TRUNK, TRUNK_PITCH, VIA_REACH, Board, bars, snap, strips)
+import devices
+import wiring
+from wiring import MARGIN, TRACK_PITCH, TRUNK, TRUNK_PITCH, VIA_REACH, Board, bars, snap, strips
 
 NAME = "misquad_vdba_ota"
 PORTS = ("inp", "inn", "outp", "outn", "cmc", "vbnt", "vbcn", "vbp", "vbcp", "VDD", "VSS")
@@ -36,7 +31,7 @@ RESISTOR_WIDTH, RESISTOR_LENGTH = 1.41, 10.58
 
 # Device rows
 
-def land_strips(board: Board, drawn: primitives.Drawn, net: str, y: float, extend: bool | str = False) -> list[float]:
+def land_strips(board: Board, drawn: devices.Drawn, net: str, y: float, extend: bool | str = False) -> list[float]:
     """Vias from the strips of net to a track at y.
 
     With extend, strips are lengthened to reach the track where they stay
@@ -60,7 +55,7 @@ def land_strips(board: Board, drawn: primitives.Drawn, net: str, y: float, exten
     return xs
 
 
-def land_bars(board: Board, drawn: primitives.Drawn, net: str, side: str) -> tuple[float, list[float]]:
+def land_bars(board: Board, drawn: devices.Drawn, net: str, side: str) -> tuple[float, list[float]]:
     """One via at the middle of each gate bar of net on side; returns the bar height and the via positions."""
     found = bars(drawn, net, side)
     if not found:
@@ -92,18 +87,18 @@ def interdigit(runs: str, devices: dict[str, tuple[str, str, str]], dummy: tuple
 
 
 def measure(model: str, w: float, l: float, fingers: list, gate: str) -> db.DBox:
-    scratch = primitives.new_layout()
-    return primitives.mos_row(scratch.create_cell("scratch"), 0, 0, model, w, l, fingers, gate).box
+    scratch = devices.new_layout()
+    return devices.mos_row(scratch.create_cell("scratch"), 0, 0, model, w, l, fingers, gate).box
 
 
 # Resistor chains
 
 def free_jumper(board: Board, left: db.DBox, right: db.DBox, net: str) -> float:
     """The first height, at the heads or a pitch below or above, where a met2 jumper stays clear of other nets."""
-    xs = region.centres([left, right])
+    xs = wiring.centres([left, right])
     for shift in (0, -0.6, 0.6):
         y = snap(left.center().y + shift)
-        if board.free("met2", region.track_box(y, xs), net):
+        if board.free("met2", wiring.track_box(y, xs), net):
             break
     return y
 
@@ -118,7 +113,7 @@ def resistors(board: Board, x: float, y: float) -> tuple[dict[str, db.DBox], lis
     for group, count in (("deg", 14), ("tail", 6), ("cm", 10)):
         length = RESISTOR_LENGTH
         longest = max(longest, length)
-        row = primitives.resistor_row(board.cell, x, y, RESISTOR_WIDTH, length, count, dummies=1)
+        row = devices.resistor_row(board.cell, x, y, RESISTOR_WIDTH, length, count, dummies=1)
         x = snap(row.box.right + 0.2)
         board.know({"VSS": row.pins["dummy"]})
         grounded += [land.box for land in row.pins["dummy"]]
@@ -127,13 +122,13 @@ def resistors(board: Board, x: float, y: float) -> tuple[dict[str, db.DBox], lis
         p_order = [i for i in range(count) if i % 4 in (0, 3)]
         n_order = [i for i in range(count) if i % 4 in (1, 2)]
         if group == "deg":
-            nodes = region.nodes("sp", "sm", "r_degp", 7) + region.nodes("sm", "sn", "r_degn", 7)[1:]
-            ends["sp"], ends["sn"] = region.chain(board, row, p_order + n_order[::-1], nodes, free_jumper)
+            nodes = wiring.nodes("sp", "sm", "r_degp", 7) + wiring.nodes("sm", "sn", "r_degn", 7)[1:]
+            ends["sp"], ends["sn"] = wiring.chain(board, row, p_order + n_order[::-1], nodes, free_jumper)
             continue
         terminal = "t" if group == "tail" else "d"
         for half, order in (("p", p_order), ("n", n_order)):
-            nodes = region.nodes(terminal + half, "VSS", f"r_{group}{half}", count // 2)
-            ends[terminal + half], last = region.chain(board, row, order, nodes, free_jumper)
+            nodes = wiring.nodes(terminal + half, "VSS", f"r_{group}{half}", count // 2)
+            ends[terminal + half], last = wiring.chain(board, row, order, nodes, free_jumper)
             grounded.append(last)
     return ends, grounded, longest
 
@@ -143,7 +138,7 @@ def resistors(board: Board, x: float, y: float) -> tuple[dict[str, db.DBox], lis
 def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     cell = layout.create_cell(NAME)
     board = Board(cell)
-    trunks: region.Stops = {}
+    trunks: wiring.Stops = {}
 
     # rows of fingers
     fold = {"A": ("VDD", "vbp", "fp"), "B": ("VDD", "vbp", "fn")}
@@ -159,7 +154,7 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     }
     size = {name: measure(*spec) for name, spec in rows.items()}
 
-    def place(name: str, left: float, y: float) -> primitives.Drawn:
+    def place(name: str, left: float, y: float) -> devices.Drawn:
         return board.row(left, y, *rows[name])
 
     # columns
@@ -179,7 +174,7 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     heads, grounded, longest = resistors(board, 0.5, resistor_y)
     for head in grounded:
         board.box("met1", db.DBox(head.left, rail.bottom, head.right, head.bottom + 0.5), "VSS")
-    resistor_top = resistor_y + longest + 2 * primitives.RES_HEAD * primitives.DBU
+    resistor_top = resistor_y + longest + 2 * devices.RES_HEAD * devices.DBU
     trunks["VSS"] = [(snap(rail.center().y), [])]
 
     # channel over the resistors
@@ -272,14 +267,14 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
         board.box("met1", db.DBox(left_x["VDD"], y, device_left + 0.3, y + 0.34), "VDD")
 
     # one nwell over each PMOS block
-    primitives.draw(cell, "nwell", lower.box + upper.box)
-    primitives.draw(cell, "nwell", pcas.box + db.DBox(pcas.box.left, pcas_tap_y - 0.25, pcas.box.right, pcas.box.bottom))
+    devices.draw(cell, "nwell", lower.box + upper.box)
+    devices.draw(cell, "nwell", pcas.box + db.DBox(pcas.box.left, pcas_tap_y - 0.25, pcas.box.right, pcas.box.bottom))
 
     # trunks, and ports on the top edge
     top = snap(upper.box.top + 0.2 + PORT_HEIGHT)
-    ports = region.draw_trunks(board, {**left_x, **right_x}, trunks, PORTS, top, PORT_HEIGHT)
-    return region.to_origin(cell, ports)
+    ports = wiring.draw_trunks(board, {**left_x, **right_x}, trunks, PORTS, top, PORT_HEIGHT)
+    return wiring.to_origin(cell, ports)
 
 
 if __name__ == "__main__":
-    region.main(draw, NAME, __doc__)
+    wiring.main(draw, NAME, __doc__)

@@ -7,11 +7,11 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "layout"))
 
-import misquad_vdba as primitives  # noqa: E402
+import devices  # noqa: E402
 
 
 def shapes(cell: db.Cell, name: str, purpose: int | None = None) -> db.Region:
-    return db.Region(cell.shapes(primitives.layer(cell, name, purpose)))
+    return db.Region(cell.shapes(devices.layer(cell, name, purpose)))
 
 
 def off_grid(cell: db.Cell) -> list[tuple[str, int, int]]:
@@ -21,7 +21,7 @@ def off_grid(cell: db.Cell) -> list[tuple[str, int, int]]:
     for index in layout.layer_indexes():
         for shape in cell.shapes(index).each(db.Shapes.SPolygons | db.Shapes.SBoxes):
             for point in shape.polygon.each_point_hull():
-                if point.x % primitives.GRID or point.y % primitives.GRID:
+                if point.x % devices.GRID or point.y % devices.GRID:
                     found.append((str(layout.get_info(index)), point.x, point.y))
     return found
 
@@ -36,7 +36,7 @@ class RegionChecks:
 
     @classmethod
     def setUpClass(cls):
-        cls.layout = primitives.new_layout()
+        cls.layout = devices.new_layout()
         cls.cell, cls.ports = cls.script.draw(cls.layout)
         cls.bounds = cls.cell.dbbox()
 
@@ -51,11 +51,11 @@ class RegionChecks:
     def test_ports_on_met2_along_the_top_edge(self):
         self.assertEqual(sorted(self.ports), sorted(self.script.PORTS))
         met2 = shapes(self.cell, "met2")
-        labels = {text.text_string for text in self.cell.shapes(primitives.layer(self.cell, "met2", primitives.LABEL_PURPOSE)).each()}
+        labels = {text.text_string for text in self.cell.shapes(devices.layer(self.cell, "met2", devices.LABEL_PURPOSE)).each()}
         for net, box in self.ports.items():
             self.assertGreaterEqual(min(box.width(), box.height()), 0.5, net)
             self.assertGreaterEqual(box.bottom, self.bounds.top - 2, net)
-            self.assertTrue((db.Region(box.to_itype(primitives.DBU)) - met2).is_empty(), net)
+            self.assertTrue((db.Region(box.to_itype(devices.DBU)) - met2).is_empty(), net)
             self.assertIn(net, labels)
 
     def test_ports_apart(self):

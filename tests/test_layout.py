@@ -1,36 +1,36 @@
-"""Tests of the layout primitives: grid, landing boxes, outlines and resistor bodies."""
+"""Tests of the device primitives: grid, landing boxes, outlines and resistor bodies."""
 
 import unittest
 
 import klayout.db as db
 
-from layout_case import off_grid, primitives, shapes
+from layout_case import devices, off_grid, shapes
 
 
-class Primitives(unittest.TestCase):
+class Devices(unittest.TestCase):
 
     def setUp(self):
-        self.layout = primitives.new_layout()
+        self.layout = devices.new_layout()
 
     def new_cell(self):
         return self.layout.create_cell("t")
 
     def draw_each(self, cell):
         return [
-            primitives.mosfet(cell, 0, 0, "nfet_01v8", 8, 4, nf=4, dummies="s"),
-            primitives.mosfet(cell, 0, 20, "sky130_fd_pr__pfet_01v8", 108, 0.5, nf=9, gate="both"),
-            primitives.mosfet(cell, 40, 0, "nfet_01v8_lvt", 16, 0.5, nf=4, dummies="VSS"),
-            primitives.mos_row(cell, 40, 20, "nfet_01v8", 2, 0.6, [("a", "g", "b"), ("b", "h", "c"), ("x", "x", "x")]),
-            primitives.resistor_row(cell, 60, 0, 0.35, 20.64, 4, dummies=1),
-            primitives.mim_cap(cell, 80, 0, 25, 25),
-            primitives.tap(cell, 0, -3, 5.0),
-            primitives.tap(cell, -3, 0, 5.0, kind="n", vertical=True),
+            devices.mosfet(cell, 0, 0, "nfet_01v8", 8, 4, nf=4, dummies="s"),
+            devices.mosfet(cell, 0, 20, "sky130_fd_pr__pfet_01v8", 108, 0.5, nf=9, gate="both"),
+            devices.mosfet(cell, 40, 0, "nfet_01v8_lvt", 16, 0.5, nf=4, dummies="VSS"),
+            devices.mos_row(cell, 40, 20, "nfet_01v8", 2, 0.6, [("a", "g", "b"), ("b", "h", "c"), ("x", "x", "x")]),
+            devices.resistor_row(cell, 60, 0, 0.35, 20.64, 4, dummies=1),
+            devices.mim_cap(cell, 80, 0, 25, 25),
+            devices.tap(cell, 0, -3, 5.0),
+            devices.tap(cell, -3, 0, 5.0, kind="n", vertical=True),
         ]
 
     def test_every_edge_on_the_grid(self):
         cell = self.new_cell()
         self.draw_each(cell)
-        primitives.via_stack(cell, 120, 5, "li1", "met4", columns=2, rows=3)
+        devices.via_stack(cell, 120, 5, "li1", "met4", columns=2, rows=3)
         self.assertEqual(off_grid(cell), [])
 
     def test_lands_lie_on_their_metal(self):
@@ -38,27 +38,27 @@ class Primitives(unittest.TestCase):
         for drawn in self.draw_each(cell):
             for net, lands in drawn.pins.items():
                 for land in lands:
-                    box = db.Region(land.box.to_itype(primitives.DBU))
+                    box = db.Region(land.box.to_itype(devices.DBU))
                     self.assertTrue((box - shapes(cell, land.layer)).is_empty(), f"{net} on {land.layer}")
 
     def test_shared_and_broken_diffusions(self):
         cell = self.new_cell()
-        primitives.mos_row(cell, 0, 0, "nfet_01v8", 2, 0.5, [("a", "g", "b"), ("b", "g", "c"), ("x", "x", "x")])
+        devices.mos_row(cell, 0, 0, "nfet_01v8", 2, 0.5, [("a", "g", "b"), ("b", "g", "c"), ("x", "x", "x")])
         diffusions = shapes(cell, "diff").merged()
         self.assertEqual(diffusions.count(), 2)
         self.assertTrue(diffusions.space_check(270).is_empty())
 
     def test_outlines_abut_with_room_between_diffusions(self):
         cell = self.new_cell()
-        first = primitives.mosfet(cell, 0, 0, "pfet_01v8", 4, 1, nf=2)
-        second = primitives.mosfet(cell, round(first.box.width(), 3), 0, "pfet_01v8", 4, 1, nf=2)
+        first = devices.mosfet(cell, 0, 0, "pfet_01v8", 4, 1, nf=2)
+        second = devices.mosfet(cell, round(first.box.width(), 3), 0, "pfet_01v8", 4, 1, nf=2)
         self.assertAlmostEqual(first.box.right, second.box.left)
         self.assertTrue(shapes(cell, "diff").space_check(270).is_empty())
         self.assertEqual(shapes(cell, "nwell").merged().count(), 1)
 
     def test_resistor_body_is_the_drawn_length(self):
         cell = self.new_cell()
-        drawn = primitives.resistor_row(cell, 0, 0, 1.41, 10.58, 3, dummies=1)
+        drawn = devices.resistor_row(cell, 0, 0, 1.41, 10.58, 3, dummies=1)
         bodies = list(shapes(cell, "poly_res").each())
         self.assertEqual(len(bodies), 5)
         self.assertTrue(all(body.bbox().height() == 10580 and body.bbox().width() == 1410 for body in bodies))
@@ -67,11 +67,11 @@ class Primitives(unittest.TestCase):
     def test_sizes_off_the_grid_are_refused(self):
         cell = self.new_cell()
         with self.assertRaises(ValueError):
-            primitives.mosfet(cell, 0, 0, "nfet_01v8", 1, 0.5, nf=3)
+            devices.mosfet(cell, 0, 0, "nfet_01v8", 1, 0.5, nf=3)
         with self.assertRaises(ValueError):
-            primitives.mosfet(cell, 0.001, 0, "nfet_01v8", 1, 0.5)
+            devices.mosfet(cell, 0.001, 0, "nfet_01v8", 1, 0.5)
         with self.assertRaises(ValueError):
-            primitives.mosfet(cell, 0, 0, "nfet_01v8", 1.6, 0.5, nf=2)
+            devices.mosfet(cell, 0, 0, "nfet_01v8", 1.6, 0.5, nf=2)
 
 
 if __name__ == "__main__":

@@ -1,12 +1,12 @@
-"""Routing shared by the two regions of misquad_vdba."""
+"""Wiring between device primitives: a board that keeps nets apart, resistor chains, trunks and ports."""
 
 import argparse
 from collections.abc import Callable, Collection
 
 import klayout.db as db
 
-import misquad_vdba as primitives
-from misquad_vdba import snap
+import devices
+from devices import snap
 
 # Routing, um
 SPACE = 0.14
@@ -35,7 +35,7 @@ class Board:
         self.shapes: dict[str, list[tuple[db.DBox, str]]] = {"met1": [], "met2": []}
         self.vias: list[db.DPoint] = []
 
-    def know(self, pins: dict[str, list[primitives.Land]], names: dict[str, str] | None = None) -> None:
+    def know(self, pins: dict[str, list[devices.Land]], names: dict[str, str] | None = None) -> None:
         for net, lands in pins.items():
             for land in lands:
                 if land.layer in self.shapes:
@@ -60,7 +60,7 @@ class Board:
         if found is not None:
             raise ValueError(f"{net} on {layer} at {box} runs into {found[1]} at {found[0]}")
         self.shapes[layer].append((box, net))
-        return primitives.draw(self.cell, layer, box)
+        return devices.draw(self.cell, layer, box)
 
     def via(self, x: float, y: float) -> None:
         """A via1 cut at (x, y), left out where another cut already joins the same wires."""
@@ -69,7 +69,7 @@ class Board:
             return
         self.vias.append(db.DPoint(x, y))
         half = VIA / 2
-        primitives.draw(self.cell, "via", db.DBox(snap(x - half), snap(y - half), snap(x + half), snap(y + half)))
+        devices.draw(self.cell, "via", db.DBox(snap(x - half), snap(y - half), snap(x + half), snap(y + half)))
 
     def track(self, net: str, y: float, xs: list[float]) -> db.DBox:
         """A met2 track at y with a via at each x."""
@@ -81,31 +81,46 @@ class Board:
         return self.box("met1", db.DBox(x - width / 2, low, x + width / 2, high), net)
 
     def row(self, left: float, y: float, model: str, w: float, l: float,
-            fingers: list[tuple[str, str, str]], gate: str) -> primitives.Drawn:
+            fingers: list[tuple[str, str, str]], gate: str) -> devices.Drawn:
         """A mos_row whose outline starts at left, its diffusion at y."""
-        drawn = primitives.mos_row(self.cell, snap(left + primitives.OUTLINE_SIDE * primitives.DBU), snap(y),
+        drawn = devices.mos_row(self.cell, snap(left + devices.OUTLINE_SIDE * devices.DBU), snap(y),
                                    model, w, l, fingers, gate)
         self.know(drawn.pins)
         return drawn
 
-    def tap(self, x: float, y: float, length: float, net: str, kind: str = "p", vertical: bool = False) -> primitives.Drawn:
-        drawn = primitives.tap(self.cell, x, y, length, kind, vertical)
+    def tap(self, x: float, y: float, length: float, net: str, kind: str = "p", vertical: bool = False) -> devices.Drawn:
+        drawn = devices.tap(self.cell, x, y, length, kind, vertical)
         self.know(drawn.pins, {"tap": net})
         return drawn
+
+    def reach(self, net: str, land: db.DBox, y: float) -> float:
+        """Stretch a met1 land up or down to a track at y, a gate bar by a stub at its middle; returns the via position."""
+        x = snap(land.center().x)
+        left, right = (x - TRUNK / 2, x + TRUNK / 2) if land.width() > 2 * TRUNK else (land.left, land.right)
+        self.box("met1", db.DBox(left, min(land.bottom, y - VIA_REACH), right, max(land.top, y + VIA_REACH)), net)
+        return x
+
+    def stack(self, net: str, x: float, y: float, bottom: str, top: str) -> dict[str, db.DBox]:
+        """A via stack whose pads the board keeps."""
+        pads = devices.via_stack(self.cell, x, y, bottom, top)
+        for metal in self.shapes:
+            if metal in pads:
+                self.shapes[metal].append((pads[metal], net))
+        return pads
 
 
 # Device lands
 
-def strips(drawn: primitives.Drawn, net: str) -> list[db.DBox]:
+def strips(drawn: devices.Drawn, net: str) -> list[db.DBox]:
     """The met1 strips of net over diffusion columns, left to right."""
     return sorted((land.box for land in drawn.pins.get(net, []) if land.layer == "met1"
-                   and abs(land.box.width() - primitives.STRIP * primitives.DBU) < 1e-6), key=lambda box: box.left)
+                   and abs(land.box.width() - devices.STRIP * devices.DBU) < 1e-6), key=lambda box: box.left)
 
 
-def bars(drawn: primitives.Drawn, net: str, side: str | None = None) -> list[db.DBox]:
+def bars(drawn: devices.Drawn, net: str, side: str | None = None) -> list[db.DBox]:
     """The met1 gate bars of net, only those below or above the middle of the row where side is given."""
     found = [land.box for land in drawn.pins.get(net, []) if land.layer == "met1"
-             and abs(land.box.height() - primitives.HEAD_MET1 * primitives.DBU) < 1e-6]
+             and abs(land.box.height() - devices.HEAD_MET1 * devices.DBU) < 1e-6]
     if side is None:
         return found
     middle = drawn.box.center().y
@@ -135,7 +150,7 @@ def link(board: Board, heads: list[db.DBox], first: int, second: int, net: str, 
     board.track(net, jumper(board, left, right, net), centres([left, right]))
 
 
-def chain(board: Board, row: primitives.Drawn, order: list[int], names: list[str],
+def chain(board: Board, row: devices.Drawn, order: list[int], names: list[str],
           jumper: Jumper) -> tuple[db.DBox, db.DBox]:
     """Segments of row in series in order, entering at the top head of the first; returns the two end heads.
 
@@ -177,7 +192,7 @@ def draw_trunks(board: Board, columns: dict[str, float], stops: Stops, ports: Co
         if net in ports:
             board.via(x, snap(top - 0.4))
             found[net] = board.box("met2", db.DBox(x - PORT_WIDTH / 2, top - port_height, x + PORT_WIDTH / 2, top), net)
-            primitives.pin(board.cell, "met2", found[net], net)
+            devices.pin(board.cell, "met2", found[net], net)
     return found
 
 
@@ -193,10 +208,10 @@ def main(draw: Callable[[db.Layout], tuple[db.Cell, dict[str, db.DBox]]], name: 
     parser = argparse.ArgumentParser(description=description.splitlines()[0])
     parser.add_argument("-o", "--output", default=f"build/layout/{name}.gds")
     arguments = parser.parse_args()
-    layout = primitives.new_layout()
+    layout = devices.new_layout()
     cell, ports = draw(layout)
     box = cell.dbbox()
     print(f"{cell.name}: {box.width():.3f} x {box.height():.3f} um")
     for net, port in ports.items():
         print(f"  {net:5} met2 {port}")
-    primitives.write(layout, arguments.output)
+    devices.write(layout, arguments.output)

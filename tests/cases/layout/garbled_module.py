@@ -1,0 +1,4 @@
+import devices
+
+def draw(layout:
+    return devices.new_layout(
