@@ -1,4 +1,4 @@
-* Misquad vdba_gm bench: transconductance of one VDBA cell into its z loads
+* Misquad vdba_gm bench: transconductance of one VDBA cell into its z loads, and its mode conversions
 .include ../spice/misquad_bias.sp
 
 * supplies and controls, enabled and released
@@ -58,8 +58,17 @@ else
   let iout = (i(vpcp)+i(vprp)) - (i(vpcn)+i(vprn))
   let gm_us = mag(iout)/mag(v(inp)-v(inn))*1e6
   let gm_phase_deg = 180/pi*cph(iout/(v(inp)-v(inn)))
+  let dm_to_cm_db = db(mag((v(zp)+v(zn))/2)/mag(v(zp)-v(zn)))
   echo "gm_us = $&gm_us"
   echo "gm_phase_deg = $&gm_phase_deg"
+  echo "dm_to_cm_db = $&dm_to_cm_db"
+
+  * common-mode input: both sides in phase, differential output current
+  alter @vinn[acphase] = 0
+  ac lin 1 1meg 1meg
+  let iout_cm = (i(vpcp)+i(vprp)) - (i(vpcn)+i(vprn))
+  let cm_to_dm_us = mag(iout_cm)/mag((v(inp)+v(inn))/2)*1e6
+  echo "cm_to_dm_us = $&cm_to_dm_us"
 end
 .endc
 .end
