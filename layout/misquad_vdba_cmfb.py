@@ -2,8 +2,9 @@
 
 The resistor rows lie along the bottom with the integrating capacitor over the
 unit row, and the bias devices stand over the diode string. The loads, sinks
-and followers share one NMOS row above them, and the error pair with its tails
-sits in a PMOS row under the ports. Nets run on met2 tracks in the channels
+and followers share one NMOS row above them. The two pairs of the error
+amplifier, each device in a well of its own, and their tails share a PMOS row
+under the ports, with the sink reference over the tails. Nets run on met2 tracks in the channels
 between the rows and climb met1 trunks at the left and right edges, which
 carry the ports at the top.
 """
@@ -17,10 +18,40 @@ from wiring import MARGIN, SPACE, TRACK, TRACK_PITCH, TRUNK, TRUNK_PITCH, Board,
 NAME = "misquad_vdba_cmfb"
 PORTS = ["zp", "zn", "wp", "wn", "vzref", "cmc", "clamp", "vbn", "vbp", "en_b", "VDD", "VSS"]
 
+# Sizes of misquad_cmfb and misquad_follower, um
+UNIT_W, UNIT_L = 0.35, 20.64
+DIODE_W, DIODE_L, DIODE_SEGMENTS = 1.41, 10.58, 15
+ZERO_SEGMENTS = 8
+LOAD_SEGMENTS = 4
+SENSE_SEGMENTS = 4
+LC_L = 6.7
+LOAD_W, LOAD_L = 8, 1
+HOLD_W, HOLD_L = 2, 0.5
+VI_W, VI_L, VI_FINGERS = 8, 0.5, 4
+OFF_W, OFF_L = 1, 0.5
+DIO_W, DIO_L, DIO_FINGERS = 3, 0.6, 3
+SINK_W, SINK_L, SINKS = 2, 4, 2
+SHIFT_W, SHIFT_L = 1, 4
+REFERENCE_SHIFTS = 2            # xm_shr drawn as two units of xm_sha
+FOLLOWER_W, FOLLOWER_L, FOLLOWER_FINGERS = 16, 0.5, 4
+REPLICA_W, REPLICA_L = 4, 0.5
+PAIR_W, PAIR_L, PAIR_FINGERS = 8, 1, 2
+TAIL_W, TAIL_L = 4, 8
+REF_W, REF_L, REF_FINGERS = 24, 4, 6
+CAP_W, CAP_L = 25, 25
+
+# Bridge segments of both error pairs, left to right: a and b are the halves of
+# pair A's bridge (ea to em, em to eb), c and d those of pair B's (fa to fm, fm
+# to fb), and "-" a dummy. Each half averages to the middle slot, so all four
+# centroids coincide, and the last a and b, and the last c and d, are neighbours.
+BRIDGE_ORDER = "abcdacbdbd-cadacbcdba"
+SENSE_ORDER = "abcd" * SENSE_SEGMENTS  # sense of wp, sense of wn, two reference chains
+
 # Routing, um
 PORT_HEIGHT = 0.80
 HEAD_LEVEL = 0.35       # first jumper over a resistor head, from its end
 HEAD_PITCH = 0.50       # four jumpers within the 2.16 um head
+HEAD_LEVELS = 4
 
 WELL_GAP = 1.5          # separate nwells, 1.27 apart at least
 CAPM_CLEARANCE = 1.6    # plate edge to the lifted top-plate via, whose met3 pad capm.11 keeps 1.34 from capm
@@ -28,8 +59,8 @@ UNIT_GAP = 0.35
 TAP_SIDE = 0.84
 GATE_REACH = {"bottom": 0.645, "top": 0.26}
 
-LEFT_TRUNKS = ("VSS", "cmc", "en_b", "clamp", "vbn", "vbp", "x", "s", "ea")
-RIGHT_TRUNKS = ("eb", "sref", "g3", "wp", "wn", "vzref", "zp", "zn", "VDD")
+LEFT_TRUNKS = ("VSS", "cmc", "en_b", "clamp", "vbn", "vbp", "x", "sa", "ea", "fa")
+RIGHT_TRUNKS = ("eb", "fb", "sb", "sref", "g3", "wp", "wn", "vzref", "zp", "zn", "VDD")
 
 
 # Resistor chains
@@ -43,8 +74,35 @@ def at_level(level: int) -> wiring.Jumper:
     return lambda board, left, right, net: head_level(left, level)
 
 
-def chain(board: Board, row: devices.Drawn, order: list[int], names: list[str], level: int = 0) -> None:
-    wiring.chain(board, row, order, names, at_level(level))
+def free_level(board: Board, left: db.DBox, right: db.DBox, net: str) -> float:
+    """The lowest of the four heights over the heads where a jumper stays clear of other nets."""
+    xs = centres([left, right])
+    for level in range(HEAD_LEVELS):
+        y = head_level(left, level)
+        if board.free("met2", wiring.track_box(y, xs), net):
+            return y
+    raise ValueError(f"no free height for a jumper of {net} at x={xs}")
+
+
+def chain(board: Board, row: devices.Drawn, order: list[int], names: list[str], level: int | None = 0) -> None:
+    wiring.chain(board, row, order, names, free_level if level is None else at_level(level))
+
+
+def slots(order: str, first: int) -> dict[str, list[int]]:
+    """Segment indices of each letter of an interleaving order that starts at segment first."""
+    found: dict[str, list[int]] = {}
+    for index, letter in enumerate(order):
+        found.setdefault(letter, []).append(first + index)
+    return found
+
+
+def check_centroids(order: str, groups: str) -> None:
+    """Refuse an order whose groups differ in length or in centroid."""
+    where = slots(order, 0)
+    counts = {len(where[letter]) for letter in groups}
+    centroids = {sum(where[letter]) / len(where[letter]) for letter in groups}
+    if len(counts) != 1 or len(centroids) != 1:
+        raise ValueError(f"order {order!r}: groups {groups} are not matched ({sorted(centroids)})")
 
 
 # MOS rows
@@ -102,53 +160,69 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     stops: wiring.Stops = {net: [] for net in LEFT_TRUNKS + RIGHT_TRUNKS}
     left_x = {net: snap(MARGIN + index * TRUNK_PITCH) for index, net in enumerate(LEFT_TRUNKS)}
     device_left = snap(left_x[LEFT_TRUNKS[-1]] + TRUNK / 2 + 0.6)
+    check_centroids(BRIDGE_ORDER, "abcd")
 
     # diode string from the right end down to the left dummy
-    diode = devices.resistor_row(cell, 0.2, 0.2, 1.41, 10.58, 15, dummies=1, gap=0.3)
+    diode = devices.resistor_row(cell, 0.2, 0.2, DIODE_W, DIODE_L, DIODE_SEGMENTS, dummies=1, gap=0.3)
     diode_dummies = [land.box for land in diode.pins["dummy"]]
     board.know({"VSS": diode.pins["dummy"]})
-    chain(board, diode, list(range(14, -1, -1)), nodes("dd", "VSS", "r_dio", 15))
+    chain(board, diode, list(range(DIODE_SEGMENTS - 1, -1, -1)), nodes("dd", "VSS", "r_dio", DIODE_SEGMENTS))
     grounded = diode.pins["a"][0].box
     board.box("met1", db.DBox(diode_dummies[0].right, grounded.bottom, grounded.left, grounded.top), "VSS")
 
-    # unit row: PI zero, loads, bridge, then sense and reference
-    units = devices.resistor_row(cell, snap(diode.box.right + 1.2), 0.2, 0.35, 20.64, 42, dummies=1, gap=UNIT_GAP)
+    # unit row: PI zero, loads, both bridges, then sense and reference
+    load_first = ZERO_SEGMENTS
+    bridge_first = load_first + 2 * LOAD_SEGMENTS
+    sense_first = bridge_first + len(BRIDGE_ORDER)
+    units = devices.resistor_row(cell, snap(diode.box.right + 1.2), 0.2, UNIT_W, UNIT_L, sense_first + len(SENSE_ORDER),
+                                 dummies=1, gap=UNIT_GAP)
     unit_dummies = [land.box for land in units.pins["dummy"]]
     board.know({"VSS": units.pins["dummy"]})
     tops = [land.box for land in units.pins["b"]]
     bottoms = [land.box for land in units.pins["a"]]
-    chain(board, units, list(range(0, 8)), nodes("x", "y", "r_z", 8))
-    chain(board, units, [8, 10, 12, 14], nodes("la", "VSS", "r_la", 4), level=0)
-    chain(board, units, [9, 11, 13, 15], nodes("lb", "VSS", "r_lb", 4), level=1)
-    chain(board, units, [16, 18, 20, 22, 24], nodes("ea", "em", "r_ea", 5), level=0)
-    chain(board, units, [17, 19, 21, 23, 25], nodes("eb", "em", "r_eb", 5), level=1)
-    for level, (start, end, name) in enumerate((("wp", "s", "r_senp"), ("wn", "s", "r_senn"),
-                                                ("wref", "sref", "r_refa"), ("wref", "sref", "r_refb"))):
-        chain(board, units, list(range(26 + level, 42, 4)), nodes(start, end, name, 4), level=level)
-    wiring.link(board, tops, 14, 15, "VSS", at_level(0))
-    board.track("VSS", head_level(tops[14], 2), [snap(unit_dummies[0].center().x), snap(tops[14].center().x)])
-    wiring.link(board, bottoms, 24, 25, "em", at_level(0))
-    for first, net in ((28, "wref"), (38, "s"), (40, "sref")):
-        wiring.link(board, tops, first, first + 1, net, at_level(0))
+    chain(board, units, list(range(ZERO_SEGMENTS)), nodes("x", "y", "r_z", ZERO_SEGMENTS))
+    loads = range(load_first, bridge_first)
+    chain(board, units, list(loads[0::2]), nodes("la", "VSS", "r_la", LOAD_SEGMENTS), level=0)
+    chain(board, units, list(loads[1::2]), nodes("lb", "VSS", "r_lb", LOAD_SEGMENTS), level=1)
+    la_end, lb_end = loads[-2], loads[-1]
+    wiring.link(board, tops, la_end, lb_end, "VSS", at_level(0))
+    board.track("VSS", head_level(tops[la_end], 2), [snap(unit_dummies[0].center().x), snap(tops[la_end].center().x)])
+
+    bridge = slots(BRIDGE_ORDER, bridge_first)
+    halves = {"a": ("ea", "em", "r_ea"), "b": ("eb", "em", "r_eb"), "c": ("fa", "fm", "r_fa"), "d": ("fb", "fm", "r_fb")}
+    for letter, (start, end, name) in halves.items():
+        chain(board, units, bridge[letter], nodes(start, end, name, len(bridge[letter])), level=None)
+    for first, second, net in (("a", "b", "em"), ("c", "d", "fm")):
+        wiring.link(board, bottoms, bridge[first][-1], bridge[second][-1], net, free_level)
+    for index in bridge.get("-", []):
+        dummy = board.box("met1", db.DBox(bottoms[index].left, bottoms[index].bottom, tops[index].right, tops[index].top), "VSS")
+        unit_dummies.append(dummy)
+
+    sense = slots(SENSE_ORDER, sense_first)
+    for level, (letter, start, end, name) in enumerate((("a", "wp", "sa", "r_sena"), ("b", "wn", "sb", "r_senb"),
+                                                        ("c", "wref", "sref", "r_refa"), ("d", "wref", "sref", "r_refb"))):
+        chain(board, units, sense[letter], nodes(start, end, name, SENSE_SEGMENTS), level=level)
+    wiring.link(board, tops, sense["c"][0], sense["d"][0], "wref", at_level(0))
+    wiring.link(board, tops, sense["c"][-1], sense["d"][-1], "sref", at_level(0))
 
     # dummies tied on a rail above the bottom heads
     rail_y = snap(grounded.top + 0.5)
     stops["VSS"].append((rail_y, centres(diode_dummies + unit_dummies)))
 
     # integrator over the unit row, top plate lifted at the end of the zero chain
-    y_head = tops[7]
+    y_head = tops[ZERO_SEGMENTS - 1]
     lift_x = snap(y_head.center().x)
-    cap = devices.mim_cap(cell, snap(lift_x - 1.0 - 0.4), 0, 25, 25)
+    cap = devices.mim_cap(cell, snap(lift_x - 1.0 - 0.4), 0, CAP_W, CAP_L)
     plate = cap.pins["top"][0].box
     tab = cap.pins["bottom"][0].box
     lift = snap(plate.top + 0.2 + CAPM_CLEARANCE)
     devices.draw(cell, "met4", db.DBox(lift_x - 0.5, plate.top - 1.0, lift_x + 0.5, lift + 0.3))
     board.stack("y", lift_x, lift, "met1", "met4")
     board.box("met1", db.DBox(y_head.left, y_head.top - 0.5, y_head.right, lift), "y")
-    tab_y = snap(tab.top - 0.6)
+    tab_y = snap(tab.center().y)
     tab_x = snap(tab.center().x)
     board.stack("g3", tab_x, tab_y, "met2", "met3")
-    # The tab lies over the last dummy: its track takes no via1 there.
+    # The tab lies over the resistor bodies: its track takes no via1 there.
     board.vias.append(db.DPoint(tab_x, tab_y))
     stops["g3"].append((tab_y, [tab_x]))
 
@@ -157,18 +231,20 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     bias_bottom = snap(channel_d["VSS"] + 0.5)
 
     # bias devices: V to I source resistor, V to I device, power-down switch and sink diode
-    lc = devices.resistor_row(cell, snap(device_left + 0.2), snap(channel_d["lc"] - 1.0), 0.35, 3.35, 1)
+    lc = devices.resistor_row(cell, snap(device_left + 0.2), snap(channel_d["lc"] - 1.0), UNIT_W, LC_L, 1)
     lc_bottom, lc_top = lc.pins["a"][0].box, lc.pins["b"][0].box
     board.shapes["met1"] += [(lc_bottom, "lc"), (lc_top, "VSS")]
+    stops["VSS"].append((snap(lc_top.center().y), [snap(lc_top.center().x)]))
     bias = Row(board, snap(lc.box.right + 1.0), bias_bottom)
-    vi, off, dio = bias.group([("nfet_01v8", 2, 0.5, [("lc", "x", "cmc"), ("cmc", "x", "lc")] * 2),
-                               ("nfet_01v8", 1, 0.5, [("cmc", "en_b", "VSS")]),
-                               ("nfet_01v8", 1, 0.6, [("dd", "cmc", "cmc"), ("cmc", "cmc", "dd"), ("dd", "cmc", "cmc")])])
-    board.box("met1", db.DBox(lc_top.right, lc_top.bottom, bias.taps[0].right, lc_top.top), "VSS")
+    vi_width = VI_W / VI_FINGERS
+    vi, off, dio = bias.group([
+        ("nfet_01v8", vi_width, VI_L, [("lc", "x", "cmc"), ("cmc", "x", "lc")] * (VI_FINGERS // 2)),
+        ("nfet_01v8", OFF_W, OFF_L, [("cmc", "en_b", "VSS")]),
+        ("nfet_01v8", DIO_W / DIO_FINGERS, DIO_L, devices.arrange(["d"] * DIO_FINGERS, {"d": ("dd", "cmc", "cmc")}))])
     diode_tie = strips(dio, "cmc")[0]
     board.box("met1", db.DBox(diode_tie.left, diode_tie.top, diode_tie.right, bars(dio, "cmc")[0].bottom), "cmc")
 
-    dd_head = diode.pins["b"][14].box
+    dd_head = diode.pins["b"][DIODE_SEGMENTS - 1].box
     board.track("dd", channel_d["dd"], [board.reach("dd", dd_head, channel_d["dd"])]
                 + [board.reach("dd", strip, channel_d["dd"]) for strip in strips(dio, "dd")])
     board.track("lc", channel_d["lc"], [snap(lc_bottom.center().x)]
@@ -182,21 +258,27 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
 
     # channel over the resistors and the integrator
     channel_a = {net: snap(lift + 0.6 + index * TRACK_PITCH)
-                 for index, net in enumerate(("ea", "x", "la", "lb", "g3", "wp", "wn", "wref", "s", "sref"))}
+                 for index, net in enumerate(("ea", "fa", "x", "la", "lb", "g3", "wp", "wn", "wref", "sa", "sb", "sref"))}
     channel_a["eb"] = channel_a["ea"]
+    channel_a["fb"] = channel_a["fa"]
     out_bottom = snap(channel_a["sref"] + 0.5)
 
-    # NMOS row: loads with the hold of x, the sinks around the hold of s, and the followers
+    # NMOS row: loads with the hold of x, the sinks around the level shift and its holds, and the followers
     out = Row(board, device_left, out_bottom)
     loads, hold_x = out.group([
-        ("nfet_01v8", 4, 1, devices.arrange(["a", "b", "b", "a"], {"a": ("la", "g3", "g3"), "b": ("lb", "g3", "x")})),
-        ("nfet_01v8", 2, 0.5, [("g3", "clamp", "x")])])
-    sink_p, hold_s, sink_n = out.group([
-        ("nfet_01v8", 2, 4, [("VSS", "vbn", "wp"), ("wp", "vbn", "VSS"), ("VSS", "vbn", "s")]),
-        ("nfet_01v8", 2, 0.5, [("s", "clamp", "sref")]),
-        ("nfet_01v8", 2, 4, [("sref", "vbn", "VSS"), ("VSS", "vbn", "wn"), ("wn", "vbn", "VSS")])], space=0.5)
-    followers, = out.group([("nfet_01v8", 4, 0.5, [("wp", "zp", "VDD"), ("VDD", "zp", "wp")] * 2 + [("VDD", "vzref", "wref")]
-                             + [("wn", "zn", "VDD"), ("VDD", "zn", "wn")] * 2)])
+        ("nfet_01v8", LOAD_W / 2, LOAD_L, devices.arrange(["a", "b", "b", "a"], {"a": ("la", "g3", "g3"), "b": ("lb", "g3", "x")})),
+        ("nfet_01v8", HOLD_W, HOLD_L, [("g3", "clamp", "x")])])
+    shift_fingers = [("sa", "vbn", "VSS")] + devices.arrange(["r"] * REFERENCE_SHIFTS, {"r": ("VSS", "vbn", "sref")}) \
+        + [("VSS", "vbn", "sb")]
+    sink_p, = out.group([("nfet_01v8", SINK_W, SINK_L, devices.arrange(["s"] * SINKS, {"s": ("VSS", "vbn", "wp")}))])
+    shift, hold_s = out.group([
+        ("nfet_01v8", SHIFT_W, SHIFT_L, shift_fingers),
+        ("nfet_01v8", HOLD_W, HOLD_L, [("sa", "clamp", "sref"), ("sref", "clamp", "sb")])], space=0.5)
+    sink_n, = out.group([("nfet_01v8", SINK_W, SINK_L, devices.arrange(["s"] * SINKS, {"s": ("VSS", "vbn", "wn")}))])
+    half = FOLLOWER_FINGERS // 2
+    followers, = out.group([("nfet_01v8", FOLLOWER_W / FOLLOWER_FINGERS, FOLLOWER_L,
+                             [("wp", "zp", "VDD"), ("VDD", "zp", "wp")] * half + [("VDD", "vzref", "wref")]
+                             + [("wn", "zn", "VDD"), ("VDD", "zn", "wn")] * half)])
     out_y0 = snap(out_bottom + GATE_REACH["top"])
     over = [snap(out_y0 + 0.5 + index * TRACK_PITCH) for index in range(6)]
 
@@ -209,74 +291,102 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
 
     # NMOS row strips down to the channel
     downs = {"x": [loads, hold_x], "la": [loads], "lb": [loads], "g3": [hold_x], "wp": [sink_p], "wn": [sink_n],
-             "s": [sink_p, hold_s], "sref": [hold_s, sink_n], "wref": [followers]}
+             "sa": [shift, hold_s], "sb": [shift, hold_s], "sref": [shift, hold_s], "wref": [followers]}
     down_xs = {net: [board.reach(net, strip, channel_a[net]) for drawn in group for strip in strips(drawn, net)]
                for net, group in downs.items()}
     down_xs["g3"].append(board.reach("g3", strips(loads, "g3")[0], channel_a["g3"]))
 
     # unit row heads up to the channel
-    up_xs = {net: [board.reach(net, tops[index], channel_a[net])]
-             for net, index in (("x", 0), ("la", 8), ("lb", 9), ("ea", 16), ("eb", 17), ("wp", 26), ("wn", 27),
-                                ("wref", 28), ("s", 38), ("sref", 40))}
+    heads = {"x": 0, "la": load_first, "lb": load_first + 1, "wp": sense["a"][0], "wn": sense["b"][0],
+             "wref": sense["c"][0], "sa": sense["a"][-1], "sb": sense["b"][-1], "sref": sense["c"][-1]}
+    heads.update({start: bridge[letter][0] for letter, (start, _, _) in halves.items()})
+    up_xs = {net: [board.reach(net, tops[index], channel_a[net])] for net, index in heads.items()}
     board.track("wref", channel_a["wref"], down_xs.pop("wref") + up_xs.pop("wref"))
     for net in ("la", "lb"):
         board.track(net, channel_a[net], down_xs.pop(net) + up_xs.pop(net))
-    for net in ("ea", "eb", "x", "g3", "wp", "wn", "s", "sref"):
+    for net in ("ea", "eb", "fa", "fb", "x", "g3", "wp", "wn", "sa", "sb", "sref"):
         stops[net].append((channel_a[net], down_xs.get(net, []) + up_xs.get(net, [])))
 
     # NMOS row tracks over the diffusion
     stops["VSS"].append((over[0], [snap(box.center().x) for box in out.taps]
-                         + [snap(strip.center().x) for drawn in (sink_p, sink_n) for strip in strips(drawn, "VSS")]))
+                         + [snap(strip.center().x) for drawn in (sink_p, shift, sink_n) for strip in strips(drawn, "VSS")]))
     for net, y in (("VDD", over[1]), ("wp", over[2]), ("wn", over[3])):
         stops[net].append((y, centres(strips(followers, net))))
 
     # channel over the NMOS row
-    channel_b = [snap(out_y0 + 5.2 + index * TRACK_PITCH) for index in range(3)]
-    rise = {"clamp": (0, [hold_x, hold_s]), "zp": (0, [followers]), "vbn": (1, [sink_p, sink_n]),
+    channel_b = [snap(out_y0 + 5.2 + index * TRACK_PITCH) for index in range(4)]
+    rise = {"clamp": (0, [hold_x, hold_s]), "zp": (0, [followers]), "vbn": (1, [sink_p, shift, sink_n]),
             "vzref": (1, [followers]), "zn": (2, [followers])}
     for net, (level, group) in rise.items():
         y = channel_b[level]
         stops[net].append((y, [board.reach(net, bar, y) for drawn in group for bar in bars(drawn, net)]))
 
-    # PMOS row: error pair in wells of their own on either side of the tails and the sink reference
-    pmos_bar = snap(channel_b[2] + 0.6)
+    # PMOS row: pair A outside pair B, each device in a well of its own, with
+    # their tails between them in the order of the pairs and the sink reference above
+    pmos_bar = snap(channel_b[3] + 0.6)
     y0p = snap(pmos_bar + 0.32)
     pmos_bottom = snap(y0p - GATE_REACH["bottom"])
-    pmos_left = snap(device_left + TAP_SIDE)
-    eas = mos(board, pmos_left, pmos_bottom, "pfet_01v8", 4, 1, [("ea", "s", "x"), ("x", "s", "ea")], "bottom")
-    tla = mos(board, snap(eas.box.right + WELL_GAP), pmos_bottom, "pfet_01v8", 4, 8, [("ea", "vbp", "VDD")], "bottom")
-    ref = mos(board, snap(tla.box.right), pmos_bottom, "pfet_01v8", 4, 4, [("VDD", "vbp", "cmc"), ("cmc", "vbp", "VDD")] * 3, "bottom")
-    tlb = mos(board, snap(ref.box.right), pmos_bottom, "pfet_01v8", 4, 8, [("VDD", "vbp", "eb")], "bottom")
-    ear = mos(board, snap(tlb.box.right + WELL_GAP), pmos_bottom, "pfet_01v8", 4, 1, [("eb", "sref", "g3"), ("g3", "sref", "eb")], "bottom")
-    ea_tap = ntap(board, eas.box, "left", "ea")
-    eb_tap = ntap(board, ear.box, "right", "eb")
-    well = tla.box + tlb.box
-    vdd_tap = ntap(board, well, "top", "VDD")
-    pmos_right = snap(ear.box.right + TAP_SIDE)
-    over_p = [snap(y0p + 0.5 + index * TRACK_PITCH) for index in range(3)]
+    pair_width = PAIR_W / PAIR_FINGERS
+    pairs = {}
+    cursor = snap(device_left + TAP_SIDE)
+    for name, source, gate, drain in (("eaa", "ea", "sa", "x"), ("ebb", "fb", "sref", "g3"), ("tails", "", "", ""),
+                                      ("eba", "fa", "sb", "x"), ("eab", "eb", "sref", "g3")):
+        if name == "tails":
+            fingers = [("ea", "vbp", "VDD"), ("VDD", "vbp", "fa"), ("fb", "vbp", "VDD"), ("VDD", "vbp", "eb")]
+            tails = mos(board, cursor, pmos_bottom, "pfet_01v8", TAIL_W, TAIL_L, fingers, "bottom")
+            cursor = snap(tails.box.right + WELL_GAP)
+            continue
+        fingers = devices.arrange(["p"] * PAIR_FINGERS, {"p": (source, gate, drain)})
+        drawn = mos(board, cursor, pmos_bottom, "pfet_01v8", pair_width, PAIR_L, fingers, "bottom")
+        tap = ntap(board, drawn.box, "top", source)
+        for strip in strips(drawn, source):
+            board.box("met1", db.DBox(strip.left, strip.top - 0.1, strip.right, tap.bottom + 0.1), source)
+        pairs[name] = drawn
+        cursor = snap(drawn.box.right + WELL_GAP)
+    pmos_right = snap(cursor - WELL_GAP)
+    vdd_tap = ntap(board, tails.box, "top", "VDD")
+    ref_bottom = snap(vdd_tap.top + 0.25)
+    ref_fingers = devices.arrange(["r"] * REF_FINGERS, {"r": ("VDD", "vbp", "cmc")})
+    ref = mos(board, snap(tails.box.center().x - measure_width(REF_W / REF_FINGERS, REF_L, ref_fingers) / 2),
+              ref_bottom, "pfet_01v8", REF_W / REF_FINGERS, REF_L, ref_fingers, "top")
+    devices.draw(cell, "nwell", db.DBox(tails.box.left, tails.box.top, tails.box.right, ref.box.bottom))
+    over_p = [snap(y0p + 0.5 + index * TRACK_PITCH) for index in range(6)]
 
-    stops["ea"].append((over_p[0], [snap(ea_tap.center().x)] + centres(strips(eas, "ea") + strips(tla, "ea"))))
-    stops["eb"].append((over_p[0], centres(strips(tlb, "eb") + strips(ear, "eb")) + [snap(eb_tap.center().x)]))
-    stops["x"].append((over_p[1], centres(strips(eas, "x"))))
-    stops["g3"].append((over_p[1], centres(strips(ear, "g3"))))
-    stops["cmc"].append((over_p[2], centres(strips(ref, "cmc"))))
-    for drawn in (tla, ref, tlb):
-        for strip in strips(drawn, "VDD"):
-            board.box("met1", db.DBox(strip.left, strip.top - 0.1, strip.right, vdd_tap.bottom + 0.1), "VDD")
+    for index, (net, group) in enumerate((("ea", "eaa"), ("fb", "ebb"), ("fa", "eba"), ("eb", "eab"))):
+        stops[net].append((over_p[index], centres(strips(pairs[group], net) + strips(tails, net))))
+    stops["x"].append((over_p[4], centres(strips(pairs["eaa"], "x") + strips(pairs["eba"], "x"))))
+    stops["g3"].append((over_p[5], centres(strips(pairs["ebb"], "g3") + strips(pairs["eab"], "g3"))))
+    for strip in strips(tails, "VDD"):
+        board.box("met1", db.DBox(strip.left, strip.top - 0.1, strip.right, vdd_tap.bottom + 0.1), "VDD")
+    for strip in strips(ref, "VDD"):
+        board.box("met1", db.DBox(strip.left, vdd_tap.top - 0.1, strip.right, strip.bottom + 0.1), "VDD")
     vdd_y = snap(vdd_tap.center().y)
-    stops["VDD"].append((vdd_y, [snap(vdd_tap.left + 0.3)]))
-    stops["s"].append((pmos_bar, centres(bars(eas, "s"))))
-    stops["sref"].append((pmos_bar, centres(bars(ear, "sref"))))
-    board.track("vbp", pmos_bar, centres(bars(tla, "vbp") + bars(ref, "vbp") + bars(tlb, "vbp")))
-    stops["vbp"].append((channel_b[2], [board.reach("vbp", bars(tla, "vbp")[0], channel_b[2])]))
+    stops["VDD"].append((vdd_y, [snap(vdd_tap.right - 0.3)]))
+    ref_y0 = snap(ref_bottom + GATE_REACH["top"])
+    stops["cmc"].append((snap(ref_y0 + REF_W / REF_FINGERS / 2), centres(strips(ref, "cmc"))))
+    ref_bar = bars(ref, "vbp")[0]
+    stops["vbp"].append((snap(ref_bar.center().y), centres([ref_bar])))
+
+    # pair gates: the outer ones on the bar line, the reference gates down to the channel
+    stops["sa"].append((pmos_bar, centres(bars(pairs["eaa"], "sa"))))
+    stops["sb"].append((pmos_bar, centres(bars(pairs["eba"], "sb"))))
+    stops["sref"].append((channel_b[3], [board.reach("sref", bar, channel_b[3])
+                                         for name in ("ebb", "eab") for bar in bars(pairs[name], "sref")]))
+    board.track("vbp", pmos_bar, centres(bars(tails, "vbp")))
+    stops["vbp"].append((channel_b[2], [board.reach("vbp", bars(tails, "vbp")[0], channel_b[2])]))
 
     # trunks, and ports on the top edge
     device_right = max(out.right, pmos_right, units.box.right, cap.box.right - 0.6)
     right_x = {net: snap(device_right + MARGIN + TRUNK / 2 + index * TRUNK_PITCH) for index, net in enumerate(RIGHT_TRUNKS)}
-    top = snap(vdd_y + TRACK / 2 + SPACE + 0.2 + PORT_HEIGHT)
+    top = snap(ref_bar.center().y + TRACK / 2 + SPACE + 0.2 + PORT_HEIGHT)
     floors = {"VSS": diode_dummies[0].top - 0.5}
     ports = wiring.draw_trunks(board, {**left_x, **right_x}, stops, PORTS, top, PORT_HEIGHT, floors)
     return wiring.to_origin(cell, ports)
+
+
+def measure_width(w: float, l: float, fingers: list[tuple[str, str, str]]) -> float:
+    scratch = devices.new_layout()
+    return devices.mos_row(scratch.create_cell("scratch"), 0, 0, "pfet_01v8", w, l, fingers, "top").box.width()
 
 
 if __name__ == "__main__":
