@@ -26,7 +26,17 @@ RAIL = 0.60             # met1 over the bottom tap
 LEFT_TRUNKS = ("fp", "fn", "inp", "inn", "vbcp", "vbp", "VDD")
 RIGHT_TRUNKS = ("VSS", "vbcn", "cmc", "vbnt", "outp", "outn", "dp", "dn")
 
+# Sizes of misquad_ota, um; a pair of devices splits its fingers A B B A A B B A ...
+PAIR_W, PAIR_L, PAIR_FINGERS = 16, 0.5, 4
+TAIL_W, TAIL_L, TAIL_FINGERS = 8, 4, 4
+FOLD_W, FOLD_L, FOLD_FINGERS = 52, 4, 13        # in two rows, one device outside in each
+PCAS_W, PCAS_L, PCAS_FINGERS = 108, 0.5, 9
+NCAS_W, NCAS_L, NCAS_FINGERS = 36, 1, 9
+SINK_W, SINK_L, SINK_FINGERS = 9, 0.6, 9
 RESISTOR_WIDTH, RESISTOR_LENGTH = 1.41, 10.58
+DEGENERATION_SEGMENTS = 7                       # each half of 2Rs
+TAIL_SEGMENTS = 3
+SINK_SEGMENTS = 5
 
 
 # Device rows
@@ -86,6 +96,18 @@ def interdigit(runs: str, devices: dict[str, tuple[str, str, str]], dummy: tuple
     return fingers
 
 
+def abba(count: int, first: str = "A", second: str = "B") -> str:
+    """count fingers in the order A B B A A B B A ..., written as runs for interdigit."""
+    letters = [first if index % 4 in (0, 3) else second for index in range(count)]
+    runs = [letters[0]]
+    for letter in letters[1:]:
+        if letter == runs[-1][-1]:
+            runs[-1] += letter
+        else:
+            runs.append(letter)
+    return " ".join(runs)
+
+
 def measure(model: str, w: float, l: float, fingers: list, gate: str) -> db.DBox:
     scratch = devices.new_layout()
     return devices.mos_row(scratch.create_cell("scratch"), 0, 0, model, w, l, fingers, gate).box
@@ -110,7 +132,7 @@ def resistors(board: Board, x: float, y: float) -> tuple[dict[str, db.DBox], lis
     and the longest segment drawn.
     """
     ends, grounded, longest = {}, [], 0.0
-    for group, count in (("deg", 14), ("tail", 6), ("cm", 10)):
+    for group, count in (("deg", 2 * DEGENERATION_SEGMENTS), ("tail", 2 * TAIL_SEGMENTS), ("cm", 2 * SINK_SEGMENTS)):
         length = RESISTOR_LENGTH
         longest = max(longest, length)
         row = devices.resistor_row(board.cell, x, y, RESISTOR_WIDTH, length, count, dummies=1)
@@ -122,7 +144,8 @@ def resistors(board: Board, x: float, y: float) -> tuple[dict[str, db.DBox], lis
         p_order = [i for i in range(count) if i % 4 in (0, 3)]
         n_order = [i for i in range(count) if i % 4 in (1, 2)]
         if group == "deg":
-            nodes = wiring.nodes("sp", "sm", "r_degp", 7) + wiring.nodes("sm", "sn", "r_degn", 7)[1:]
+            nodes = wiring.nodes("sp", "sm", "r_degp", DEGENERATION_SEGMENTS) \
+                + wiring.nodes("sm", "sn", "r_degn", DEGENERATION_SEGMENTS)[1:]
             ends["sp"], ends["sn"] = wiring.chain(board, row, p_order + n_order[::-1], nodes, free_jumper)
             continue
         terminal = "t" if group == "tail" else "d"
@@ -142,15 +165,15 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
 
     # rows of fingers
     fold = {"A": ("VDD", "vbp", "fp"), "B": ("VDD", "vbp", "fn")}
-    cascodes = "A BB AA BB AA BB AA BB AA B"
+    cascodes = abba(2 * PCAS_FINGERS)
     rows = {
-        "upper": ("pfet_01v8", 4, 4, interdigit("A BB AA BB AA BB AA", fold, ("VDD", "VDD"), outer="drain"), "top"),
-        "lower": ("pfet_01v8", 4, 4, interdigit("B AA BB AA BB AA BB", fold, ("VDD", "VDD"), outer="drain"), "bottom"),
-        "pcas": ("pfet_01v8", 12, 0.5, interdigit(cascodes, {"A": ("fp", "vbcp", "outp"), "B": ("fn", "vbcp", "outn")}, ("fp", "fn")), "top"),
-        "ncas": ("nfet_01v8", 4, 1, interdigit(cascodes, {"A": ("kp", "vbcn", "outp"), "B": ("kn", "vbcn", "outn")}, ("kp", "kn")), "top"),
-        "sinks": ("nfet_01v8", 1, 0.6, interdigit(cascodes, {"A": ("dp", "cmc", "kp"), "B": ("dn", "cmc", "kn")}, ("dp", "dn")), "bottom"),
-        "pair": ("nfet_01v8_lvt", 4, 0.5, interdigit("A BB AA BB A", {"A": ("sp", "inp", "fn"), "B": ("sn", "inn", "fp")}, ("sp", "sp")), "both"),
-        "tails": ("nfet_01v8", 2, 4, interdigit("A BB AA BB A", {"A": ("tp", "vbnt", "sp"), "B": ("tn", "vbnt", "sn")}, ("tp", "tp")), "top"),
+        "upper": ("pfet_01v8", FOLD_W / FOLD_FINGERS, FOLD_L, interdigit(abba(FOLD_FINGERS), fold, ("VDD", "VDD"), outer="drain"), "top"),
+        "lower": ("pfet_01v8", FOLD_W / FOLD_FINGERS, FOLD_L, interdigit(abba(FOLD_FINGERS, "B", "A"), fold, ("VDD", "VDD"), outer="drain"), "bottom"),
+        "pcas": ("pfet_01v8", PCAS_W / PCAS_FINGERS, PCAS_L, interdigit(cascodes, {"A": ("fp", "vbcp", "outp"), "B": ("fn", "vbcp", "outn")}, ("fp", "fn")), "top"),
+        "ncas": ("nfet_01v8", NCAS_W / NCAS_FINGERS, NCAS_L, interdigit(abba(2 * NCAS_FINGERS), {"A": ("kp", "vbcn", "outp"), "B": ("kn", "vbcn", "outn")}, ("kp", "kn")), "top"),
+        "sinks": ("nfet_01v8", SINK_W / SINK_FINGERS, SINK_L, interdigit(abba(2 * SINK_FINGERS), {"A": ("dp", "cmc", "kp"), "B": ("dn", "cmc", "kn")}, ("dp", "dn")), "bottom"),
+        "pair": ("nfet_01v8_lvt", PAIR_W / PAIR_FINGERS, PAIR_L, interdigit(abba(2 * PAIR_FINGERS), {"A": ("sp", "inp", "fn"), "B": ("sn", "inn", "fp")}, ("sp", "sp")), "both"),
+        "tails": ("nfet_01v8", TAIL_W / TAIL_FINGERS, TAIL_L, interdigit(abba(2 * TAIL_FINGERS), {"A": ("tp", "vbnt", "sp"), "B": ("tn", "vbnt", "sn")}, ("tp", "tp")), "top"),
     }
     size = {name: measure(*spec) for name, spec in rows.items()}
 
@@ -183,7 +206,8 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
                for index, net in enumerate(channel_nets)}
     pair_y = snap(channel["sp"] + TRACK_PITCH + 0.32)
     pair = place("pair", device_left, pair_y)
-    tails = place("tails", tails_left, pair_y + 2)
+    tails_y = snap(pair_y + PAIR_W / PAIR_FINGERS - TAIL_W / TAIL_FINGERS)
+    tails = place("tails", tails_left, tails_y)
 
     # resistor heads up to the channel, clear of the tail strips
     head_x = {}
@@ -202,7 +226,7 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
 
     # input pair and tails
     for index, net in enumerate(("tn", "tp", "sn", "sp")):
-        y = snap(pair_y + 2.3 + index * TIGHT_PITCH)
+        y = snap(tails_y + 0.3 + index * TIGHT_PITCH)
         xs = land_strips(board, tails, net, y)
         if net in ("sp", "sn"):
             xs += land_strips(board, pair, net, y)
@@ -244,8 +268,8 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     for net in ("outn", "outp"):
         y = snap(ncas_y + ncas_tracks[net])
         trunks[net] = [(y, land_strips(board, pcas, net, y) + land_strips(board, ncas, net, y))]
-    for net, height in (("fp", 9.5), ("fn", 10.1)):
-        y = snap(pcas.box.bottom + 0.26 + height)
+    for net, depth in (("fp", 2.5), ("fn", 1.9)):
+        y = snap(pcas.box.bottom + 0.26 + PCAS_W / PCAS_FINGERS - depth)
         trunks[net].append((y, land_strips(board, pcas, net, y)))
     trunks["vbcp"] = [land_bars(board, pcas, "vbcp", "top")]
     trunks["VDD"] = [(snap(pcas_tap_y + 0.17), [])]
