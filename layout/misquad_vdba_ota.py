@@ -172,8 +172,8 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
         "pcas": ("pfet_01v8", PCAS_W / PCAS_FINGERS, PCAS_L, interdigit(cascodes, {"A": ("fp", "vbcp", "outp"), "B": ("fn", "vbcp", "outn")}, ("fp", "fn")), "top"),
         "ncas": ("nfet_01v8", NCAS_W / NCAS_FINGERS, NCAS_L, interdigit(abba(2 * NCAS_FINGERS), {"A": ("kp", "vbcn", "outp"), "B": ("kn", "vbcn", "outn")}, ("kp", "kn")), "top"),
         "sinks": ("nfet_01v8", SINK_W / SINK_FINGERS, SINK_L, interdigit(abba(2 * SINK_FINGERS), {"A": ("dp", "cmc", "kp"), "B": ("dn", "cmc", "kn")}, ("dp", "dn")), "bottom"),
-        "pair": ("nfet_01v8_lvt", PAIR_W / PAIR_FINGERS, PAIR_L, interdigit(abba(2 * PAIR_FINGERS), {"A": ("sp", "inp", "fn"), "B": ("sn", "inn", "fp")}, ("sp", "sp")), "both"),
-        "tails": ("nfet_01v8", TAIL_W / TAIL_FINGERS, TAIL_L, interdigit(abba(2 * TAIL_FINGERS), {"A": ("tp", "vbnt", "sp"), "B": ("tn", "vbnt", "sn")}, ("tp", "tp")), "top"),
+        "pair": ("nfet_01v8_lvt", PAIR_W / PAIR_FINGERS, PAIR_L, interdigit(abba(2 * PAIR_FINGERS), {"A": ("sp", "inp", "fn"), "B": ("sn", "inn", "fp")}, ("VSS", "VSS")), "both"),
+        "tails": ("nfet_01v8", TAIL_W / TAIL_FINGERS, TAIL_L, interdigit(abba(2 * TAIL_FINGERS), {"A": ("tp", "vbnt", "sp"), "B": ("tn", "vbnt", "sn")}, ("VSS", "VSS")), "top"),
     }
     size = {name: measure(*spec) for name, spec in rows.items()}
 
@@ -241,6 +241,9 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     # tap over the input pair and tails
     tap_y = snap(max(pair.box.top, tails.box.top) + 0.125)
     board.tap(device_left, tap_y, snap(right_x["VSS"] + TRUNK / 2 - device_left), "VSS")
+    for drawn in (pair, tails):
+        for strip in strips(drawn, "VSS"):
+            board.box("met1", db.DBox(strip.left, strip.top - 0.1, strip.right, tap_y + 0.1), "VSS")
     trunks["VSS"].append((snap(tap_y + 0.17), []))
 
     # output sinks and NMOS cascodes, joined on a channel between them
