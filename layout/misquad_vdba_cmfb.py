@@ -60,7 +60,8 @@ TAP_SIDE = 0.84
 GATE_REACH = {"bottom": 0.645, "top": 0.26}
 
 LEFT_TRUNKS = ("VSS", "cmc", "en_b", "clamp", "vbn", "vbp", "x", "sa", "ea", "fa")
-RIGHT_TRUNKS = ("eb", "fb", "sb", "sref", "g3", "wp", "wn", "vzref", "zp", "zn", "VDD")
+# wp and wn climb between zp and zn, away from g3, so each has its own z beside it
+RIGHT_TRUNKS = ("eb", "fb", "sb", "sref", "g3", "vzref", "zp", "wp", "wn", "zn", "VDD")
 
 
 # Resistor chains
@@ -258,27 +259,26 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
 
     # channel over the resistors and the integrator
     channel_a = {net: snap(lift + 0.6 + index * TRACK_PITCH)
-                 for index, net in enumerate(("ea", "fa", "x", "la", "lb", "g3", "wp", "wn", "wref", "sa", "sb", "sref"))}
+                 for index, net in enumerate(("g3", "ea", "fa", "x", "la", "lb", "wref", "wp", "wn", "sa", "sb", "sref"))}
     channel_a["eb"] = channel_a["ea"]
     channel_a["fb"] = channel_a["fa"]
     out_bottom = snap(channel_a["sref"] + 0.5)
 
-    # NMOS row: loads with the hold of x, the sinks around the level shift and its holds, and the followers
+    # NMOS row: loads with the three holds, the sinks of wp and wn mirrored about
+    # the level shift, and the followers mirrored with the replica at the end
     out = Row(board, device_left, out_bottom)
-    loads, hold_x = out.group([
+    loads, holds = out.group([
         ("nfet_01v8", LOAD_W / 2, LOAD_L, devices.arrange(["a", "b", "b", "a"], {"a": ("la", "g3", "g3"), "b": ("lb", "g3", "x")})),
-        ("nfet_01v8", HOLD_W, HOLD_L, [("g3", "clamp", "x")])])
+        ("nfet_01v8", HOLD_W, HOLD_L, [("g3", "clamp", "x"), ("sa", "clamp", "sref"), ("sref", "clamp", "sb")])])
     shift_fingers = [("sa", "vbn", "VSS")] + devices.arrange(["r"] * REFERENCE_SHIFTS, {"r": ("VSS", "vbn", "sref")}) \
         + [("VSS", "vbn", "sb")]
     sink_p, = out.group([("nfet_01v8", SINK_W, SINK_L, devices.arrange(["s"] * SINKS, {"s": ("VSS", "vbn", "wp")}))])
-    shift, hold_s = out.group([
-        ("nfet_01v8", SHIFT_W, SHIFT_L, shift_fingers),
-        ("nfet_01v8", HOLD_W, HOLD_L, [("sa", "clamp", "sref"), ("sref", "clamp", "sb")])], space=0.5)
+    shift, = out.group([("nfet_01v8", SHIFT_W, SHIFT_L, shift_fingers)])
     sink_n, = out.group([("nfet_01v8", SINK_W, SINK_L, devices.arrange(["s"] * SINKS, {"s": ("VSS", "vbn", "wn")}))])
     half = FOLLOWER_FINGERS // 2
     followers, = out.group([("nfet_01v8", FOLLOWER_W / FOLLOWER_FINGERS, FOLLOWER_L,
-                             [("wp", "zp", "VDD"), ("VDD", "zp", "wp")] * half + [("VDD", "vzref", "wref")]
-                             + [("wn", "zn", "VDD"), ("VDD", "zn", "wn")] * half)])
+                             [("VDD", "zp", "wp"), ("wp", "zp", "VDD")] * half + [("VDD", "zn", "wn"), ("wn", "zn", "VDD")] * half
+                             + [("VDD", "vzref", "wref")])])
     out_y0 = snap(out_bottom + GATE_REACH["top"])
     over = [snap(out_y0 + 0.5 + index * TRACK_PITCH) for index in range(6)]
 
@@ -290,8 +290,8 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     board.track("g3", snap(gate_bars[0].center().y), centres(gate_bars))
 
     # NMOS row strips down to the channel
-    downs = {"x": [loads, hold_x], "la": [loads], "lb": [loads], "g3": [hold_x], "wp": [sink_p], "wn": [sink_n],
-             "sa": [shift, hold_s], "sb": [shift, hold_s], "sref": [shift, hold_s], "wref": [followers]}
+    downs = {"x": [loads, holds], "la": [loads], "lb": [loads], "g3": [holds], "wp": [sink_p], "wn": [sink_n],
+             "sa": [shift, holds], "sb": [shift, holds], "sref": [shift, holds], "wref": [followers]}
     down_xs = {net: [board.reach(net, strip, channel_a[net]) for drawn in group for strip in strips(drawn, net)]
                for net, group in downs.items()}
     down_xs["g3"].append(board.reach("g3", strips(loads, "g3")[0], channel_a["g3"]))
@@ -310,12 +310,12 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     # NMOS row tracks over the diffusion
     stops["VSS"].append((over[0], [snap(box.center().x) for box in out.taps]
                          + [snap(strip.center().x) for drawn in (sink_p, shift, sink_n) for strip in strips(drawn, "VSS")]))
-    for net, y in (("VDD", over[1]), ("wp", over[2]), ("wn", over[3])):
+    for net, y in (("wp", over[1]), ("wn", over[2]), ("VDD", over[3])):
         stops[net].append((y, centres(strips(followers, net))))
 
     # channel over the NMOS row
     channel_b = [snap(out_y0 + 5.2 + index * TRACK_PITCH) for index in range(4)]
-    rise = {"clamp": (0, [hold_x, hold_s]), "zp": (0, [followers]), "vbn": (1, [sink_p, shift, sink_n]),
+    rise = {"clamp": (0, [holds]), "zp": (0, [followers]), "vbn": (1, [sink_p, shift, sink_n]),
             "vzref": (1, [followers]), "zn": (2, [followers])}
     for net, (level, group) in rise.items():
         y = channel_b[level]
