@@ -521,6 +521,57 @@ def tap(cell: db.Cell, x: float, y: float, length: float, kind: str = "p", verti
     return Drawn(um(outline), {"tap": [Land("met1", um(met1))]})
 
 
+def ring(cell: db.Cell, box: db.DBox, kind: str = "p", sides: str = "bottom top left right",
+         metal: str = "", clearance: float | None = None) -> Drawn:
+    """A guard ring of 0.34 um tap strips around box, an outline that it may touch.
+
+    sides names the strips drawn; a side left out may be another ring's strip,
+    which the upright strips then reach. Every strip is contacted to li1, and
+    the strips named in metal also up to met1, so that met1 wires can cross the
+    others. clearance, in um, keeps the strips further from what box holds
+    (a poly resistor asks for 0.48 um of its own). pins "tap" holds the met1 of
+    each metal strip.
+    """
+    enclosure = SDM_ENCLOSURE if kind == "p" else TAP_WELL
+    gap = enclosure if clearance is None else nm(clearance)
+    inside = db.Box(nm(box.left) - gap, nm(box.bottom) - gap, nm(box.right) + gap, nm(box.top) + gap)
+    outer = inside.enlarged(TAP_WIDTH, TAP_WIDTH)
+    middle = (TAP_WIDTH - CONTACT) // 2
+    strips = {
+        "bottom": (db.Box(outer.left, outer.bottom, outer.right, inside.bottom), (outer.left, outer.right)),
+        "top": (db.Box(outer.left, inside.top, outer.right, outer.top), (outer.left, outer.right)),
+        "left": (db.Box(outer.left, outer.bottom, inside.left, outer.top), (inside.bottom, inside.top)),
+        "right": (db.Box(inside.right, outer.bottom, outer.right, outer.top), (inside.bottom, inside.top)),
+    }
+    pins: dict[str, list[Land]] = {"tap": []}
+    for side in sides.split():
+        body, (low, high) = strips[side]
+        upright = side in ("left", "right")
+        rect(cell, "tap", body.left, body.bottom, body.right, body.top)
+        implant = body.enlarged(SDM_ENCLOSURE, SDM_ENCLOSURE)
+        # The implant reaches the outline, so that it merges with what box holds.
+        reach = {"bottom": ("top", inside.bottom + gap), "top": ("bottom", inside.top - gap),
+                 "left": ("right", inside.left + gap), "right": ("left", inside.right - gap)}[side]
+        if gap > SDM_ENCLOSURE:
+            setattr(implant, *reach)
+        rect(cell, "psdm" if kind == "p" else "nsdm", implant.left, implant.bottom, implant.right, implant.top)
+        if kind == "n":
+            well = body.enlarged(TAP_WELL, TAP_WELL)
+            rect(cell, "nwell", well.left, well.bottom, well.right, well.top)
+        rect(cell, "li1", body.left, body.bottom, body.right, body.top)
+        cuts = [("licon1", TAP_LICON_END, CONTACT_SPACE)]
+        if side in metal.split():
+            cuts.append(("mcon", MCON_END, MCON_SPACE))
+            add(pins, "tap", "met1", rect(cell, "met1", body.left, body.bottom, body.right, body.top))
+        for name, end, space in cuts:
+            for start in centred(low + end, high - end, fit(high - low - 2 * end, CONTACT, space), CONTACT, space):
+                if upright:
+                    rect(cell, name, body.left + middle, start, body.left + middle + CONTACT, start + CONTACT)
+                else:
+                    rect(cell, name, start, body.bottom + middle, start + CONTACT, body.bottom + middle + CONTACT)
+    return Drawn(um(outer.enlarged(enclosure, enclosure)), pins)
+
+
 # Layouts
 
 def new_layout() -> db.Layout:

@@ -1,7 +1,8 @@
 """Layout of misquad_vdba_cmfb: the common-mode loop and the output followers of one VDBA.
 
-The resistor rows lie along the bottom with the integrating capacitor over the
-unit row, and the bias devices stand over the diode string. The loads, sinks
+The resistor rows lie along the bottom, each in a substrate ring, with the
+integrating capacitor over the unit row, and the bias devices stand over the
+diode string. The loads, sinks
 and followers share one NMOS row above them. The two pairs of the error
 amplifier, each device in a well of its own, and their tails share a PMOS row
 under the ports, with the sink reference over the tails. Nets run on met2 tracks in the channels
@@ -57,6 +58,9 @@ WELL_GAP = 1.5          # separate nwells, 1.27 apart at least
 CAPM_CLEARANCE = 1.6    # plate edge to the lifted top-plate via, whose met3 pad capm.11 keeps 1.34 from capm
 UNIT_GAP = 0.35
 TAP_SIDE = 0.84
+RESISTOR_CLEARANCE = 0.30   # rpm edge to a guard ring, poly.9 asks 0.48 from the poly
+RING = 1.30             # guard ring beyond a resistor row, with room for the V to I resistor above it
+RING_SPACE = 1.95       # rpm to rpm between two rows in rings of their own, psdm.1 between the rings
 GATE_REACH = {"bottom": 0.645, "top": 0.26}
 
 LEFT_TRUNKS = ("VSS", "cmc", "en_b", "clamp", "vbn", "vbp", "x", "sa", "ea", "fa")
@@ -175,7 +179,7 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     load_first = ZERO_SEGMENTS
     bridge_first = load_first + 2 * LOAD_SEGMENTS
     sense_first = bridge_first + len(BRIDGE_ORDER)
-    units = devices.resistor_row(cell, snap(diode.box.right + 1.2), 0.2, UNIT_W, UNIT_L, sense_first + len(SENSE_ORDER),
+    units = devices.resistor_row(cell, snap(diode.box.right + devices.RES_RPM * devices.DBU + RING_SPACE), 0.2, UNIT_W, UNIT_L, sense_first + len(SENSE_ORDER),
                                  dummies=1, gap=UNIT_GAP)
     unit_dummies = [land.box for land in units.pins["dummy"]]
     board.know({"VSS": units.pins["dummy"]})
@@ -206,6 +210,14 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     wiring.link(board, tops, sense["c"][0], sense["d"][0], "wref", at_level(0))
     wiring.link(board, tops, sense["c"][-1], sense["d"][-1], "sref", at_level(0))
 
+    # substrate rings around both resistor rows, tied to the end dummies at the bottom
+    for row in (diode, units):
+        ring = devices.ring(cell, row.box, "p", metal="bottom", clearance=RESISTOR_CLEARANCE)
+        bottom = ring.pins["tap"][0].box
+        board.know({"VSS": ring.pins["tap"]})
+        for dummy in (row.pins["dummy"][0].box, row.pins["dummy"][-1].box):
+            board.box("met1", db.DBox(dummy.left, bottom.top - 0.1, dummy.right, dummy.bottom + 0.5), "VSS")
+
     # dummies tied on a rail above the bottom heads
     rail_y = snap(grounded.top + 0.5)
     stops["VSS"].append((rail_y, centres(diode_dummies + unit_dummies)))
@@ -228,7 +240,7 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     stops["g3"].append((tab_y, [tab_x]))
 
     # channel over the diode string
-    channel_d = {net: snap(diode.box.top + 0.5 + index * TRACK_PITCH) for index, net in enumerate(("dd", "lc", "cmc", "VSS"))}
+    channel_d = {net: snap(diode.box.top + RING + 0.5 + index * TRACK_PITCH) for index, net in enumerate(("dd", "lc", "cmc", "VSS"))}
     bias_bottom = snap(channel_d["VSS"] + 0.5)
 
     # bias devices: V to I source resistor, V to I device, power-down switch and sink diode

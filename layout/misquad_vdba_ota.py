@@ -3,6 +3,8 @@
 The PMOS folding sources sit in two rows around a shared nwell tap on top, the
 PMOS cascodes below them beside the NMOS cascodes and output sinks, then the
 input pair beside the tail sinks, and the res_high_po chains along the bottom.
+The folding sources, the PMOS cascodes and the input pair with its tails each
+sit in a closed guard ring.
 Nets run on met2 tracks across the rows and on met1 strips down to them; nets
 that join distant rows or leave the region climb met1 trunks at the left and
 right edges to met2 ports on the top edge.
@@ -238,9 +240,12 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     for drawn, net, side in ((pair, "inp", "bottom"), (pair, "inn", "top"), (tails, "vbnt", "top")):
         trunks[net] = [land_bars(board, drawn, net, side)]
 
-    # tap over the input pair and tails
-    tap_y = snap(max(pair.box.top, tails.box.top) + 0.125)
-    board.tap(device_left, tap_y, snap(right_x["VSS"] + TRUNK / 2 - device_left), "VSS")
+    # substrate ring around the input pair and tails, met1 on its top side
+    guard = devices.ring(cell, pair.box + tails.box, "p", metal="top")
+    board.know({"VSS": guard.pins["tap"]})
+    guard_top = guard.pins["tap"][0].box
+    tap_y = snap(guard_top.bottom)
+    board.box("met1", db.DBox(guard_top.right, guard_top.bottom, right_x["VSS"] + TRUNK / 2, guard_top.top), "VSS")
     for drawn in (pair, tails):
         for strip in strips(drawn, "VSS"):
             board.box("met1", db.DBox(strip.left, strip.top - 0.1, strip.right, tap_y + 0.1), "VSS")
@@ -264,10 +269,12 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     trunks["cmc"] = [land_bars(board, sinks, "cmc", "bottom")]
     trunks["vbcn"] = [land_bars(board, ncas, "vbcn", "top")]
 
-    # PMOS cascodes over their nwell tap
+    # PMOS cascodes in an nwell ring, closed on top by the folding sources' ring
     pcas_tap_y = snap(tap_y + 0.34 + WELL_GAP + 0.25)
     pcas = place("pcas", device_left, pcas_tap_y + 0.34 + 0.25 + 0.26)
-    board.tap(device_left + 0.2, pcas_tap_y, snap(pcas.box.width() - 0.4), "VDD", kind="n")
+    ring_top = max(pcas.box.top, ncas.box.top)
+    pcas_box = db.DBox(pcas.box.left, pcas.box.bottom, pcas.box.right, ring_top)
+    board.know({"VDD": devices.ring(cell, pcas_box, "n", sides="bottom left right", metal="bottom").pins["tap"]})
     for net in ("outn", "outp"):
         y = snap(ncas_y + ncas_tracks[net])
         trunks[net] = [(y, land_strips(board, pcas, net, y) + land_strips(board, ncas, net, y))]
@@ -278,10 +285,10 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     trunks["VDD"] = [(snap(pcas_tap_y + 0.17), [])]
 
     # folding sources around their nwell tap
-    lower = place("lower", device_left, pcas.box.top + 0.645)
+    lower = place("lower", device_left, ring_top + 2 * 0.25 + 0.34 + 0.645)
     fold_tap_y = snap(lower.box.top + 0.25)
     upper = place("upper", device_left, fold_tap_y + 0.34 + 0.25 + 0.26)
-    board.tap(device_left + 0.2, fold_tap_y, snap(upper.box.width() - 0.4), "VDD", kind="n")
+    board.tap(device_left - 0.25, fold_tap_y, snap(upper.box.width() + 0.5), "VDD", kind="n")
     for row in (lower, upper):
         for strip in strips(row, "VDD"):
             board.box("met1", db.DBox(strip.left, min(strip.bottom, fold_tap_y), strip.right, max(strip.top, fold_tap_y + 0.34)), "VDD")
@@ -293,9 +300,10 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     for y in (pcas_tap_y, fold_tap_y):
         board.box("met1", db.DBox(left_x["VDD"], y, device_left + 0.3, y + 0.34), "VDD")
 
-    # one nwell over each PMOS block
+    # one nwell over each PMOS block, the folding sources in a ring of their own
     devices.draw(cell, "nwell", lower.box + upper.box)
-    devices.draw(cell, "nwell", pcas.box + db.DBox(pcas.box.left, pcas_tap_y - 0.25, pcas.box.right, pcas.box.bottom))
+    devices.draw(cell, "nwell", db.DBox(pcas.box.left, pcas_tap_y - 0.25, pcas.box.right, ring_top))
+    board.know({"VDD": devices.ring(cell, lower.box + upper.box, "n", metal="left").pins["tap"]})
 
     # trunks, and ports on the top edge
     top = snap(upper.box.top + 0.2 + PORT_HEIGHT)

@@ -25,6 +25,8 @@ class Devices(unittest.TestCase):
             devices.mim_cap(cell, 80, 0, 25, 25),
             devices.tap(cell, 0, -3, 5.0),
             devices.tap(cell, -3, 0, 5.0, kind="n", vertical=True),
+            devices.ring(cell, db.DBox(0, -12, 10, -6), "p", metal="top left"),
+            devices.ring(cell, db.DBox(20, -12, 30, -6), "n", sides="bottom left right", clearance=0.4),
         ]
 
     def test_every_edge_on_the_grid(self):
@@ -63,6 +65,28 @@ class Devices(unittest.TestCase):
         self.assertEqual(len(bodies), 5)
         self.assertTrue(all(body.bbox().height() == 10580 and body.bbox().width() == 1410 for body in bodies))
         self.assertEqual([len(drawn.pins[name]) for name in ("a", "b", "dummy")], [3, 3, 2])
+
+    def test_ring_is_closed_with_contacts_apart(self):
+        cell = self.new_cell()
+        drawn = devices.ring(cell, db.DBox(0, 0, 10, 5), "p", metal="top")
+        taps = shapes(cell, "tap").merged()
+        self.assertEqual(taps.count(), 1)
+        self.assertEqual(next(taps.each()).holes(), 1)
+        licons = shapes(cell, "licon1")
+        self.assertEqual(licons.merged().count(), licons.count())
+        self.assertTrue(licons.space_check(devices.CONTACT_SPACE).is_empty())
+        self.assertEqual(len(drawn.pins["tap"]), 1)
+        self.assertTrue(shapes(cell, "met1").interacting(db.Region(db.Box(-500, 2000, 0, 3000))).is_empty())
+
+    def test_ring_without_a_side_is_open(self):
+        cell = self.new_cell()
+        devices.ring(cell, db.DBox(0, 0, 10, 5), "n", sides="bottom left right")
+        self.assertEqual(next(shapes(cell, "tap").merged().each()).holes(), 0)
+        self.assertEqual(shapes(cell, "nwell").merged().count(), 1)
+
+    def test_unknown_ring_side_is_refused(self):
+        with self.assertRaises(KeyError):
+            devices.ring(self.new_cell(), db.DBox(0, 0, 10, 5), sides="bottom middle")
 
     def test_sizes_off_the_grid_are_refused(self):
         cell = self.new_cell()
