@@ -23,7 +23,6 @@ PORTS = ["zp", "zn", "wp", "wn", "vzref", "cmc", "clamp", "vbn", "vbp", "en_b", 
 UNIT_W, UNIT_L = 0.35, 20.64
 DIODE_W, DIODE_L, DIODE_SEGMENTS = 1.41, 10.58, 15
 ZERO_SEGMENTS = 8
-LOAD_SEGMENTS = 4
 SENSE_SEGMENTS = 4
 LC_L = 6.7
 LOAD_W, LOAD_L = 8, 1
@@ -46,7 +45,10 @@ CAP_W, CAP_L = 25, 25
 # to fb), and "-" a dummy. Each half averages to the middle slot, so all four
 # centroids coincide, and the last a and b, and the last c and d, are neighbours.
 BRIDGE_ORDER = "abcdacbdbd-cadacbcdba"
-SENSE_ORDER = "abcd" * SENSE_SEGMENTS  # sense of wp, sense of wn, two reference chains
+# Sense of wp (a), sense of wn (b) and the two reference chains (c, d): all four
+# centroids coincide, and a and b each have a reference chain beside them.
+SENSE_ORDER = "acdbbdca" * (SENSE_SEGMENTS // 2)
+LOAD_ORDER = "ababbaba"         # la and lb, centroids coinciding
 
 # Routing, um
 PORT_HEIGHT = 0.80
@@ -91,23 +93,6 @@ def free_level(board: Board, left: db.DBox, right: db.DBox, net: str) -> float:
 
 def chain(board: Board, row: devices.Drawn, order: list[int], names: list[str], level: int | None = 0) -> None:
     wiring.chain(board, row, order, names, free_level if level is None else at_level(level))
-
-
-def slots(order: str, first: int) -> dict[str, list[int]]:
-    """Segment indices of each letter of an interleaving order that starts at segment first."""
-    found: dict[str, list[int]] = {}
-    for index, letter in enumerate(order):
-        found.setdefault(letter, []).append(first + index)
-    return found
-
-
-def check_centroids(order: str, groups: str) -> None:
-    """Refuse an order whose groups differ in length or in centroid."""
-    where = slots(order, 0)
-    counts = {len(where[letter]) for letter in groups}
-    centroids = {sum(where[letter]) / len(where[letter]) for letter in groups}
-    if len(counts) != 1 or len(centroids) != 1:
-        raise ValueError(f"order {order!r}: groups {groups} are not matched ({sorted(centroids)})")
 
 
 # MOS rows
@@ -165,7 +150,9 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     stops: wiring.Stops = {net: [] for net in LEFT_TRUNKS + RIGHT_TRUNKS}
     left_x = {net: snap(MARGIN + index * TRUNK_PITCH) for index, net in enumerate(LEFT_TRUNKS)}
     device_left = snap(left_x[LEFT_TRUNKS[-1]] + TRUNK / 2 + 0.6)
-    check_centroids(BRIDGE_ORDER, "abcd")
+    for order in (BRIDGE_ORDER, SENSE_ORDER):
+        wiring.check_centroids(order, "abcd")
+    wiring.check_centroids(LOAD_ORDER, "ab")
 
     # diode string from the right end down to the left dummy
     diode = devices.resistor_row(cell, 0.2, 0.2, DIODE_W, DIODE_L, DIODE_SEGMENTS, dummies=1, gap=0.3)
@@ -177,7 +164,7 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
 
     # unit row: PI zero, loads, both bridges, then sense and reference
     load_first = ZERO_SEGMENTS
-    bridge_first = load_first + 2 * LOAD_SEGMENTS
+    bridge_first = load_first + len(LOAD_ORDER)
     sense_first = bridge_first + len(BRIDGE_ORDER)
     units = devices.resistor_row(cell, snap(diode.box.right + devices.RES_RPM * devices.DBU + RING_SPACE), 0.2, UNIT_W, UNIT_L, sense_first + len(SENSE_ORDER),
                                  dummies=1, gap=UNIT_GAP)
@@ -186,14 +173,14 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     tops = [land.box for land in units.pins["b"]]
     bottoms = [land.box for land in units.pins["a"]]
     chain(board, units, list(range(ZERO_SEGMENTS)), nodes("x", "y", "r_z", ZERO_SEGMENTS))
-    loads = range(load_first, bridge_first)
-    chain(board, units, list(loads[0::2]), nodes("la", "VSS", "r_la", LOAD_SEGMENTS), level=0)
-    chain(board, units, list(loads[1::2]), nodes("lb", "VSS", "r_lb", LOAD_SEGMENTS), level=1)
-    la_end, lb_end = loads[-2], loads[-1]
+    load_slots = wiring.slots(LOAD_ORDER, load_first)
+    chain(board, units, load_slots["a"], nodes("la", "VSS", "r_la", len(load_slots["a"])), level=0)
+    chain(board, units, load_slots["b"], nodes("lb", "VSS", "r_lb", len(load_slots["b"])), level=1)
+    la_end, lb_end = load_slots["a"][-1], load_slots["b"][-1]
     wiring.link(board, tops, la_end, lb_end, "VSS", at_level(0))
     board.track("VSS", head_level(tops[la_end], 2), [snap(unit_dummies[0].center().x), snap(tops[la_end].center().x)])
 
-    bridge = slots(BRIDGE_ORDER, bridge_first)
+    bridge = wiring.slots(BRIDGE_ORDER, bridge_first)
     halves = {"a": ("ea", "em", "r_ea"), "b": ("eb", "em", "r_eb"), "c": ("fa", "fm", "r_fa"), "d": ("fb", "fm", "r_fb")}
     for letter, (start, end, name) in halves.items():
         chain(board, units, bridge[letter], nodes(start, end, name, len(bridge[letter])), level=None)
@@ -203,7 +190,7 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
         dummy = board.box("met1", db.DBox(bottoms[index].left, bottoms[index].bottom, tops[index].right, tops[index].top), "VSS")
         unit_dummies.append(dummy)
 
-    sense = slots(SENSE_ORDER, sense_first)
+    sense = wiring.slots(SENSE_ORDER, sense_first)
     for level, (letter, start, end, name) in enumerate((("a", "wp", "sa", "r_sena"), ("b", "wn", "sb", "r_senb"),
                                                         ("c", "wref", "sref", "r_refa"), ("d", "wref", "sref", "r_refb"))):
         chain(board, units, sense[letter], nodes(start, end, name, SENSE_SEGMENTS), level=level)
@@ -309,10 +296,14 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     down_xs["g3"].append(board.reach("g3", strips(loads, "g3")[0], channel_a["g3"]))
 
     # unit row heads up to the channel
-    heads = {"x": 0, "la": load_first, "lb": load_first + 1, "wp": sense["a"][0], "wn": sense["b"][0],
-             "wref": sense["c"][0], "sa": sense["a"][-1], "sb": sense["b"][-1], "sref": sense["c"][-1]}
-    heads.update({start: bridge[letter][0] for letter, (start, _, _) in halves.items()})
-    up_xs = {net: [board.reach(net, tops[index], channel_a[net])] for net, index in heads.items()}
+    heads = {"x": [0], "la": [load_slots["a"][0]], "lb": [load_slots["b"][0]], "wp": [sense["a"][0]], "wn": [sense["b"][0]],
+             "sa": [sense["a"][-1]], "sb": [sense["b"][-1]]}
+    # Both reference heads climb at each end, so that wp and wn, and sa and sb,
+    # each have one reference stub beside them.
+    heads["wref"] = [sense["c"][0], sense["d"][0]]
+    heads["sref"] = [sense["c"][-1], sense["d"][-1]]
+    heads.update({start: [bridge[letter][0]] for letter, (start, _, _) in halves.items()})
+    up_xs = {net: [board.reach(net, tops[index], channel_a[net]) for index in indices] for net, indices in heads.items()}
     board.track("wref", channel_a["wref"], down_xs.pop("wref") + up_xs.pop("wref"))
     for net in ("la", "lb"):
         board.track(net, channel_a[net], down_xs.pop(net) + up_xs.pop(net))

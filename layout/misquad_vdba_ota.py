@@ -36,9 +36,11 @@ PCAS_W, PCAS_L, PCAS_FINGERS = 108, 0.5, 9
 NCAS_W, NCAS_L, NCAS_FINGERS = 36, 1, 9
 SINK_W, SINK_L, SINK_FINGERS = 9, 0.6, 9
 RESISTOR_WIDTH, RESISTOR_LENGTH = 1.41, 10.58
-DEGENERATION_SEGMENTS = 7                       # each half of 2Rs
-TAIL_SEGMENTS = 3
-SINK_SEGMENTS = 5
+# Resistor rows left to right, p and n halves around a middle dummy: the sums
+# of the p and n positions are equal, so both centroids fall on the dummy.
+DEGENERATION_ORDER = "pnpnpnn-pnpnppn"
+TAIL_ORDER = "pnn-ppn"
+SINK_ORDER = "pnpnn-pnppn"
 
 
 # Device rows
@@ -110,6 +112,11 @@ def abba(count: int, first: str = "A", second: str = "B") -> str:
     return " ".join(runs)
 
 
+def measure_resistors(count: int) -> db.DBox:
+    scratch = devices.new_layout()
+    return devices.resistor_row(scratch.create_cell("scratch"), 0, 0, RESISTOR_WIDTH, RESISTOR_LENGTH, count, dummies=1).box
+
+
 def measure(model: str, w: float, l: float, fingers: list, gate: str) -> db.DBox:
     scratch = devices.new_layout()
     return devices.mos_row(scratch.create_cell("scratch"), 0, 0, model, w, l, fingers, gate).box
@@ -134,25 +141,28 @@ def resistors(board: Board, x: float, y: float) -> tuple[dict[str, db.DBox], lis
     and the longest segment drawn.
     """
     ends, grounded, longest = {}, [], 0.0
-    for group, count in (("deg", 2 * DEGENERATION_SEGMENTS), ("tail", 2 * TAIL_SEGMENTS), ("cm", 2 * SINK_SEGMENTS)):
+    for group, order in (("deg", DEGENERATION_ORDER), ("tail", TAIL_ORDER), ("cm", SINK_ORDER)):
+        wiring.check_centroids(order, "pn")
         length = RESISTOR_LENGTH
         longest = max(longest, length)
-        row = devices.resistor_row(board.cell, x, y, RESISTOR_WIDTH, length, count, dummies=1)
+        row = devices.resistor_row(board.cell, x, y, RESISTOR_WIDTH, length, len(order), dummies=1)
         x = snap(row.box.right + 0.2)
         board.know({"VSS": row.pins["dummy"]})
         grounded += [land.box for land in row.pins["dummy"]]
+        where = wiring.slots(order, 0)
+        for index in where.get("-", []):
+            bottom, top = row.pins["a"][index].box, row.pins["b"][index].box
+            grounded.append(board.box("met1", db.DBox(bottom.left, bottom.bottom, top.right, top.top), "VSS"))
 
-        # p and n segments in the pattern p n n p p n n p ...
-        p_order = [i for i in range(count) if i % 4 in (0, 3)]
-        n_order = [i for i in range(count) if i % 4 in (1, 2)]
+        p_order, n_order = where["p"], where["n"]
+        segments = len(p_order)
         if group == "deg":
-            nodes = wiring.nodes("sp", "sm", "r_degp", DEGENERATION_SEGMENTS) \
-                + wiring.nodes("sm", "sn", "r_degn", DEGENERATION_SEGMENTS)[1:]
+            nodes = wiring.nodes("sp", "sm", "r_degp", segments) + wiring.nodes("sm", "sn", "r_degn", segments)[1:]
             ends["sp"], ends["sn"] = wiring.chain(board, row, p_order + n_order[::-1], nodes, free_jumper)
             continue
         terminal = "t" if group == "tail" else "d"
         for half, order in (("p", p_order), ("n", n_order)):
-            nodes = wiring.nodes(terminal + half, "VSS", f"r_{group}{half}", count // 2)
+            nodes = wiring.nodes(terminal + half, "VSS", f"r_{group}{half}", segments)
             ends[terminal + half], last = wiring.chain(board, row, order, nodes, free_jumper)
             grounded.append(last)
     return ends, grounded, longest
@@ -188,7 +198,9 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     tails_left = snap(device_left + size["pair"].width() + 1.0)
     ncas_left = snap(device_left + size["pcas"].width() + 2 * 0.25 + 0.34 + 1.0)
     sinks_left = snap(ncas_left + (size["ncas"].width() - size["sinks"].width()) / 2)
-    device_right = max(device_left + size["upper"].width(), tails_left + size["tails"].width(), ncas_left + size["ncas"].width())
+    resistor_right = 0.3 + sum(measure_resistors(len(order)).width() for order in (DEGENERATION_ORDER, TAIL_ORDER, SINK_ORDER))
+    device_right = max(device_left + size["upper"].width(), tails_left + size["tails"].width(),
+                       ncas_left + size["ncas"].width(), resistor_right)
     right_x = {net: snap(device_right + MARGIN + TRUNK / 2 + index * TRUNK_PITCH) for index, net in enumerate(RIGHT_TRUNKS)}
 
     # bottom rail and resistors

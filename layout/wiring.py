@@ -171,6 +171,23 @@ def chain(board: Board, row: devices.Drawn, order: list[int], names: list[str],
     return heads["top"][order[0]], heads[side][order[-1]]
 
 
+def slots(order: str, first: int) -> dict[str, list[int]]:
+    """Segment indices of each letter of an interleaving order that starts at segment first."""
+    found: dict[str, list[int]] = {}
+    for index, letter in enumerate(order):
+        found.setdefault(letter, []).append(first + index)
+    return found
+
+
+def check_centroids(order: str, groups: str) -> None:
+    """Refuse an order whose groups differ in length or in centroid."""
+    where = slots(order, 0)
+    counts = {len(where[letter]) for letter in groups}
+    centroids = {sum(where[letter]) / len(where[letter]) for letter in groups}
+    if len(counts) != 1 or len(centroids) != 1:
+        raise ValueError(f"order {order!r}: groups {groups} are not matched ({sorted(centroids)})")
+
+
 # Trunks and ports
 
 def draw_trunks(board: Board, columns: dict[str, float], stops: Stops, ports: Collection[str],
