@@ -2,7 +2,8 @@
 
 The PMOS folding sources sit in two rows around a shared nwell tap on top, the
 PMOS cascodes below them beside the NMOS cascodes and output sinks, then the
-input pair beside the tail sinks, and the res_high_po chains along the bottom.
+input pair in two rows beside the tail sinks, and the res_high_po chains
+along the bottom.
 The folding sources, the PMOS cascodes and the input pair with its tails each
 sit in a closed guard ring.
 Nets run on met2 tracks across the rows and on met1 strips down to them; nets
@@ -25,7 +26,8 @@ WELL_GAP = 0.60         # substrate tap to nwell, with room
 PORT_HEIGHT = 1.50
 RAIL = 0.60             # met1 over the bottom tap
 
-LEFT_TRUNKS = ("fp", "fn", "inp", "inn", "vbcp", "vbp", "VDD")
+# inp and inn climb side by side, each beside the drain of its own device
+LEFT_TRUNKS = ("fn", "inp", "inn", "fp", "vbcp", "vbp", "VDD")
 RIGHT_TRUNKS = ("VSS", "vbcn", "cmc", "vbnt", "outp", "outn", "dp", "dn")
 
 # Sizes of misquad_ota, um; a pair of devices splits its fingers A B B A A B B A ...
@@ -178,13 +180,15 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     # rows of fingers
     fold = {"A": ("VDD", "vbp", "fp"), "B": ("VDD", "vbp", "fn")}
     cascodes = abba(2 * PCAS_FINGERS)
+    pair = {"A": ("sp", "inp", "fn"), "B": ("sn", "inn", "fp")}
     rows = {
         "upper": ("pfet_01v8", FOLD_W / FOLD_FINGERS, FOLD_L, interdigit(abba(FOLD_FINGERS), fold, ("VDD", "VDD"), outer="drain"), "top"),
         "lower": ("pfet_01v8", FOLD_W / FOLD_FINGERS, FOLD_L, interdigit(abba(FOLD_FINGERS, "B", "A"), fold, ("VDD", "VDD"), outer="drain"), "bottom"),
         "pcas": ("pfet_01v8", PCAS_W / PCAS_FINGERS, PCAS_L, interdigit(cascodes, {"A": ("fp", "vbcp", "outp"), "B": ("fn", "vbcp", "outn")}, ("fp", "fn")), "top"),
         "ncas": ("nfet_01v8", NCAS_W / NCAS_FINGERS, NCAS_L, interdigit(abba(2 * NCAS_FINGERS), {"A": ("kp", "vbcn", "outp"), "B": ("kn", "vbcn", "outn")}, ("kp", "kn")), "top"),
         "sinks": ("nfet_01v8", SINK_W / SINK_FINGERS, SINK_L, interdigit(abba(2 * SINK_FINGERS), {"A": ("dp", "cmc", "kp"), "B": ("dn", "cmc", "kn")}, ("dp", "dn")), "bottom"),
-        "pair": ("nfet_01v8_lvt", PAIR_W / PAIR_FINGERS, PAIR_L, interdigit(abba(2 * PAIR_FINGERS), {"A": ("sp", "inp", "fn"), "B": ("sn", "inn", "fp")}, ("VSS", "VSS")), "both"),
+        "pair_low": ("nfet_01v8_lvt", PAIR_W / PAIR_FINGERS, PAIR_L, interdigit(abba(PAIR_FINGERS), pair, ("VSS", "VSS")), "top"),
+        "pair_high": ("nfet_01v8_lvt", PAIR_W / PAIR_FINGERS, PAIR_L, interdigit(abba(PAIR_FINGERS, "B", "A"), pair, ("VSS", "VSS")), "bottom"),
         "tails": ("nfet_01v8", TAIL_W / TAIL_FINGERS, TAIL_L, interdigit(abba(2 * TAIL_FINGERS), {"A": ("tp", "vbnt", "sp"), "B": ("tn", "vbnt", "sn")}, ("VSS", "VSS")), "top"),
     }
     size = {name: measure(*spec) for name, spec in rows.items()}
@@ -195,7 +199,7 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     # columns
     left_x = {net: snap(MARGIN + index * TRUNK_PITCH) for index, net in enumerate(LEFT_TRUNKS)}
     device_left = snap(left_x["VDD"] + TRUNK / 2 + MARGIN)
-    tails_left = snap(device_left + size["pair"].width() + 1.0)
+    tails_left = snap(device_left + size["pair_low"].width() + 1.0)
     ncas_left = snap(device_left + size["pcas"].width() + 2 * 0.25 + 0.34 + 1.0)
     sinks_left = snap(ncas_left + (size["ncas"].width() - size["sinks"].width()) / 2)
     resistor_right = 0.3 + sum(measure_resistors(len(order)).width() for order in (DEGENERATION_ORDER, TAIL_ORDER, SINK_ORDER))
@@ -218,9 +222,17 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     channel_nets = ("sp", "sn", "tp", "tn", "dp", "dn")
     channel = {net: snap(resistor_top + 0.5 + (len(channel_nets) - 1 - index) * TRACK_PITCH)
                for index, net in enumerate(channel_nets)}
-    pair_y = snap(channel["sp"] + TRACK_PITCH + 0.32)
-    pair = place("pair", device_left, pair_y)
-    tails_y = snap(pair_y + PAIR_W / PAIR_FINGERS - TAIL_W / TAIL_FINGERS)
+    # input pair in two rows, A B B A under B A A B, gate bars facing a channel
+    # between the rows. Each row's end gates land on the track nearest to it and
+    # its middle gates on the next, so inp and inn land alike.
+    pair_width = PAIR_W / PAIR_FINGERS
+    low_y = snap(channel["sp"] + TRACK_PITCH + 0.9 + 0.26)
+    low = place("pair_low", device_left, low_y)
+    gate_y = [snap(low.box.top + 0.3 + index * TRACK_PITCH) for index in range(4)]
+    high_y = snap(gate_y[3] + 0.3 + 0.645)
+    high = place("pair_high", device_left, high_y)
+    gates = {"inp": [(low, gate_y[0]), (high, gate_y[2])], "inn": [(low, gate_y[1]), (high, gate_y[3])]}
+    tails_y = snap(high_y + pair_width - TAIL_W / TAIL_FINGERS)
     tails = place("tails", tails_left, tails_y)
 
     # resistor heads up to the channel, clear of the tail strips
@@ -238,27 +250,33 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     for net in ("dp", "dn"):
         trunks[net] = [(channel[net], [head_x[net]])]
 
-    # input pair and tails
+    # input pair and tails: the upper row joins the tails over their diffusion, the lower row the channel
     for index, net in enumerate(("tn", "tp", "sn", "sp")):
         y = snap(tails_y + 0.3 + index * TIGHT_PITCH)
         xs = land_strips(board, tails, net, y)
         if net in ("sp", "sn"):
-            xs += land_strips(board, pair, net, y)
+            xs += land_strips(board, high, net, y)
         board.track(net, y, xs)
     for net in ("sp", "sn", "tp", "tn"):
-        board.track(net, channel[net], land_strips(board, tails, net, channel[net], extend=True) + [head_x[net]])
-    for net, y in (("fp", pair_y + 0.5), ("fn", pair_y + 1.1)):
-        trunks[net] = [(snap(y), land_strips(board, pair, net, snap(y)))]
-    for drawn, net, side in ((pair, "inp", "bottom"), (pair, "inn", "top"), (tails, "vbnt", "top")):
-        trunks[net] = [land_bars(board, drawn, net, side)]
+        xs = land_strips(board, tails, net, channel[net], extend=True) + [head_x[net]]
+        if net in ("sp", "sn"):
+            xs += land_strips(board, low, net, channel[net], extend="all")
+        board.track(net, channel[net], xs)
+    for net, depth in (("fp", 0.5), ("fn", 1.1)):
+        trunks[net] = [(snap(y0 + depth), land_strips(board, row, net, snap(y0 + depth))) for row, y0 in ((low, low_y), (high, high_y))]
+    for net, levels in gates.items():
+        trunks[net] = [(y, [board.reach(net, bar, y) for bar in bars(row, net)]) for row, y in levels]
+    trunks["vbnt"] = [land_bars(board, tails, "vbnt", "top")]
+    for below, above in zip(bars(low, "VSS"), bars(high, "VSS")):
+        board.box("met1", db.DBox(below.left, below.top - 0.1, below.right, above.bottom + 0.1), "VSS")
 
     # substrate ring around the input pair and tails, met1 on its top side
-    guard = devices.ring(cell, pair.box + tails.box, "p", metal="top")
+    guard = devices.ring(cell, low.box + high.box + tails.box, "p", metal="top")
     board.know({"VSS": guard.pins["tap"]})
     guard_top = guard.pins["tap"][0].box
     tap_y = snap(guard_top.bottom)
     board.box("met1", db.DBox(guard_top.right, guard_top.bottom, right_x["VSS"] + TRUNK / 2, guard_top.top), "VSS")
-    for drawn in (pair, tails):
+    for drawn in (high, tails):
         for strip in strips(drawn, "VSS"):
             board.box("met1", db.DBox(strip.left, strip.top - 0.1, strip.right, tap_y + 0.1), "VSS")
     trunks["VSS"].append((snap(tap_y + 0.17), []))
