@@ -13,10 +13,10 @@ PORTS = ("inp", "inn", "zp", "zn", "wp", "wn", "cmc", "cmc_ota", "vbn", "vbnt", 
          "vbcp", "vzref", "en", "en_b", "clamp", "VDD", "VSS")
 OTA_NETS = {"inp": "inp", "inn": "inn", "outp": "zp", "outn": "zn", "cmc": "cmc_ota", "vbnt": "vbnt",
             "vbcn": "vbcn", "vbp": "vbp", "vbcp": "vbcp", "VDD": "VDD", "VSS": "VSS"}
-REGION_GAP = 2.0
+REGION_GAP = 0.5
 TRACK_WIDTH = 0.5
 TRACK_PITCH = 0.8
-TRACK_CLEARANCE = 1.5
+TRACK_CLEARANCE = 0.3
 
 
 def landings(ports: dict, rename: dict[str, str] | None, dx: float) -> dict[str, list[db.DBox]]:
@@ -59,16 +59,21 @@ def assemble(layout: db.Layout) -> db.Cell:
             devices.via_stack(top, snap(box.center().x), y + TRACK_WIDTH / 2, bottom="met2", top="met3")
         devices.pin(top, "met3", db.DBox(left, y, left + 0.5, y + TRACK_WIDTH), net)
 
+    # A port that reaches no device keeps the cell's port list. It sits at the
+    # left end of the first track row, which starts over the other region.
+    unplaced = [net for net in PORTS if net not in nets]
+    first = min(box.center().x for box in nets[shared[0]]) - 0.5
+    for index, net in enumerate(unplaced):
+        left = 0.5 + index * 1.0
+        if left + 1.0 > first:
+            raise ValueError(f"no room for port {net} beside the {shared[0]} track")
+        nets[net] = [db.DBox(left, ceiling, left + 0.5, ceiling + 0.5)]
+
     # nets of one region keep their pin on that region's port box
     for net in PORTS:
         if net in shared:
             continue
-        if net in nets:
-            box = nets[net][0]
-        else:
-            # a port that reaches no device, kept so the cell has the schematic's port list
-            y = ceiling + len(shared) * TRACK_PITCH
-            box = db.DBox(0.5, y, 1.0, y + 0.5)
+        box = nets[net][0]
         devices.draw(top, "met2", box)
         devices.pin(top, "met2", box, net)
     return top
