@@ -2,12 +2,11 @@
 
 The resistor rows lie along the bottom, each in a substrate ring, with the
 integrating capacitor over the unit row, and the bias devices stand over the
-diode string. The loads, sinks
-and followers share one NMOS row above them. The two pairs of the error
-amplifier, each device in a well of its own, and their tails share a PMOS row
-under the ports, with the sink reference over the tails. Nets run on met2 tracks in the channels
-between the rows and climb met1 trunks at the left and right edges, which
-carry the ports at the top.
+diode string. The loads, sinks and followers share one NMOS row above them.
+The two pairs of the error amplifier, each device in a well of its own, and
+their tails share a PMOS row under the ports, with the sink reference over the
+tails. Nets run on met2 tracks in the channels between the rows and climb met1
+trunks at the left and right edges, which carry the ports at the top.
 """
 
 import klayout.db as db
@@ -153,6 +152,8 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     for order in (BRIDGE_ORDER, SENSE_ORDER):
         wiring.check_centroids(order, "abcd")
     wiring.check_centroids(LOAD_ORDER, "ab")
+    if (REPLICA_W, REPLICA_L) != (FOLLOWER_W / FOLLOWER_FINGERS, FOLLOWER_L):
+        raise ValueError("the replica is drawn as one finger of the follower row, so it must have a finger's size")
 
     # diode string from the right end down to the left dummy
     diode = devices.resistor_row(cell, 0.2, 0.2, DIODE_W, DIODE_L, DIODE_SEGMENTS, dummies=1, gap=0.3)

@@ -2,13 +2,12 @@
 
 The PMOS folding sources sit in two rows around a shared nwell tap on top, the
 PMOS cascodes below them beside the NMOS cascodes and output sinks, then the
-input pair in two rows beside the tail sinks, and the res_high_po chains
-along the bottom.
-The folding sources, the PMOS cascodes and the input pair with its tails each
-sit in a closed guard ring.
-Nets run on met2 tracks across the rows and on met1 strips down to them; nets
-that join distant rows or leave the region climb met1 trunks at the left and
-right edges to met2 ports on the top edge.
+input pair in two rows beside the tail sinks, and the res_high_po chains along
+the bottom. The folding sources, the PMOS cascodes and the input pair with its
+tails each sit in a closed guard ring. Nets run on met2 tracks across the rows
+and on met1 strips down to them; nets that join distant rows or leave the
+region climb met1 trunks at the left and right edges to met2 ports on the top
+edge.
 """
 
 import klayout.db as db
@@ -19,16 +18,6 @@ from wiring import MARGIN, TRACK_PITCH, TRUNK, TRUNK_PITCH, VIA_REACH, Board, ba
 
 NAME = "misquad_vdba_ota"
 PORTS = ("inp", "inn", "outp", "outn", "cmc", "vbnt", "vbcn", "vbp", "vbcp", "VDD", "VSS")
-
-# Routing, um
-TIGHT_PITCH = 0.45      # four tracks over the 2 um tail fingers
-WELL_GAP = 0.60         # substrate tap to nwell, with room
-PORT_HEIGHT = 1.50
-RAIL = 0.60             # met1 over the bottom tap
-
-# inp and inn climb side by side, each beside the drain of its own device
-LEFT_TRUNKS = ("fn", "inp", "inn", "fp", "vbcp", "vbp", "VDD")
-RIGHT_TRUNKS = ("VSS", "vbcn", "cmc", "vbnt", "outp", "outn", "dp", "dn")
 
 # Sizes of misquad_ota, um; a pair of devices splits its fingers A B B A A B B A ...
 PAIR_W, PAIR_L, PAIR_FINGERS = 16, 0.5, 4
@@ -43,6 +32,16 @@ RESISTOR_WIDTH, RESISTOR_LENGTH = 1.41, 10.58
 DEGENERATION_ORDER = "pnpnpnn-pnpnppn"
 TAIL_ORDER = "pnn-ppn"
 SINK_ORDER = "pnpnn-pnppn"
+
+# Routing, um
+TIGHT_PITCH = 0.45      # four tracks over the 2 um tail fingers
+WELL_GAP = 0.60         # substrate tap to nwell, with room
+PORT_HEIGHT = 1.50
+RAIL = 0.60             # met1 over the bottom tap
+
+# inp and inn climb side by side, each beside the drain of its own device
+LEFT_TRUNKS = ("fn", "inp", "inn", "fp", "vbcp", "vbp", "VDD")
+RIGHT_TRUNKS = ("VSS", "vbcn", "cmc", "vbnt", "outp", "outn", "dp", "dn")
 
 
 # Device rows
