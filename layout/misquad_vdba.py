@@ -17,6 +17,9 @@ REGION_GAP = 0.5
 TRACK_WIDTH = 0.5
 TRACK_PITCH = 0.8
 TRACK_CLEARANCE = 0.3
+PORT_DEPTH = 1.5       # met2 ports of the regions reach this far below their top
+STUB = 0.5
+STUB_SPACE = 0.3
 
 
 def landings(ports: dict, rename: dict[str, str] | None, dx: float) -> dict[str, list[db.DBox]]:
@@ -29,7 +32,7 @@ def landings(ports: dict, rename: dict[str, str] | None, dx: float) -> dict[str,
 
 
 def assemble(layout: db.Layout) -> db.Cell:
-    """Both regions side by side, the nets they share on met3 tracks above them."""
+    """Both regions side by side, the nets they share on met3 tracks over the shorter one."""
     top = layout.create_cell("misquad_vdba")
     ota, ota_ports = misquad_vdba_ota.draw(layout)
     cmfb, cmfb_ports = misquad_vdba_cmfb.draw(layout)
@@ -45,29 +48,48 @@ def assemble(layout: db.Layout) -> db.Cell:
     if unknown:
         raise ValueError(f"region ports outside the cell's port list: {sorted(unknown)}")
 
-    # shared nets on met3 tracks
-    ceiling = max(ota_box.top, cmfb.dbbox().top) + TRACK_CLEARANCE
-    shared = [net for net in PORTS if len(nets.get(net, [])) > 1]
+    # Shared nets run on met3 tracks over the shorter region and climb to the
+    # taller one's ports on met3 stubs. The track of the leftmost port lies
+    # lowest, so that no stub crosses a track above its own.
+    short, tall = sorted((ota_box.top, cmfb.dbbox().top))
+    shared = sorted((net for net in PORTS if len(nets.get(net, [])) > 1),
+                    key=lambda net: min(box.center().x for box in nets[net] if box.top > short))
+    floor = short + TRACK_CLEARANCE
+    spans = {}
     for index, net in enumerate(shared):
-        y = ceiling + index * TRACK_PITCH
-        xs = [box.center().x for box in nets[net]]
-        left = min(xs) - 0.5
-        right = max(xs) + 0.5
-        devices.draw(top, "met3", db.DBox(left, y, right, y + TRACK_WIDTH))
+        y = floor + index * TRACK_PITCH
+        xs = [snap(box.center().x) for box in nets[net]]
+        spans[net] = (y, min(xs) - STUB / 2, max(xs) + STUB / 2)
+        devices.draw(top, "met3", db.DBox(spans[net][1], y, spans[net][2], y + TRACK_WIDTH))
+        devices.pin(top, "met3", db.DBox(spans[net][1], y, spans[net][1] + 0.5, y + TRACK_WIDTH), net)
+    if max(height for height, _, _ in spans.values()) + TRACK_WIDTH + TRACK_CLEARANCE > tall - PORT_DEPTH:
+        raise ValueError("the shared tracks do not fit under the taller region's ports")
+    for net in shared:
+        y = spans[net][0]
         for box in nets[net]:
-            devices.draw(top, "met2", db.DBox(box.left, box.top - 0.1, box.right, y + TRACK_WIDTH))
-            devices.via_stack(top, snap(box.center().x), y + TRACK_WIDTH / 2, bottom="met2", top="met3")
-        devices.pin(top, "met3", db.DBox(left, y, left + 0.5, y + TRACK_WIDTH), net)
+            x = snap(box.center().x)
+            if box.top < y:
+                devices.draw(top, "met2", db.DBox(box.left, box.top - 0.1, box.right, y + TRACK_WIDTH))
+                devices.via_stack(top, x, y + TRACK_WIDTH / 2, bottom="met2", top="met3")
+                continue
+            crossed = [other for other, (height, left, right) in spans.items()
+                       if height > y and left - STUB_SPACE < x < right + STUB_SPACE]
+            if crossed:
+                raise ValueError(f"the {net} stub at x={x} crosses the tracks of {crossed}")
+            landing = snap(box.center().y)
+            devices.draw(top, "met3", db.DBox(x - STUB / 2, y, x + STUB / 2, landing + STUB / 2))
+            devices.via_stack(top, x, landing, bottom="met2", top="met3")
 
-    # A port that reaches no device keeps the cell's port list. It sits at the
-    # left end of the first track row, which starts over the other region.
+    # A port that reaches no device keeps the cell's port list. It sits over
+    # the shorter region, above the shared tracks.
     unplaced = [net for net in PORTS if net not in nets]
-    first = min(box.center().x for box in nets[shared[0]]) - 0.5
+    row = floor + len(shared) * TRACK_PITCH
+    start = cmfb_dx + 10.0 if short == cmfb.dbbox().top else 10.0
     for index, net in enumerate(unplaced):
-        left = 0.5 + index * 1.0
-        if left + 1.0 > first:
-            raise ValueError(f"no room for port {net} beside the {shared[0]} track")
-        nets[net] = [db.DBox(left, ceiling, left + 0.5, ceiling + 0.5)]
+        left = snap(start + index * 1.0)
+        nets[net] = [db.DBox(left, row, left + 0.5, row + 0.5)]
+    if unplaced and row + 0.5 > tall:
+        raise ValueError(f"no room for ports {unplaced} over the shorter region")
 
     # nets of one region keep their pin on that region's port box
     for net in PORTS:
