@@ -26,7 +26,7 @@ FOLD_W, FOLD_L, FOLD_FINGERS = 52, 4, 13        # in two rows, one device outsid
 PCAS_W, PCAS_L, PCAS_FINGERS = 108, 0.5, 9
 NCAS_W, NCAS_L, NCAS_FINGERS = 36, 1, 9
 SINK_W, SINK_L, SINK_FINGERS = 9, 0.6, 9
-RESISTOR_WIDTH, RESISTOR_LENGTH = 1.41, 10.58
+RESISTOR_WIDTH, RESISTOR_LENGTH, RESISTOR_GAP = 1.41, 10.58, 0.3
 # Resistor rows left to right, p and n halves around a middle dummy: the sums
 # of the p and n positions are equal, so both centroids fall on the dummy.
 DEGENERATION_ORDER = "pnpnpnn-pnpnppn"
@@ -115,7 +115,7 @@ def abba(count: int, first: str = "A", second: str = "B") -> str:
 
 def measure_resistors(count: int) -> db.DBox:
     scratch = devices.new_layout()
-    return devices.resistor_row(scratch.create_cell("scratch"), 0, 0, RESISTOR_WIDTH, RESISTOR_LENGTH, count, dummies=1).box
+    return devices.resistor_row(scratch.create_cell("scratch"), 0, 0, RESISTOR_WIDTH, RESISTOR_LENGTH, count, dummies=1, gap=RESISTOR_GAP).box
 
 
 def measure(model: str, w: float, l: float, fingers: list, gate: str) -> db.DBox:
@@ -146,7 +146,7 @@ def resistors(board: Board, x: float, y: float) -> tuple[dict[str, db.DBox], lis
         wiring.check_centroids(order, "pn")
         length = RESISTOR_LENGTH
         longest = max(longest, length)
-        row = devices.resistor_row(board.cell, x, y, RESISTOR_WIDTH, length, len(order), dummies=1)
+        row = devices.resistor_row(board.cell, x, y, RESISTOR_WIDTH, length, len(order), dummies=1, gap=RESISTOR_GAP)
         x = snap(row.box.right + 0.2)
         board.know({"VSS": row.pins["dummy"]})
         grounded += [land.box for land in row.pins["dummy"]]
