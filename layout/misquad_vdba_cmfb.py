@@ -57,16 +57,17 @@ HEAD_LEVELS = 4
 
 WELL_GAP = 1.5          # separate nwells, 1.27 apart at least
 CAPM_CLEARANCE = 1.6    # plate edge to the lifted top-plate via, whose met3 pad capm.11 keeps 1.34 from capm
-UNIT_GAP = 0.35
+UNIT_GAP = 0.21
 TAP_SIDE = 0.84
+SHARED_TAP = 0.59     # outline to outline across one substrate tap
 RESISTOR_CLEARANCE = 0.30   # rpm edge to a guard ring, poly.9 asks 0.48 from the poly
 RING = 1.30             # guard ring beyond a resistor row, with room for the V to I resistor above it
 RING_SPACE = 1.95       # rpm to rpm between two rows in rings of their own, psdm.1 between the rings
 GATE_REACH = {"bottom": 0.645, "top": 0.26}
 
 LEFT_TRUNKS = ("VSS", "cmc", "en_b", "clamp", "vbn", "vbp", "x", "sa", "ea", "fa")
-# wp and wn climb between zp and zn, away from g3, so each has its own z beside it
-RIGHT_TRUNKS = ("eb", "fb", "sb", "sref", "g3", "vzref", "zp", "wp", "wn", "zn", "VDD")
+# zp, wp, vzref, wn, zn in mirror order, so that vzref takes as much from each side
+RIGHT_TRUNKS = ("eb", "fb", "sb", "sref", "g3", "zp", "wp", "vzref", "wn", "zn", "VDD")
 
 
 # Resistor chains
@@ -96,6 +97,12 @@ def chain(board: Board, row: devices.Drawn, order: list[int], names: list[str], 
 
 # MOS rows
 
+def mirrored(count: int, outer: str, inner: str) -> list[str]:
+    """count letters as outer, inner, inner, outer, ..., a unit being one letter of each word."""
+    units = [outer if index % 4 in (0, 3) else inner for index in range(count // len(outer))]
+    return [letter for unit in units for letter in unit]
+
+
 def mos(board: Board, left: float, bottom: float, model: str, w: float, l: float,
         fingers: list[tuple[str, str, str]], gate: str = "top") -> devices.Drawn:
     """A mos_row placed by the lower left corner of its outline."""
@@ -120,7 +127,7 @@ def ntap(board: Board, box: db.DBox, side: str, net: str) -> db.DBox:
 
 
 class Row:
-    """NMOS groups placed left to right, each between substrate taps."""
+    """NMOS groups placed left to right, each between substrate taps, neighbours sharing one."""
 
     def __init__(self, board: Board, left: float, bottom: float):
         self.board = board
@@ -135,9 +142,11 @@ class Row:
             drawn = mos(self.board, self.cursor, self.bottom, model, w, l, fingers)
             placed.append(drawn)
             self.cursor = snap(drawn.box.right + space)
-        self.taps += [ptap(self.board, placed[0].box, "left"), ptap(self.board, placed[-1].box, "right")]
+        if not self.taps:
+            self.taps.append(ptap(self.board, placed[0].box, "left"))
+        self.taps.append(ptap(self.board, placed[-1].box, "right"))
         self.right = snap(placed[-1].box.right + TAP_SIDE)
-        self.cursor = snap(self.right + 0.3 + TAP_SIDE)
+        self.cursor = snap(placed[-1].box.right + SHARED_TAP)
         return placed
 
 
@@ -264,21 +273,20 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     channel_a["fb"] = channel_a["fa"]
     out_bottom = snap(channel_a["sref"] + 0.5)
 
-    # NMOS row: loads with the three holds, the sinks of wp and wn mirrored about
-    # the level shift, and the followers mirrored with the replica at the end
+    # NMOS row: loads with the three holds, the level shift, then the sinks and
+    # the followers of wp and wn interleaved about common centroids, so that the
+    # wp and wn wiring spans the same devices. The replica ends the row.
     out = Row(board, device_left, out_bottom)
     loads, holds = out.group([
         ("nfet_01v8", LOAD_W / 2, LOAD_L, devices.arrange(["a", "b", "b", "a"], {"a": ("la", "g3", "g3"), "b": ("lb", "g3", "x")})),
         ("nfet_01v8", HOLD_W, HOLD_L, [("g3", "clamp", "x"), ("sa", "clamp", "sref"), ("sref", "clamp", "sb")])])
     shift_fingers = [("sa", "vbn", "VSS")] + devices.arrange(["r"] * REFERENCE_SHIFTS, {"r": ("VSS", "vbn", "sref")}) \
         + [("VSS", "vbn", "sb")]
-    sink_p, = out.group([("nfet_01v8", SINK_W, SINK_L, devices.arrange(["s"] * SINKS, {"s": ("VSS", "vbn", "wp")}))])
     shift, = out.group([("nfet_01v8", SHIFT_W, SHIFT_L, shift_fingers)])
-    sink_n, = out.group([("nfet_01v8", SINK_W, SINK_L, devices.arrange(["s"] * SINKS, {"s": ("VSS", "vbn", "wn")}))])
-    half = FOLLOWER_FINGERS // 2
+    sinks, = out.group([("nfet_01v8", SINK_W, SINK_L, devices.arrange(mirrored(2 * SINKS, "p", "n"), {"p": ("VSS", "vbn", "wp"), "n": ("VSS", "vbn", "wn")}))])
+    follower = {"p": ("VDD", "zp", "wp"), "n": ("VDD", "zn", "wn"), "r": ("VDD", "vzref", "wref")}
     followers, = out.group([("nfet_01v8", FOLLOWER_W / FOLLOWER_FINGERS, FOLLOWER_L,
-                             [("VDD", "zp", "wp"), ("wp", "zp", "VDD")] * half + [("VDD", "zn", "wn"), ("wn", "zn", "VDD")] * half
-                             + [("VDD", "vzref", "wref")])])
+                             devices.arrange(mirrored(2 * FOLLOWER_FINGERS, "pp", "nn") + ["r"], follower))])
     out_y0 = snap(out_bottom + GATE_REACH["top"])
     over = [snap(out_y0 + 0.5 + index * TRACK_PITCH) for index in range(6)]
 
@@ -290,7 +298,7 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     board.track("g3", snap(gate_bars[0].center().y), centres(gate_bars))
 
     # NMOS row strips down to the channel
-    downs = {"x": [loads, holds], "la": [loads], "lb": [loads], "g3": [holds], "wp": [sink_p], "wn": [sink_n],
+    downs = {"x": [loads, holds], "la": [loads], "lb": [loads], "g3": [holds], "wp": [sinks], "wn": [sinks],
              "sa": [shift, holds], "sb": [shift, holds], "sref": [shift, holds], "wref": [followers]}
     down_xs = {net: [board.reach(net, strip, channel_a[net]) for drawn in group for strip in strips(drawn, net)]
                for net, group in downs.items()}
@@ -313,13 +321,13 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
 
     # NMOS row tracks over the diffusion
     stops["VSS"].append((over[0], [snap(box.center().x) for box in out.taps]
-                         + [snap(strip.center().x) for drawn in (sink_p, shift, sink_n) for strip in strips(drawn, "VSS")]))
+                         + [snap(strip.center().x) for drawn in (shift, sinks) for strip in strips(drawn, "VSS")]))
     for net, y in (("wp", over[1]), ("wn", over[2]), ("VDD", over[3])):
         stops[net].append((y, centres(strips(followers, net))))
 
     # channel over the NMOS row
-    channel_b = [snap(out_y0 + 5.2 + index * TRACK_PITCH) for index in range(4)]
-    rise = {"clamp": (0, [holds]), "zp": (0, [followers]), "vbn": (1, [sink_p, shift, sink_n]),
+    channel_b = [snap(out_y0 + 5.2 + index * TRACK_PITCH) for index in range(5)]
+    rise = {"clamp": (0, [holds]), "zp": (0, [followers]), "vbn": (1, [shift, sinks]),
             "vzref": (1, [followers]), "zn": (2, [followers])}
     for net, (level, group) in rise.items():
         y = channel_b[level]
@@ -327,7 +335,7 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
 
     # PMOS row: pair A outside pair B, each device in a well of its own, with
     # their tails between them in the order of the pairs and the sink reference above
-    pmos_bar = snap(channel_b[3] + 0.6)
+    pmos_bar = snap(channel_b[4] + 0.6)
     y0p = snap(pmos_bar + 0.32)
     pmos_bottom = snap(y0p - GATE_REACH["bottom"])
     pair_width = PAIR_W / PAIR_FINGERS
@@ -374,7 +382,7 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     # pair gates: the outer ones on the bar line, the reference gates down to the channel
     stops["sa"].append((pmos_bar, centres(bars(pairs["eaa"], "sa"))))
     stops["sb"].append((pmos_bar, centres(bars(pairs["eba"], "sb"))))
-    stops["sref"].append((channel_b[3], [board.reach("sref", bar, channel_b[3])
+    stops["sref"].append((channel_b[4], [board.reach("sref", bar, channel_b[4])
                                          for name in ("ebb", "eab") for bar in bars(pairs[name], "sref")]))
     board.track("vbp", pmos_bar, centres(bars(tails, "vbp")))
     stops["vbp"].append((channel_b[2], [board.reach("vbp", bars(tails, "vbp")[0], channel_b[2])]))
