@@ -17,7 +17,6 @@ REGION_GAP = 0.5
 TRACK_WIDTH = 0.5
 TRACK_PITCH = 0.8
 TRACK_CLEARANCE = 0.3
-PORT_DEPTH = 1.5       # met2 ports of the regions reach this far below their top
 STUB = 0.5
 STUB_SPACE = 0.3
 
@@ -62,8 +61,9 @@ def assemble(layout: db.Layout) -> db.Cell:
         spans[net] = (y, min(xs) - STUB / 2, max(xs) + STUB / 2)
         devices.draw(top, "met3", db.DBox(spans[net][1], y, spans[net][2], y + TRACK_WIDTH))
         devices.pin(top, "met3", db.DBox(spans[net][1], y, spans[net][1] + 0.5, y + TRACK_WIDTH), net)
-    if max(height for height, _, _ in spans.values()) + TRACK_WIDTH + TRACK_CLEARANCE > tall - PORT_DEPTH:
-        raise ValueError("the shared tracks do not fit under the taller region's ports")
+    landing = min(box.center().y for net in shared for box in nets[net] if box.top > short) - STUB / 2
+    if max(height for height, _, _ in spans.values()) + TRACK_WIDTH + TRACK_CLEARANCE > landing:
+        raise ValueError("the shared tracks do not fit under the taller region's port landings")
     for net in shared:
         y = spans[net][0]
         for box in nets[net]:

@@ -65,9 +65,11 @@ RING = 1.30             # guard ring beyond a resistor row, with room for the V 
 RING_SPACE = 1.95       # rpm to rpm between two rows in rings of their own, psdm.1 between the rings
 GATE_REACH = {"bottom": 0.645, "top": 0.26}
 
-LEFT_TRUNKS = ("VSS", "cmc", "en_b", "clamp", "vbn", "vbp", "x", "sa", "ea", "fa")
+# Pair A climbs on the left and pair B on the right, each in the mirror order of
+# the other, and sa and sb each have a quiet net outside them.
+LEFT_TRUNKS = ("VSS", "cmc", "en_b", "x", "vbp", "vbn", "sa", "ea", "fb")
 # zp, wp, vzref, wn, zn in mirror order, so that vzref takes as much from each side
-RIGHT_TRUNKS = ("eb", "fb", "sb", "sref", "g3", "zp", "wp", "vzref", "wn", "zn", "VDD")
+RIGHT_TRUNKS = ("eb", "fa", "sb", "clamp", "sref", "g3", "zp", "wp", "vzref", "wn", "zn", "VDD")
 
 
 # Resistor chains
@@ -267,11 +269,11 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
         stops[net].append((snap(bar.center().y), [snap(bar.center().x)]))
 
     # channel over the resistors and the integrator
-    channel_a = {net: snap(lift + 0.6 + index * TRACK_PITCH)
-                 for index, net in enumerate(("g3", "ea", "fa", "x", "la", "lb", "wref", "wp", "wn", "sa", "sb", "sref"))}
-    channel_a["eb"] = channel_a["ea"]
-    channel_a["fb"] = channel_a["fa"]
-    out_bottom = snap(channel_a["sref"] + 0.5)
+    # The loop's high-impedance nodes x, sa, sb and sref keep a free track or a
+    # quiet net beside them, and sref stays as far from sa as from sb.
+    rows = ("g3", "ea fa", "fb", "", "x eb", "", "la wref", "lb", "wp", "wn", "sa", "sb", "", "sref")
+    channel_a = {net: snap(lift + 0.6 + index * TRACK_PITCH) for index, row in enumerate(rows) for net in row.split()}
+    out_bottom = snap(max(channel_a.values()) + 0.5)
 
     # NMOS row: loads with the three holds, the level shift, then the sinks and
     # the followers of wp and wn interleaved about common centroids, so that the
@@ -327,14 +329,16 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
 
     # channel over the NMOS row
     channel_b = [snap(out_y0 + 5.2 + index * TRACK_PITCH) for index in range(5)]
-    rise = {"clamp": (0, [holds]), "zp": (0, [followers]), "vbn": (1, [shift, sinks]),
+    rise = {"clamp": (4, [holds]), "zp": (0, [followers]), "vbn": (1, [shift, sinks]),
             "vzref": (1, [followers]), "zn": (2, [followers])}
     for net, (level, group) in rise.items():
         y = channel_b[level]
         stops[net].append((y, [board.reach(net, bar, y) for drawn in group for bar in bars(drawn, net)]))
 
-    # PMOS row: pair A outside pair B, each device in a well of its own, with
-    # their tails between them in the order of the pairs and the sink reference above
+    # PMOS row, each device in a well of its own: eaa ebb, the tails, eab eba.
+    # Swapping pair A for pair B mirrors the row, so the pairs' gradient offsets
+    # cancel in x and each pair's wiring is the mirror image of the other's.
+    # The sink reference sits over the tails.
     pmos_bar = snap(channel_b[4] + 0.6)
     y0p = snap(pmos_bar + 0.32)
     pmos_bottom = snap(y0p - GATE_REACH["bottom"])
@@ -342,9 +346,9 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     pairs = {}
     cursor = snap(device_left + TAP_SIDE)
     for name, source, gate, drain in (("eaa", "ea", "sa", "x"), ("ebb", "fb", "sref", "g3"), ("tails", "", "", ""),
-                                      ("eba", "fa", "sb", "x"), ("eab", "eb", "sref", "g3")):
+                                      ("eab", "eb", "sref", "g3"), ("eba", "fa", "sb", "x")):
         if name == "tails":
-            fingers = [("ea", "vbp", "VDD"), ("VDD", "vbp", "fa"), ("fb", "vbp", "VDD"), ("VDD", "vbp", "eb")]
+            fingers = [("ea", "vbp", "VDD"), ("VDD", "vbp", "fb"), ("eb", "vbp", "VDD"), ("VDD", "vbp", "fa")]
             tails = mos(board, cursor, pmos_bottom, "pfet_01v8", TAIL_W, TAIL_L, fingers, "bottom")
             cursor = snap(tails.box.right + WELL_GAP)
             continue
@@ -364,9 +368,10 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     devices.draw(cell, "nwell", db.DBox(tails.box.left, tails.box.top, tails.box.right, ref.box.bottom))
     over_p = [snap(y0p + 0.5 + index * TRACK_PITCH) for index in range(6)]
 
-    for index, (net, group) in enumerate((("ea", "eaa"), ("fb", "ebb"), ("fa", "eba"), ("eb", "eab"))):
-        stops[net].append((over_p[index], centres(strips(pairs[group], net) + strips(tails, net))))
-    stops["x"].append((over_p[4], centres(strips(pairs["eaa"], "x") + strips(pairs["eba"], "x"))))
+    # sources to their tails, then x and g3 each with a free track below
+    for level, (net, group) in ((0, ("ea", "eaa")), (0, ("fa", "eba")), (1, ("fb", "ebb")), (1, ("eb", "eab"))):
+        stops[net].append((over_p[level], centres(strips(pairs[group], net) + strips(tails, net))))
+    stops["x"].append((over_p[3], centres(strips(pairs["eaa"], "x") + strips(pairs["eba"], "x"))))
     stops["g3"].append((over_p[5], centres(strips(pairs["ebb"], "g3") + strips(pairs["eab"], "g3"))))
     for strip in strips(tails, "VDD"):
         board.box("met1", db.DBox(strip.left, strip.top - 0.1, strip.right, vdd_tap.bottom + 0.1), "VDD")
@@ -382,7 +387,7 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     # pair gates: the outer ones on the bar line, the reference gates down to the channel
     stops["sa"].append((pmos_bar, centres(bars(pairs["eaa"], "sa"))))
     stops["sb"].append((pmos_bar, centres(bars(pairs["eba"], "sb"))))
-    stops["sref"].append((channel_b[4], [board.reach("sref", bar, channel_b[4])
+    stops["sref"].append((channel_b[3], [board.reach("sref", bar, channel_b[3])
                                          for name in ("ebb", "eab") for bar in bars(pairs[name], "sref")]))
     board.track("vbp", pmos_bar, centres(bars(tails, "vbp")))
     stops["vbp"].append((channel_b[2], [board.reach("vbp", bars(tails, "vbp")[0], channel_b[2])]))
