@@ -269,19 +269,23 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
         stops[net].append((snap(bar.center().y), [snap(bar.center().x)]))
 
     # channel over the resistors and the integrator
-    # The loop's high-impedance nodes x, sa, sb and sref keep a free track or a
-    # quiet net beside them, and sref stays as far from sa as from sb.
-    rows = ("g3", "ea fa", "fb", "", "x eb", "", "la wref", "lb", "wp", "wn", "sa", "sb", "", "sref")
+    # x has a free track on each side, sref runs at the bottom away from sa and
+    # sb, and g3 runs between wp and wn. The order was settled on the vdba_gm and
+    # cmfb benches: a few tenths of a femtofarad on x, sa, sb or sref move the
+    # differential to common-mode conversion by several dB.
+    rows = ("sref", "ea fa", "fb", "", "x eb", "", "la wref", "lb", "wp", "g3", "wn", "", "sb", "sa")
     channel_a = {net: snap(lift + 0.6 + index * TRACK_PITCH) for index, row in enumerate(rows) for net in row.split()}
     out_bottom = snap(max(channel_a.values()) + 0.5)
 
-    # NMOS row: loads with the three holds, the level shift, then the sinks and
-    # the followers of wp and wn interleaved about common centroids, so that the
-    # wp and wn wiring spans the same devices. The replica ends the row.
+    # NMOS row: loads with the hold of x, the holds of sa and sb between taps of
+    # their own, the level shift, then the sinks and the followers of wp and wn
+    # interleaved about common centroids, so that the wp and wn wiring spans the
+    # same devices. The replica ends the row.
     out = Row(board, device_left, out_bottom)
-    loads, holds = out.group([
+    loads, hold_x = out.group([
         ("nfet_01v8", LOAD_W / 2, LOAD_L, devices.arrange(["a", "b", "b", "a"], {"a": ("la", "g3", "g3"), "b": ("lb", "g3", "x")})),
-        ("nfet_01v8", HOLD_W, HOLD_L, [("g3", "clamp", "x"), ("sa", "clamp", "sref"), ("sref", "clamp", "sb")])])
+        ("nfet_01v8", HOLD_W, HOLD_L, [("x", "clamp", "g3")])])
+    holds, = out.group([("nfet_01v8", HOLD_W, HOLD_L, [("sa", "clamp", "sref"), ("sref", "clamp", "sb")])])
     shift_fingers = [("sa", "vbn", "VSS")] + devices.arrange(["r"] * REFERENCE_SHIFTS, {"r": ("VSS", "vbn", "sref")}) \
         + [("VSS", "vbn", "sb")]
     shift, = out.group([("nfet_01v8", SHIFT_W, SHIFT_L, shift_fingers)])
@@ -300,7 +304,7 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     board.track("g3", snap(gate_bars[0].center().y), centres(gate_bars))
 
     # NMOS row strips down to the channel
-    downs = {"x": [loads, holds], "la": [loads], "lb": [loads], "g3": [holds], "wp": [sinks], "wn": [sinks],
+    downs = {"x": [loads, hold_x], "la": [loads], "lb": [loads], "g3": [hold_x], "wp": [sinks], "wn": [sinks],
              "sa": [shift, holds], "sb": [shift, holds], "sref": [shift, holds], "wref": [followers]}
     down_xs = {net: [board.reach(net, strip, channel_a[net]) for drawn in group for strip in strips(drawn, net)]
                for net, group in downs.items()}
@@ -328,8 +332,8 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
         stops[net].append((y, centres(strips(followers, net))))
 
     # channel over the NMOS row
-    channel_b = [snap(out_y0 + 5.2 + index * TRACK_PITCH) for index in range(5)]
-    rise = {"clamp": (4, [holds]), "zp": (0, [followers]), "vbn": (1, [shift, sinks]),
+    channel_b = [snap(out_y0 + 4.6 + index * TRACK_PITCH) for index in range(5)]
+    rise = {"clamp": (4, [hold_x, holds]), "zp": (0, [followers]), "vbn": (1, [shift, sinks]),
             "vzref": (1, [followers]), "zn": (2, [followers])}
     for net, (level, group) in rise.items():
         y = channel_b[level]
