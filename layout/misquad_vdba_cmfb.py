@@ -44,9 +44,12 @@ CAP_W, CAP_L = 25, 25
 # to fb), and "-" a dummy. Each half averages to the middle slot, so all four
 # centroids coincide, and the last a and b, and the last c and d, are neighbours.
 BRIDGE_ORDER = "abcdacbdbd-cadacbcdba"
-# Sense of wp (a), sense of wn (b) and the two reference chains (c, d): all four
-# centroids coincide, and a and b each have a reference chain beside them.
-SENSE_ORDER = "acdbbdca" * (SENSE_SEGMENTS // 2)
+# Sense of wp (a), sense of wn (b) and the two reference chains (c, d), for
+# SENSE_SEGMENTS = 4: all four centroids coincide, and the row read backwards
+# with a and b, and c and d, swapped is the same row. Chains b and d run right
+# to left, so sa and sb, and wp and wn, land on mirrored heads.
+SENSE_ORDER = "abcdbadcdcbacdab"
+MIRROR = str.maketrans("abcd", "badc")
 LOAD_ORDER = "ababbaba"         # la and lb, centroids coinciding
 
 # Routing, um
@@ -95,6 +98,29 @@ def free_level(board: Board, left: db.DBox, right: db.DBox, net: str) -> float:
 
 def chain(board: Board, row: devices.Drawn, order: list[int], names: list[str], level: int | None = 0) -> None:
     wiring.chain(board, row, order, names, free_level if level is None else at_level(level))
+
+
+def unit_rows(board: Board, x: float, y: float, counts: list[int]) -> devices.Drawn:
+    """Rows of unit segments side by side, each with its own end dummies and a substrate tap column between rows.
+
+    The pins run on across the rows as if they were one row, so that a chain
+    counts its segments from the first row.
+    """
+    pins: dict[str, list[devices.Land]] = {"a": [], "b": [], "dummy": []}
+    box = None
+    for index, count in enumerate(counts):
+        row = devices.resistor_row(board.cell, x, y, UNIT_W, UNIT_L, count, dummies=1, gap=UNIT_GAP)
+        for name in pins:
+            pins[name] += row.pins[name]
+        box = row.box if box is None else box + row.box
+        if index == len(counts) - 1:
+            break
+        column = snap(row.box.right + RESISTOR_CLEARANCE)
+        board.tap(column, snap(row.box.bottom - RESISTOR_CLEARANCE), snap(row.box.height() + 2 * RESISTOR_CLEARANCE), "VSS", vertical=True)
+        x = snap(column + devices.TAP_WIDTH * devices.DBU + RESISTOR_CLEARANCE + devices.RES_RPM * devices.DBU)
+        # The column's implant fills the gap to both rows, whose rpm carries psdm.
+        devices.draw(board.cell, "psdm", db.DBox(row.box.right, row.box.bottom, x - devices.RES_RPM * devices.DBU, row.box.top))
+    return devices.Drawn(box, pins)
 
 
 # MOS rows
@@ -160,6 +186,8 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     stops: wiring.Stops = {net: [] for net in LEFT_TRUNKS + RIGHT_TRUNKS}
     left_x = {net: snap(MARGIN + index * TRUNK_PITCH) for index, net in enumerate(LEFT_TRUNKS)}
     device_left = snap(left_x[LEFT_TRUNKS[-1]] + TRUNK / 2 + 0.6)
+    if len(SENSE_ORDER) != 4 * SENSE_SEGMENTS or SENSE_ORDER[::-1].translate(MIRROR) != SENSE_ORDER:
+        raise ValueError(f"sense order {SENSE_ORDER!r} is not a mirrored order of {SENSE_SEGMENTS} segments a chain")
     for order in (BRIDGE_ORDER, SENSE_ORDER):
         wiring.check_centroids(order, "abcd")
     wiring.check_centroids(LOAD_ORDER, "ab")
@@ -174,12 +202,12 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     grounded = diode.pins["a"][0].box
     board.box("met1", db.DBox(diode_dummies[0].right, grounded.bottom, grounded.left, grounded.top), "VSS")
 
-    # unit row: PI zero, loads, both bridges, then sense and reference
+    # unit rows: PI zero, loads, both bridges, then sense and reference
     load_first = ZERO_SEGMENTS
     bridge_first = load_first + len(LOAD_ORDER)
     sense_first = bridge_first + len(BRIDGE_ORDER)
-    units = devices.resistor_row(cell, snap(diode.box.right + devices.RES_RPM * devices.DBU + RING_SPACE), 0.2, UNIT_W, UNIT_L, sense_first + len(SENSE_ORDER),
-                                 dummies=1, gap=UNIT_GAP)
+    units = unit_rows(board, snap(diode.box.right + devices.RES_RPM * devices.DBU + RING_SPACE), 0.2,
+                      [ZERO_SEGMENTS, len(LOAD_ORDER), len(BRIDGE_ORDER), len(SENSE_ORDER)])
     unit_dummies = [land.box for land in units.pins["dummy"]]
     board.know({"VSS": units.pins["dummy"]})
     tops = [land.box for land in units.pins["b"]]
@@ -203,19 +231,21 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
         unit_dummies.append(dummy)
 
     sense = wiring.slots(SENSE_ORDER, sense_first)
+    sense["b"].reverse()
+    sense["d"].reverse()
     for level, (letter, start, end, name) in enumerate((("a", "wp", "sa", "r_sena"), ("b", "wn", "sb", "r_senb"),
                                                         ("c", "wref", "sref", "r_refa"), ("d", "wref", "sref", "r_refb"))):
         chain(board, units, sense[letter], nodes(start, end, name, SENSE_SEGMENTS), level=level)
-    wiring.link(board, tops, sense["c"][0], sense["d"][0], "wref", at_level(0))
-    wiring.link(board, tops, sense["c"][-1], sense["d"][-1], "sref", at_level(0))
 
-    # substrate rings around both resistor rows, tied to the end dummies at the bottom
-    for row in (diode, units):
-        ring = devices.ring(cell, row.box, "p", metal="bottom", clearance=RESISTOR_CLEARANCE)
-        bottom = ring.pins["tap"][0].box
-        board.know({"VSS": ring.pins["tap"]})
-        for dummy in (row.pins["dummy"][0].box, row.pins["dummy"][-1].box):
-            board.box("met1", db.DBox(dummy.left, bottom.top - 0.1, dummy.right, dummy.bottom + 0.5), "VSS")
+    # substrate rings around both resistor rows, the diode string's tied to its end dummies
+    ring = devices.ring(cell, diode.box, "p", metal="bottom", clearance=RESISTOR_CLEARANCE)
+    bottom = ring.pins["tap"][0].box
+    board.know({"VSS": ring.pins["tap"]})
+    for dummy in (diode.pins["dummy"][0].box, diode.pins["dummy"][-1].box):
+        board.box("met1", db.DBox(dummy.left, bottom.top - 0.1, dummy.right, dummy.bottom + 0.5), "VSS")
+    # The unit ring meets the tap columns on li1 and reaches VSS through their
+    # met1, so it takes no mcon, which would crowd those of the columns.
+    devices.ring(cell, units.box, "p", metal="", clearance=RESISTOR_CLEARANCE)
 
     # dummies tied on a rail above the bottom heads
     rail_y = snap(grounded.top + 0.5)
@@ -270,12 +300,13 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
 
     # channel over the resistors and the integrator
     # x has a free track on each side, sref runs at the bottom away from sa and
-    # sb, and g3 runs between wp and wn. The order was settled on the vdba_gm and
-    # cmfb benches: a few tenths of a femtofarad on x, sa, sb or sref move the
-    # differential to common-mode conversion by several dB.
-    rows = ("sref", "ea fa", "fb", "", "x eb", "", "la wref", "lb", "wp", "g3", "wn", "", "sb", "sa")
+    # sb, fb and eb lie on either side of the ea and fa row, and g3 runs between
+    # wp and wn. The order was settled on the vdba_gm and cmfb benches: a few
+    # tenths of a femtofarad on x, sa, sb or sref move the differential to
+    # common-mode conversion by several dB.
+    rows = ("sref", "la wref", "fb", "ea fa", "eb", "", "x", "", "lb", "wp", "g3", "wn", "", "sb", "sa")
     channel_a = {net: snap(lift + 0.6 + index * TRACK_PITCH) for index, row in enumerate(rows) for net in row.split()}
-    out_bottom = snap(max(channel_a.values()) + 0.5)
+    out_bottom = snap(lift + 0.6 + (len(rows) - 1) * TRACK_PITCH + 0.5)
 
     # NMOS row: loads with the hold of x, the holds of sa and sb between taps of
     # their own, the level shift, then the sinks and the followers of wp and wn
@@ -313,8 +344,7 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     # unit row heads up to the channel
     heads = {"x": [0], "la": [load_slots["a"][0]], "lb": [load_slots["b"][0]], "wp": [sense["a"][0]], "wn": [sense["b"][0]],
              "sa": [sense["a"][-1]], "sb": [sense["b"][-1]]}
-    # Both reference heads climb at each end, so that wp and wn, and sa and sb,
-    # each have one reference stub beside them.
+    # The reference chains meet only in the channel, so that their heads stay mirrored.
     heads["wref"] = [sense["c"][0], sense["d"][0]]
     heads["sref"] = [sense["c"][-1], sense["d"][-1]]
     heads.update({start: [bridge[letter][0]] for letter, (start, _, _) in halves.items()})
