@@ -13,7 +13,6 @@ PORTS = ("inp", "inn", "zp", "zn", "wp", "wn", "cmc", "cmc_ota", "vbn", "vbnt", 
          "vbcp", "vzref", "en", "en_b", "clamp", "VDD", "VSS")
 OTA_NETS = {"inp": "inp", "inn": "inn", "outp": "zp", "outn": "zn", "cmc": "cmc_ota", "vbnt": "vbnt",
             "vbcn": "vbcn", "vbp": "vbp", "vbcp": "vbcp", "VDD": "VDD", "VSS": "VSS"}
-REGION_GAP = 0.5
 TRACK_WIDTH = 0.5
 TRACK_PITCH = 0.8
 TRACK_CLEARANCE = 0.3
@@ -31,12 +30,12 @@ def landings(ports: dict, rename: dict[str, str] | None, dx: float) -> dict[str,
 
 
 def assemble(layout: db.Layout) -> db.Cell:
-    """Both regions side by side, the nets they share on met3 tracks over the shorter one."""
+    """Both regions abutted side by side, the nets they share on met3 tracks over the shorter one."""
     top = layout.create_cell("misquad_vdba")
     ota, ota_ports = misquad_vdba_ota.draw(layout)
     cmfb, cmfb_ports = misquad_vdba_cmfb.draw(layout)
     ota_box = ota.dbbox()
-    cmfb_dx = ota_box.right + REGION_GAP - cmfb.dbbox().left
+    cmfb_dx = ota_box.right - cmfb.dbbox().left
     top.insert(db.DCellInstArray(ota.cell_index(), db.DTrans(0, 0)))
     top.insert(db.DCellInstArray(cmfb.cell_index(), db.DTrans(cmfb_dx, 0)))
 
