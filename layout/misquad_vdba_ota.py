@@ -2,8 +2,8 @@
 
 The PMOS folding sources sit in two rows around a shared nwell tap on top, the
 PMOS cascodes below them beside the NMOS cascodes and output sinks, then the
-input pair in two rows beside the tail sinks, and the res_high_po chains along
-the bottom. The folding sources, the PMOS cascodes and the input pair with its
+input pair and the tail sinks, each in two rows, and the res_high_po chains
+along the bottom. The folding sources, the PMOS cascodes and the input pair with its
 tails each sit in a closed guard ring. Nets run on met2 tracks across the rows
 and on met1 strips down to them; nets that join distant rows or leave the
 region climb met1 trunks at the left and right edges to met2 ports on the top
@@ -20,21 +20,22 @@ NAME = "misquad_vdba_ota"
 PORTS = ("inp", "inn", "outp", "outn", "cmc", "vbnt", "vbcn", "vbp", "vbcp", "VDD", "VSS")
 
 # Sizes of misquad_ota, um; a pair of devices splits its fingers A B B A A B B A ...
-PAIR_W, PAIR_L, PAIR_FINGERS = 16, 0.5, 4
-TAIL_W, TAIL_L, TAIL_FINGERS = 8, 4, 4
-FOLD_W, FOLD_L, FOLD_FINGERS = 52, 4, 13        # in two rows, one device outside in each
-PCAS_W, PCAS_L, PCAS_FINGERS = 108, 0.5, 9
-NCAS_W, NCAS_L, NCAS_FINGERS = 36, 1, 9
-SINK_W, SINK_L, SINK_FINGERS = 9, 0.6, 9
-RESISTOR_WIDTH, RESISTOR_LENGTH, RESISTOR_GAP = 1.41, 10.58, 0.3
+PAIR_W, PAIR_L, PAIR_FINGERS = 64, 0.5, 16
+TAIL_W, TAIL_L, TAIL_FINGERS = 10, 4, 5
+FOLD_W, FOLD_L, FOLD_FINGERS = 56, 4, 14        # in two rows, one device outside in each
+PCAS_W, PCAS_L, PCAS_FINGERS = 72, 0.5, 6
+NCAS_W, NCAS_L, NCAS_FINGERS = 18, 1, 9
+SINK_W, SINK_L, SINK_FINGERS = 18, 1.2, 9
+RESISTOR_WIDTH, RESISTOR_GAP = 1.41, 0.3
+DEGENERATION_LENGTH, TAIL_LENGTH, SINK_LENGTH = 11.2, 13.0, 10.58
 # Resistor rows left to right, p and n halves around a middle dummy: the sums
 # of the p and n positions are equal, so both centroids fall on the dummy.
 DEGENERATION_ORDER = "pnpnpnn-pnpnppn"
-TAIL_ORDER = "pnn-ppn"
+TAIL_ORDER = "pn-np"
 SINK_ORDER = "pnpnn-pnppn"
 
 # Routing, um
-TIGHT_PITCH = 0.45      # four tracks over the 2 um tail fingers
+TIGHT_PITCH = 0.45      # four tracks over the 2 um tail and cascode fingers
 WELL_GAP = 0.60         # substrate tap to nwell, with room
 PORT_HEIGHT = 1.50
 RAIL = 0.60             # met1 over the bottom tap
@@ -42,6 +43,7 @@ RAIL = 0.60             # met1 over the bottom tap
 # inp and inn climb side by side, each beside the drain of its own device
 LEFT_TRUNKS = ("fn", "inp", "inn", "fp", "vbcp", "vbp", "VDD")
 RIGHT_TRUNKS = ("VSS", "vbcn", "cmc", "vbnt", "outp", "outn", "dp", "dn")
+TAIL_NETS = ("tn", "tp", "sn", "sp")
 
 
 # Device rows
@@ -115,7 +117,7 @@ def abba(count: int, first: str = "A", second: str = "B") -> str:
 
 def measure_resistors(count: int) -> db.DBox:
     scratch = devices.new_layout()
-    return devices.resistor_row(scratch.create_cell("scratch"), 0, 0, RESISTOR_WIDTH, RESISTOR_LENGTH, count, dummies=1, gap=RESISTOR_GAP).box
+    return devices.resistor_row(scratch.create_cell("scratch"), 0, 0, RESISTOR_WIDTH, SINK_LENGTH, count, dummies=1, gap=RESISTOR_GAP).box
 
 
 def measure(model: str, w: float, l: float, fingers: list, gate: str) -> db.DBox:
@@ -142,9 +144,9 @@ def resistors(board: Board, x: float, y: float) -> tuple[dict[str, db.DBox], lis
     and the longest segment drawn.
     """
     ends, grounded, longest = {}, [], 0.0
-    for group, order in (("deg", DEGENERATION_ORDER), ("tail", TAIL_ORDER), ("cm", SINK_ORDER)):
+    for group, order, length in (("deg", DEGENERATION_ORDER, DEGENERATION_LENGTH), ("tail", TAIL_ORDER, TAIL_LENGTH),
+                                 ("cm", SINK_ORDER, SINK_LENGTH)):
         wiring.check_centroids(order, "pn")
-        length = RESISTOR_LENGTH
         longest = max(longest, length)
         row = devices.resistor_row(board.cell, x, y, RESISTOR_WIDTH, length, len(order), dummies=1, gap=RESISTOR_GAP)
         x = snap(row.box.right + 0.2)
@@ -162,10 +164,15 @@ def resistors(board: Board, x: float, y: float) -> tuple[dict[str, db.DBox], lis
             ends["sp"], ends["sn"] = wiring.chain(board, row, p_order + n_order[::-1], nodes, free_jumper)
             continue
         terminal = "t" if group == "tail" else "d"
+        tops = [land.box for land in row.pins["b"]]
         for half, order in (("p", p_order), ("n", n_order)):
             nodes = wiring.nodes(terminal + half, "VSS", f"r_{group}{half}", segments)
             ends[terminal + half], last = wiring.chain(board, row, order, nodes, free_jumper)
-            grounded.append(last)
+            if segments % 2:
+                grounded.append(last)
+            else:
+                # an even chain ends on a top head, tied to the middle dummy's
+                wiring.link(board, tops, order[-1], where["-"][0], "VSS", free_jumper)
     return ends, grounded, longest
 
 
@@ -180,6 +187,7 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     fold = {"A": ("VDD", "vbp", "fp"), "B": ("VDD", "vbp", "fn")}
     cascodes = abba(2 * PCAS_FINGERS)
     pair = {"A": ("sp", "inp", "fn"), "B": ("sn", "inn", "fp")}
+    tail = {"A": ("tp", "vbnt", "sp"), "B": ("tn", "vbnt", "sn")}
     rows = {
         "upper": ("pfet_01v8", FOLD_W / FOLD_FINGERS, FOLD_L, interdigit(abba(FOLD_FINGERS), fold, ("VDD", "VDD"), outer="drain"), "top"),
         "lower": ("pfet_01v8", FOLD_W / FOLD_FINGERS, FOLD_L, interdigit(abba(FOLD_FINGERS, "B", "A"), fold, ("VDD", "VDD"), outer="drain"), "bottom"),
@@ -188,7 +196,8 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
         "sinks": ("nfet_01v8", SINK_W / SINK_FINGERS, SINK_L, interdigit(abba(2 * SINK_FINGERS), {"A": ("dp", "cmc", "kp"), "B": ("dn", "cmc", "kn")}, ("dp", "dn")), "bottom"),
         "pair_low": ("nfet_01v8_lvt", PAIR_W / PAIR_FINGERS, PAIR_L, interdigit(abba(PAIR_FINGERS), pair, ("VSS", "VSS")), "top"),
         "pair_high": ("nfet_01v8_lvt", PAIR_W / PAIR_FINGERS, PAIR_L, interdigit(abba(PAIR_FINGERS, "B", "A"), pair, ("VSS", "VSS")), "bottom"),
-        "tails": ("nfet_01v8", TAIL_W / TAIL_FINGERS, TAIL_L, interdigit(abba(2 * TAIL_FINGERS), {"A": ("tp", "vbnt", "sp"), "B": ("tn", "vbnt", "sn")}, ("VSS", "VSS")), "top"),
+        "tails_low": ("nfet_01v8", TAIL_W / TAIL_FINGERS, TAIL_L, interdigit(abba(TAIL_FINGERS), tail, ("VSS", "VSS")), "top"),
+        "tails_high": ("nfet_01v8", TAIL_W / TAIL_FINGERS, TAIL_L, interdigit(abba(TAIL_FINGERS, "B", "A"), tail, ("VSS", "VSS")), "bottom"),
     }
     size = {name: measure(*spec) for name, spec in rows.items()}
 
@@ -199,11 +208,15 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     left_x = {net: snap(MARGIN + index * TRUNK_PITCH) for index, net in enumerate(LEFT_TRUNKS)}
     device_left = snap(left_x["VDD"] + TRUNK / 2 + MARGIN)
     tails_left = snap(device_left + size["pair_low"].width() + 1.0)
-    ncas_left = snap(device_left + size["pcas"].width() + 2 * 0.25 + 0.34 + 1.0)
-    sinks_left = snap(ncas_left + (size["ncas"].width() - size["sinks"].width()) / 2)
+    nmos_left = snap(device_left + size["pcas"].width() + 2 * 0.25 + 0.34 + 1.0)
+    nmos_width = max(size["ncas"].width(), size["sinks"].width())
+    ncas_left = snap(nmos_left + (nmos_width - size["ncas"].width()) / 2)
+    sinks_left = snap(nmos_left + (nmos_width - size["sinks"].width()) / 2)
     resistor_right = 0.3 + sum(measure_resistors(len(order)).width() for order in (DEGENERATION_ORDER, TAIL_ORDER, SINK_ORDER))
-    device_right = max(device_left + size["upper"].width(), tails_left + size["tails"].width(),
-                       ncas_left + size["ncas"].width(), resistor_right)
+    ring = (devices.SDM_ENCLOSURE + 2 * devices.TAP_WIDTH) * devices.DBU
+    links_x = {net: snap(tails_left + size["tails_low"].width() + 0.5 + index * TRUNK_PITCH) for index, net in enumerate(TAIL_NETS)}
+    device_right = max(device_left + size["upper"].width(), links_x[TAIL_NETS[-1]] + TRUNK / 2 + ring,
+                       nmos_left + nmos_width, resistor_right)
     right_x = {net: snap(device_right + MARGIN + TRUNK / 2 + index * TRUNK_PITCH) for index, net in enumerate(RIGHT_TRUNKS)}
 
     # bottom rail and resistors
@@ -231,8 +244,8 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     high_y = snap(gate_y[3] + 0.3 + 0.645)
     high = place("pair_high", device_left, high_y)
     gates = {"inp": [(low, gate_y[0]), (high, gate_y[2])], "inn": [(low, gate_y[1]), (high, gate_y[3])]}
-    tails_y = snap(high_y + pair_width - TAIL_W / TAIL_FINGERS)
-    tails = place("tails", tails_left, tails_y)
+    tails_y = [snap(y0 + pair_width - TAIL_W / TAIL_FINGERS) for y0 in (low_y, high_y)]
+    tails = [place("tails_low", tails_left, tails_y[0]), place("tails_high", tails_left, tails_y[1])]
 
     # resistor heads up to the channel, clear of the tail strips
     head_x = {}
@@ -249,15 +262,21 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     for net in ("dp", "dn"):
         trunks[net] = [(channel[net], [head_x[net]])]
 
-    # input pair and tails: the upper row joins the tails over their diffusion, the lower row the channel
-    for index, net in enumerate(("tn", "tp", "sn", "sp")):
-        y = snap(tails_y + 0.3 + index * TIGHT_PITCH)
-        xs = land_strips(board, tails, net, y)
-        if net in ("sp", "sn"):
-            xs += land_strips(board, high, net, y)
-        board.track(net, y, xs)
+    # input pair and tails: each tails row joins the pair row beside it over
+    # their diffusion, met1 links at the right join the two tails rows, and the
+    # lower rows reach the channel
+    for row, pair_row, y0 in zip(tails, (low, high), tails_y):
+        for index, net in enumerate(TAIL_NETS):
+            y = snap(y0 + 0.3 + index * TIGHT_PITCH)
+            xs = land_strips(board, row, net, y) + [links_x[net]]
+            if net in ("sp", "sn"):
+                xs += land_strips(board, pair_row, net, y)
+            board.track(net, y, xs)
+    for index, net in enumerate(TAIL_NETS):
+        low_track, high_track = (snap(y0 + 0.3 + index * TIGHT_PITCH) for y0 in tails_y)
+        board.column(net, links_x[net], low_track - VIA_REACH, high_track + VIA_REACH)
     for net in ("sp", "sn", "tp", "tn"):
-        xs = land_strips(board, tails, net, channel[net], extend=True) + [head_x[net]]
+        xs = land_strips(board, tails[0], net, channel[net], extend=True) + [head_x[net]]
         if net in ("sp", "sn"):
             xs += land_strips(board, low, net, channel[net], extend="all")
         board.track(net, channel[net], xs)
@@ -265,17 +284,18 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
         trunks[net] = [(snap(y0 + depth), land_strips(board, row, net, snap(y0 + depth))) for row, y0 in ((low, low_y), (high, high_y))]
     for net, levels in gates.items():
         trunks[net] = [(y, [board.reach(net, bar, y) for bar in bars(row, net)]) for row, y in levels]
-    trunks["vbnt"] = [land_bars(board, tails, "vbnt", "top")]
-    for below, above in zip(bars(low, "VSS"), bars(high, "VSS")):
+    trunks["vbnt"] = [land_bars(board, tails[0], "vbnt", "top"), land_bars(board, tails[1], "vbnt", "bottom")]
+    for below, above in list(zip(bars(low, "VSS"), bars(high, "VSS"))) + list(zip(bars(tails[0], "VSS"), bars(tails[1], "VSS"))):
         board.box("met1", db.DBox(below.left, below.top - 0.1, below.right, above.bottom + 0.1), "VSS")
 
     # substrate ring around the input pair and tails, met1 on its top side
-    guard = devices.ring(cell, low.box + high.box + tails.box, "p", metal="top")
+    links = db.DBox(links_x[TAIL_NETS[0]] - TRUNK / 2, tails[0].box.bottom, links_x[TAIL_NETS[-1]] + TRUNK / 2, tails[1].box.top)
+    guard = devices.ring(cell, low.box + high.box + tails[0].box + tails[1].box + links, "p", metal="top")
     board.know({"VSS": guard.pins["tap"]})
     guard_top = guard.pins["tap"][0].box
     tap_y = snap(guard_top.bottom)
     board.box("met1", db.DBox(guard_top.right, guard_top.bottom, right_x["VSS"] + TRUNK / 2, guard_top.top), "VSS")
-    for drawn in (high, tails):
+    for drawn in (high, tails[1]):
         for strip in strips(drawn, "VSS"):
             board.box("met1", db.DBox(strip.left, strip.top - 0.1, strip.right, tap_y + 0.1), "VSS")
     trunks["VSS"].append((snap(tap_y + 0.17), []))
@@ -283,7 +303,7 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     # output sinks and NMOS cascodes, joined on a channel between them
     sinks_y = snap(tap_y + 0.34 + 0.125 + 0.645)
     sinks = place("sinks", sinks_left, sinks_y)
-    band = {net: snap(sinks_y + 1.5 + index * TRACK_PITCH) for index, net in enumerate(("dn", "dp", "kn", "kp"))}
+    band = {net: snap(sinks_y + SINK_W / SINK_FINGERS + 0.5 + index * TRACK_PITCH) for index, net in enumerate(("dn", "dp", "kn", "kp"))}
     ncas_y = snap(band["kp"] + 0.5)
     ncas = place("ncas", ncas_left, ncas_y)
     sink_xs = {net: land_strips(board, sinks, net, band[net], extend="all") for net in band}
@@ -291,7 +311,7 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
         trunks[net].append((band[net], sink_xs[net]))
     for net in ("kp", "kn"):
         board.track(net, band[net], sink_xs[net] + land_strips(board, ncas, net, band[net], extend=True))
-    ncas_tracks = {"kn": 0.5, "kp": 1.1, "outn": 2.3, "outp": 2.9}
+    ncas_tracks = {net: 0.3 + index * TIGHT_PITCH for index, net in enumerate(("kn", "kp", "outn", "outp"))}
     for net in ("kn", "kp"):
         y = snap(ncas_y + ncas_tracks[net])
         board.track(net, y, land_strips(board, ncas, net, y))
