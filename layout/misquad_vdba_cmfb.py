@@ -19,23 +19,23 @@ NAME = "misquad_vdba_cmfb"
 PORTS = ["zp", "zn", "wp", "wn", "vzref", "cmc", "clamp", "vbn", "vbp", "en_b", "VDD", "VSS"]
 
 # Sizes of misquad_cmfb and misquad_follower, um
-UNIT_W, UNIT_L = 0.35, 20.64
+UNIT_W, UNIT_L = 0.35, 20.64           # loads and bridges
+ZERO_L, ZERO_SEGMENTS = 25.8, 8
+SENSE_L, SENSE_SEGMENTS = 10.32, 4      # sense and reference chains
 DIODE_W, DIODE_L, DIODE_SEGMENTS = 1.41, 10.58, 15
-ZERO_SEGMENTS = 8
-SENSE_SEGMENTS = 4
 LC_L = 6.7
 LOAD_W, LOAD_L = 8, 1
 HOLD_W, HOLD_L = 2, 0.5
-VI_W, VI_L, VI_FINGERS = 8, 0.5, 4
+VI_W, VI_L, VI_FINGERS = 2, 0.5, 1
 OFF_W, OFF_L = 1, 0.5
 DIO_W, DIO_L, DIO_FINGERS = 3, 0.6, 3
 SINK_W, SINK_L, SINKS = 2, 4, 2
-SHIFT_W, SHIFT_L = 1, 4
-REFERENCE_SHIFTS = 2            # xm_shr drawn as two units of xm_sha
+SHIFT_W, SHIFT_L = 2, 4
+REFERENCE_SHIFTS = 2            # xm_shr, one unit a reference chain
 FOLLOWER_W, FOLLOWER_L, FOLLOWER_FINGERS = 16, 0.5, 4
-REPLICA_W, REPLICA_L = 4, 0.5
-PAIR_W, PAIR_L, PAIR_FINGERS = 8, 1, 2
-TAIL_W, TAIL_L = 4, 8
+REPLICA_W, REPLICA_L, REPLICA_FINGERS = 8, 0.5, 2
+PAIR_W, PAIR_L, PAIR_FINGERS = 4, 1, 1
+TAIL_W, TAIL_L = 2, 8
 REF_W, REF_L, REF_FINGERS = 24, 4, 6
 CAP_W, CAP_L = 25, 25
 
@@ -100,7 +100,7 @@ def chain(board: Board, row: devices.Drawn, order: list[int], names: list[str], 
     wiring.chain(board, row, order, names, free_level if level is None else at_level(level))
 
 
-def unit_rows(board: Board, x: float, y: float, counts: list[int]) -> devices.Drawn:
+def unit_rows(board: Board, x: float, y: float, groups: list[tuple[int, float]]) -> devices.Drawn:
     """Rows of unit segments side by side, each with its own end dummies and a substrate tap column between rows.
 
     The pins run on across the rows as if they were one row, so that a chain
@@ -108,12 +108,12 @@ def unit_rows(board: Board, x: float, y: float, counts: list[int]) -> devices.Dr
     """
     pins: dict[str, list[devices.Land]] = {"a": [], "b": [], "dummy": []}
     box = None
-    for index, count in enumerate(counts):
-        row = devices.resistor_row(board.cell, x, y, UNIT_W, UNIT_L, count, dummies=1, gap=UNIT_GAP)
+    for index, (count, length) in enumerate(groups):
+        row = devices.resistor_row(board.cell, x, y, UNIT_W, length, count, dummies=1, gap=UNIT_GAP)
         for name in pins:
             pins[name] += row.pins[name]
         box = row.box if box is None else box + row.box
-        if index == len(counts) - 1:
+        if index == len(groups) - 1:
             break
         column = snap(row.box.right + RESISTOR_CLEARANCE)
         board.tap(column, snap(row.box.bottom - RESISTOR_CLEARANCE), snap(row.box.height() + 2 * RESISTOR_CLEARANCE), "VSS", vertical=True)
@@ -191,8 +191,8 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     for order in (BRIDGE_ORDER, SENSE_ORDER):
         wiring.check_centroids(order, "abcd")
     wiring.check_centroids(LOAD_ORDER, "ab")
-    if (REPLICA_W, REPLICA_L) != (FOLLOWER_W / FOLLOWER_FINGERS, FOLLOWER_L):
-        raise ValueError("the replica is drawn as one finger of the follower row, so it must have a finger's size")
+    if (REPLICA_W / REPLICA_FINGERS, REPLICA_L) != (FOLLOWER_W / FOLLOWER_FINGERS, FOLLOWER_L):
+        raise ValueError("the replica is drawn as fingers of the follower row, so they must have a follower finger's size")
 
     # diode string from the right end down to the left dummy
     diode = devices.resistor_row(cell, 0.2, 0.2, DIODE_W, DIODE_L, DIODE_SEGMENTS, dummies=1, gap=0.3)
@@ -207,7 +207,7 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     bridge_first = load_first + len(LOAD_ORDER)
     sense_first = bridge_first + len(BRIDGE_ORDER)
     units = unit_rows(board, snap(diode.box.right + devices.RES_RPM * devices.DBU + RING_SPACE), 0.2,
-                      [ZERO_SEGMENTS, len(LOAD_ORDER), len(BRIDGE_ORDER), len(SENSE_ORDER)])
+                      [(ZERO_SEGMENTS, ZERO_L), (len(LOAD_ORDER), UNIT_L), (len(BRIDGE_ORDER), UNIT_L), (len(SENSE_ORDER), SENSE_L)])
     unit_dummies = [land.box for land in units.pins["dummy"]]
     board.know({"VSS": units.pins["dummy"]})
     tops = [land.box for land in units.pins["b"]]
@@ -261,10 +261,11 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     devices.draw(cell, "met4", db.DBox(lift_x - 0.5, plate.top - 1.0, lift_x + 0.5, lift + 0.3))
     board.stack("y", lift_x, lift, "met1", "met4")
     board.box("met1", db.DBox(y_head.left, y_head.top - 0.5, y_head.right, lift), "y")
-    tab_y = snap(tab.center().y)
+    tab_y = snap((bottoms[sense_first].top + tops[sense_first].bottom) / 2)
     tab_x = snap(tab.center().x)
     board.stack("g3", tab_x, tab_y, "met2", "met3")
-    # The tab lies over the resistor bodies: its track takes no via1 there.
+    # The tab lies over the resistor bodies: its track takes no via1 there, and
+    # it runs at the middle of the shortest bodies, clear of every head.
     board.vias.append(db.DPoint(tab_x, tab_y))
     stops["g3"].append((tab_y, [tab_x]))
 
@@ -280,7 +281,7 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     bias = Row(board, snap(lc.box.right + 1.0), bias_bottom)
     vi_width = VI_W / VI_FINGERS
     vi, off, dio = bias.group([
-        ("nfet_01v8", vi_width, VI_L, [("lc", "x", "cmc"), ("cmc", "x", "lc")] * (VI_FINGERS // 2)),
+        ("nfet_01v8", vi_width, VI_L, devices.arrange(["v"] * VI_FINGERS, {"v": ("lc", "x", "cmc")})),
         ("nfet_01v8", OFF_W, OFF_L, [("cmc", "en_b", "VSS")]),
         ("nfet_01v8", DIO_W / DIO_FINGERS, DIO_L, devices.arrange(["d"] * DIO_FINGERS, {"d": ("dd", "cmc", "cmc")}))])
     diode_tie = strips(dio, "cmc")[0]
@@ -323,7 +324,7 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     sinks, = out.group([("nfet_01v8", SINK_W, SINK_L, devices.arrange(mirrored(2 * SINKS, "p", "n"), {"p": ("VSS", "vbn", "wp"), "n": ("VSS", "vbn", "wn")}))])
     follower = {"p": ("VDD", "zp", "wp"), "n": ("VDD", "zn", "wn"), "r": ("VDD", "vzref", "wref")}
     followers, = out.group([("nfet_01v8", FOLLOWER_W / FOLLOWER_FINGERS, FOLLOWER_L,
-                             devices.arrange(mirrored(2 * FOLLOWER_FINGERS, "pp", "nn") + ["r"], follower))])
+                             devices.arrange(mirrored(2 * FOLLOWER_FINGERS, "pp", "nn") + ["r"] * REPLICA_FINGERS, follower))])
     out_y0 = snap(out_bottom + GATE_REACH["top"])
     over = [snap(out_y0 + 0.5 + index * TRACK_PITCH) for index in range(6)]
 
@@ -411,10 +412,9 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
         board.box("met1", db.DBox(strip.left, strip.top - 0.1, strip.right, vdd_tap.bottom + 0.1), "VDD")
     for strip in strips(ref, "VDD"):
         board.box("met1", db.DBox(strip.left, vdd_tap.top - 0.1, strip.right, strip.bottom + 0.1), "VDD")
-    vdd_y = snap(vdd_tap.center().y)
-    stops["VDD"].append((vdd_y, [snap(vdd_tap.right - 0.3)]))
     ref_y0 = snap(ref_bottom + GATE_REACH["top"])
     stops["cmc"].append((snap(ref_y0 + REF_W / REF_FINGERS / 2), centres(strips(ref, "cmc"))))
+    stops["VDD"].append((snap(ref_y0 + REF_W / REF_FINGERS - 0.5), centres(strips(ref, "VDD"))))
     ref_bar = bars(ref, "vbp")[0]
     stops["vbp"].append((snap(ref_bar.center().y), centres([ref_bar])))
 

@@ -5,44 +5,48 @@
 * and power-down reaches this block through vbn, vbp and en_b.
 
 * sense of wp and wn, one chain a side
-* Each pin has its own chain and shift sink, so the chains no longer join the
-* pins through a common node, and each pair of the amplifier sees one side.
-xr_sena1 wp r_sena_1 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64 $ 86k, 0.15 V shift at half a unit, light pin load
-xr_sena2 r_sena_1 r_sena_2 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
-xr_sena3 r_sena_2 r_sena_3 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
-xr_sena4 r_sena_3 sa VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
-xr_senb1 wn r_senb_1 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64 $ matched to xr_sena
-xr_senb2 r_senb_1 r_senb_2 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
-xr_senb3 r_senb_2 r_senb_3 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
-xr_senb4 r_senb_3 sb VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
-xm_sha sa vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a unit
-xm_shb sb vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xm_sha
+* We use the first form of the differential-difference amplifier: each pin
+* has its own chain and shift sink and its own pair, and there is no
+* averaging node. The chains therefore no longer form a divider between the
+* pins, and the pins see only a gate each for the differential signal.
+xr_sena1 wp r_sena_1 VSS sky130_fd_pr__res_high_po w=0.35 l=10.32 $ 43k, 0.15 V shift at one unit, half the RC of 86k into the pair gate
+xr_sena2 r_sena_1 r_sena_2 VSS sky130_fd_pr__res_high_po w=0.35 l=10.32
+xr_sena3 r_sena_2 r_sena_3 VSS sky130_fd_pr__res_high_po w=0.35 l=10.32
+xr_sena4 r_sena_3 sa VSS sky130_fd_pr__res_high_po w=0.35 l=10.32
+xr_senb1 wn r_senb_1 VSS sky130_fd_pr__res_high_po w=0.35 l=10.32 $ matched to xr_sena
+xr_senb2 r_senb_1 r_senb_2 VSS sky130_fd_pr__res_high_po w=0.35 l=10.32
+xr_senb3 r_senb_2 r_senb_3 VSS sky130_fd_pr__res_high_po w=0.35 l=10.32
+xr_senb4 r_senb_3 sb VSS sky130_fd_pr__res_high_po w=0.35 l=10.32
+xm_sha sa vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit
+xm_shb sb vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xm_sha
 
 * reference from vzref
-xm_rep VDD vzref wref VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one follower finger at follower current density
-xr_refa1 wref r_refa_1 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64 $ same chain as the sense side
-xr_refa2 r_refa_1 r_refa_2 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
-xr_refa3 r_refa_2 r_refa_3 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
-xr_refa4 r_refa_3 sref VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
-xr_refb1 wref r_refb_1 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64 $ same chain as the sense side
-xr_refb2 r_refb_1 r_refb_2 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
-xr_refb3 r_refb_2 r_refb_3 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
-xr_refb4 r_refb_3 sref VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
-xm_shr sref vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit for both reference chains
+xm_rep VDD vzref wref VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two follower fingers at follower current density
+xr_refa1 wref r_refa_1 VSS sky130_fd_pr__res_high_po w=0.35 l=10.32 $ same chain as the sense side
+xr_refa2 r_refa_1 r_refa_2 VSS sky130_fd_pr__res_high_po w=0.35 l=10.32
+xr_refa3 r_refa_2 r_refa_3 VSS sky130_fd_pr__res_high_po w=0.35 l=10.32
+xr_refa4 r_refa_3 sref VSS sky130_fd_pr__res_high_po w=0.35 l=10.32
+xr_refb1 wref r_refb_1 VSS sky130_fd_pr__res_high_po w=0.35 l=10.32 $ same chain as the sense side
+xr_refb2 r_refb_1 r_refb_2 VSS sky130_fd_pr__res_high_po w=0.35 l=10.32
+xr_refb3 r_refb_2 r_refb_3 VSS sky130_fd_pr__res_high_po w=0.35 l=10.32
+xr_refb4 r_refb_3 sref VSS sky130_fd_pr__res_high_po w=0.35 l=10.32
+xm_shr sref vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ one unit for each reference chain
 
 * differential-difference error amplifier
 * Pair A compares the sensed wp with the reference and pair B the sensed wn,
-* and both share one load, so x follows (sa - sref) + (sb - sref). A tail
-* mismatch flows through its bridge and shows up as an input offset of dI R/2,
-* so the tails are drawn long and large.
-xm_eaa x sa ea ea sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pair A, sensed wp, own well
-xm_eab g3 sref eb eb sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pair A, reference
-xm_eba x sb fa fa sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pair B, sensed wn
-xm_ebb g3 sref fb fb sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pair B, reference
-xm_tla ea vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half a unit, long for matching
-xm_tlb eb vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xm_tla
-xm_tlc fa vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xm_tla
-xm_tld fb vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xm_tla
+* and both share one load, so x follows (sa - sref) + (sb - sref). Whatever
+* the amplifier adds, offset and noise of either pair included, reaches the
+* OTA only through cmc, which drives both output sinks alike, so it moves the
+* common mode alone. A tail mismatch flows through its bridge and shows up
+* as an input offset of dI R/2, so the tails are drawn long.
+xm_eaa x sa ea ea sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair A, sensed wp, own well, small gate on the sense chain
+xm_eab g3 sref eb eb sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair A, reference
+xm_eba x sb fa fa sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair B, sensed wn
+xm_ebb g3 sref fb fb sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair B, reference
+xm_tla ea vbp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a quarter unit, keeps 50 mV of headroom at the slow corner
+xm_tlb eb vbp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xm_tla
+xm_tlc fa vbp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xm_tla
+xm_tld fb vbp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xm_tla
 xr_ea1 ea r_ea_1 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64 $ 2 x 108k a pair
 xr_ea2 r_ea_1 r_ea_2 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
 xr_ea3 r_ea_2 r_ea_3 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
@@ -75,7 +79,7 @@ xr_lb1 lb r_lb_1 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64 $ matched to xr_la
 xr_lb2 r_lb_1 r_lb_2 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
 xr_lb3 r_lb_2 r_lb_3 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
 xr_lb4 r_lb_3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
-xm_vi cmc x lc VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ small gate keeps the pole at x well above the loop crossover
+xm_vi cmc x lc VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ smallest gate, because the pole at x sets the phase margin
 xr_lc lc VSS VSS sky130_fd_pr__res_high_po w=0.35 l=6.7 $ 8.6k, one short segment, halves the V to I gain against the two pairs
 
 * integrator
@@ -84,14 +88,14 @@ xr_lc lc VSS VSS sky130_fd_pr__res_high_po w=0.35 l=6.7 $ 8.6k, one short segmen
 * its final state instead of charging the capacitor from zero. Its current
 * is mirrored back into x by xm_ldb, so the network acts as xr_z/2 in series
 * with twice xc_int.
-xr_z1 x r_z_1 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64 $ 172k, PI zero near a quarter of crossover
-xr_z2 r_z_1 r_z_2 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
-xr_z3 r_z_2 r_z_3 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
-xr_z4 r_z_3 r_z_4 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
-xr_z5 r_z_4 r_z_5 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
-xr_z6 r_z_5 r_z_6 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
-xr_z7 r_z_6 r_z_7 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
-xr_z8 r_z_7 y VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
+xr_z1 x r_z_1 VSS sky130_fd_pr__res_high_po w=0.35 l=25.8 $ 215k, PI zero near a sixth of crossover
+xr_z2 r_z_1 r_z_2 VSS sky130_fd_pr__res_high_po w=0.35 l=25.8
+xr_z3 r_z_2 r_z_3 VSS sky130_fd_pr__res_high_po w=0.35 l=25.8
+xr_z4 r_z_3 r_z_4 VSS sky130_fd_pr__res_high_po w=0.35 l=25.8
+xr_z5 r_z_4 r_z_5 VSS sky130_fd_pr__res_high_po w=0.35 l=25.8
+xr_z6 r_z_5 r_z_6 VSS sky130_fd_pr__res_high_po w=0.35 l=25.8
+xr_z7 r_z_6 r_z_7 VSS sky130_fd_pr__res_high_po w=0.35 l=25.8
+xr_z8 r_z_7 y VSS sky130_fd_pr__res_high_po w=0.35 l=25.8
 xc_int y g3 sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.27 pF, smallest allowed unit
 
 
