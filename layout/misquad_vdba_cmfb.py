@@ -1,8 +1,9 @@
 """Layout of misquad_vdba_cmfb: the common-mode loop and the output followers of one VDBA.
 
-The resistor rows lie along the bottom, each in a substrate ring, with the
-integrating capacitor over the unit row, and the bias devices stand over the
-diode string. The loads, sinks and followers share one NMOS row above them.
+The diode string and the unit segments lie along the bottom in substrate rings,
+the unit segments in one row a group with tap columns between the rows, under
+the integrating capacitor. The bias devices stand over the diode string, and
+the loads, sinks and followers share one NMOS row above them.
 The two pairs of the error amplifier, each device in a well of its own, and
 their tails share a PMOS row under the ports, with the sink reference over the
 tails. Nets run on met2 tracks in the channels between the rows and climb met1

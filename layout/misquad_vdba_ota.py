@@ -3,11 +3,11 @@
 The PMOS folding sources sit in two rows around a shared nwell tap on top, the
 PMOS cascodes below them beside the NMOS cascodes and output sinks, then the
 input pair and the tail sinks, each in two rows, and the res_high_po chains
-along the bottom. The folding sources, the PMOS cascodes and the input pair with its
-tails each sit in a closed guard ring. Nets run on met2 tracks across the rows
-and on met1 strips down to them; nets that join distant rows or leave the
-region climb met1 trunks at the left and right edges to met2 ports on the top
-edge.
+along the bottom. The folding sources, the PMOS cascodes and the input pair
+with its tails each sit in a closed guard ring. Nets run on met2 tracks across
+the rows and on met1 strips down to them. Nets that join distant rows or leave
+the region climb met1 trunks at the left and right edges to met2 ports on the
+top edge.
 """
 
 import klayout.db as db
