@@ -37,7 +37,7 @@ SINK_ORDER = "pnpnn-pnppn"
 # Routing, um
 TIGHT_PITCH = 0.45      # four tracks over the 2 um tail and cascode fingers
 WELL_GAP = 0.60         # substrate tap to nwell, with room
-PORT_HEIGHT = 1.50
+PORT_HEIGHT = 0.80
 RAIL = 0.60             # met1 over the bottom tap
 
 # inp and inn climb side by side, each beside the drain of its own device
