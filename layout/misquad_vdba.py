@@ -60,8 +60,8 @@ def assemble(layout: db.Layout) -> db.Cell:
         spans[net] = (y, min(xs) - STUB / 2, max(xs) + STUB / 2)
         devices.draw(top, "met3", db.DBox(spans[net][1], y, spans[net][2], y + TRACK_WIDTH))
         devices.pin(top, "met3", db.DBox(spans[net][1], y, spans[net][1] + 0.5, y + TRACK_WIDTH), net)
-    landing = min(box.center().y for net in shared for box in nets[net] if box.top > short) - STUB / 2
-    if max(height for height, _, _ in spans.values()) + TRACK_WIDTH + TRACK_CLEARANCE > landing:
+    lowest = min(box.center().y for net in shared for box in nets[net] if box.top > short) - STUB / 2
+    if max(height for height, _, _ in spans.values()) + TRACK_WIDTH + TRACK_CLEARANCE > lowest:
         raise ValueError("the shared tracks do not fit under the taller region's port landings")
     for net in shared:
         y = spans[net][0]
