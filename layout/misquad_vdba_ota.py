@@ -43,7 +43,9 @@ RAIL = 0.60             # met1 over the bottom tap
 # inp and inn climb side by side, each beside the drain of its own device
 LEFT_TRUNKS = ("fn", "inp", "inn", "fp", "vbcp", "vbp", "VDD")
 RIGHT_TRUNKS = ("VSS", "vbcn", "cmc", "vbnt", "outp", "outn", "dp", "dn")
-TAIL_NETS = ("tn", "tp", "sn", "sp")
+# Tail tracks nested about sp and sn, so that tp sits beside sp as tn beside sn.
+# With tp beside sn the common-mode input read 0.020 uS of differential current.
+TAIL_NETS = ("tp", "sp", "sn", "tn")
 
 
 # Device rows
@@ -185,13 +187,15 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
 
     # rows of fingers
     fold = {"A": ("VDD", "vbp", "fp"), "B": ("VDD", "vbp", "fn")}
+    # The cascodes' single end fingers put their outputs outside, beside dummies
+    # tied to VDD, so that outp touches fn no more than outn touches fp.
     cascodes = abba(2 * PCAS_FINGERS)
     pair = {"A": ("sp", "inp", "fn"), "B": ("sn", "inn", "fp")}
     tail = {"A": ("tp", "vbnt", "sp"), "B": ("tn", "vbnt", "sn")}
     rows = {
         "upper": ("pfet_01v8", FOLD_W / FOLD_FINGERS, FOLD_L, interdigit(abba(FOLD_FINGERS), fold, ("VDD", "VDD"), outer="drain"), "top"),
         "lower": ("pfet_01v8", FOLD_W / FOLD_FINGERS, FOLD_L, interdigit(abba(FOLD_FINGERS, "B", "A"), fold, ("VDD", "VDD"), outer="drain"), "bottom"),
-        "pcas": ("pfet_01v8", PCAS_W / PCAS_FINGERS, PCAS_L, interdigit(cascodes, {"A": ("fp", "vbcp", "outp"), "B": ("fn", "vbcp", "outn")}, ("fp", "fn")), "top"),
+        "pcas": ("pfet_01v8", PCAS_W / PCAS_FINGERS, PCAS_L, interdigit(cascodes, {"A": ("fp", "vbcp", "outp"), "B": ("fn", "vbcp", "outn")}, ("VDD", "VDD"), outer="drain"), "top"),
         "ncas": ("nfet_01v8", NCAS_W / NCAS_FINGERS, NCAS_L, interdigit(abba(2 * NCAS_FINGERS), {"A": ("kp", "vbcn", "outp"), "B": ("kn", "vbcn", "outn")}, ("kp", "kn")), "top"),
         "sinks": ("nfet_01v8", SINK_W / SINK_FINGERS, SINK_L, interdigit(abba(2 * SINK_FINGERS), {"A": ("dp", "cmc", "kp"), "B": ("dn", "cmc", "kn")}, ("dp", "dn")), "bottom"),
         "pair_low": ("nfet_01v8_lvt", PAIR_W / PAIR_FINGERS, PAIR_L, interdigit(abba(PAIR_FINGERS), pair, ("VSS", "VSS")), "top"),
@@ -323,7 +327,10 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     pcas = place("pcas", device_left, pcas_tap_y + 0.34 + 0.25 + 0.26)
     ring_top = max(pcas.box.top, ncas.box.top)
     pcas_box = db.DBox(pcas.box.left, pcas.box.bottom, pcas.box.right, ring_top)
-    board.know({"VDD": devices.ring(cell, pcas_box, "n", sides="bottom left right", metal="bottom").pins["tap"]})
+    pcas_tap = devices.ring(cell, pcas_box, "n", sides="bottom left right", metal="bottom").pins["tap"]
+    board.know({"VDD": pcas_tap})
+    for strip in strips(pcas, "VDD"):
+        board.box("met1", db.DBox(strip.left, pcas_tap[0].box.top - 0.1, strip.right, strip.bottom + 0.1), "VDD")
     for net in ("outn", "outp"):
         y = snap(ncas_y + ncas_tracks[net])
         trunks[net] = [(y, land_strips(board, pcas, net, y) + land_strips(board, ncas, net, y))]
