@@ -386,3 +386,146 @@ name the test that will cover each finding when its part is built.
        code. Only the trim and mode rows use a searched code.
      - Comes with the f0 trim, not built: the ac bench prints the code it
        ran at, and the trim bench judges the trimmed rows.
+
+Review of the drawn circuit, by simulation and extraction
+--------------------------------------------------------
+
+Three readers ran cases that the benches did not run, on copies of the
+circuit with the extracted VDBA cell: large-signal and mode changes, noise,
+PSRR, spread and linearity, and the drawn cell's layout and extraction.
+Their figures are without mismatch unless stated. The figures in the last
+column come from the runs named in the README's results, unless the row
+names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - E-1
+     - The input pair's and the tails' dummies were tied to sp and tp, one
+       side only, so sp carried 15.66 um2 of junction against 5.80 um2 on
+       sn, and the cell converted a common-mode input into a differential
+       output current of 0.056 uS.
+     - serious
+     - Every dummy of the pair, the tails and the cascodes is tied to a
+       rail (VSS, or VDD for the PMOS cascodes).
+     - The ``vdba_gm`` bench of ``signoff/vdba.toml`` prints cm_to_dm_us on
+       the extraction: {CMDM}.
+   * - E-2
+     - wp and wn had different neighbours (wp-g3 4.43 fF, wn-g3 0.27 fF), so
+       a differential signal at z became common mode at -54.6 dB.
+     - serious
+     - The CMFB region is drawn mirrored about its axis, pair A and the wp
+       sense on one side, pair B and the wn sense on the other. wp and wn
+       run between zp and zn, away from g3, and the followers and their
+       sinks are interleaved.
+     - The ``vdba_gm`` bench prints dm_to_cm_db on the extraction:
+       {DMCM}.
+   * - E-3
+     - No closed guard ring. The input pair sat 1.7 um from the PMOS
+       cascodes' well with one shared tap strip, and the CMFB resistors and
+       the MIM were up to 34 um from a p-tap.
+     - serious
+     - A closed p-tap ring around the input pair and tails, closed n-tap
+       rings around the folding sources and the PMOS cascodes, and p-tap
+       rings and columns around the CMFB resistor rows ({TAPREACH}). The MIM
+       capacitors stay at the top level, which is not drawn yet.
+     - DRC in the kit's KLayout deck and Magic's full rules and LVS of
+       ``signoff/vdba.toml``; the rings are drawn by ``ring()`` in
+       ``layout/devices.py`` and tested in ``tests/test_layout.py``.
+   * - E-4
+     - The input pair was common-centroid along x only, with inp on the
+       bottom gate bars and inn on the top, and the resistor groups'
+       centroids were off by a third and a fifth of a pitch.
+     - moderate
+     - A two-row ABBA over BAAB pair with both gates landed alike, and
+       every resistor group ordered so that its p and n centroids coincide
+       exactly. The layout script refuses an order whose centroids differ.
+     - As E-1, and ``tests/test_layout.py`` on the orders.
+   * - E-5
+     - 51 % of the 8,772 um2 cell was routing or empty, and the layout code
+       was 1,447 lines with an import cycle.
+     - moderate
+     - The device primitives are in the leaf module ``layout/devices.py``,
+       the wiring in ``layout/wiring.py`` (which imports only the
+       primitives), one script a region, and ``layout/misquad_vdba.py``
+       only assembles. The regions abut. {AREA}
+     - misquad_vdba.area_um2 of ``signoff/vdba.toml``;
+       ``tests/test_layout_imports.py`` checks that no layout module
+       imports a cell.
+   * - E-6
+     - PSRR at f0 read 29.4 to 29.8 dB in the worst of 8 samples at every
+       corner, because vzref = 19/29 of VDD hands the ripple to the output
+       common mode.
+     - serious
+     - vzref is filtered by a resistor chain and MIM (a pole near 90 kHz)
+       and precharged during the wake-up boost by a divider of the same
+       ratio. {PSRRFIX}
+     - Own row psrr: {PSRR}.
+   * - E-7
+     - With 32 samples at the extreme crossings, 7 of 64 samples put f0
+       outside 0.72 to 1.30 MHz.
+     - serious
+     - Physical. The f0 trim is the fix, and crossing_f0 stays listed for
+       the untrimmed row.
+     - Comes with the f0 trim, not built (``f0_trim`` in
+       ``signoff/pending``): the trim bench at the crossings with 32
+       samples.
+   * - E-8
+     - Noise 302.7 uV against the 300 uV stretch row.
+     - moderate
+     - A fourth recorded attempt, weighed with E-10 (doc/notes.rst). The
+       folding sources carry about half the noise and their current cannot
+       fall, so the row stays open.
+     - ``noise`` bench, stretch row noise: {NOISE}.
+   * - E-9
+     - The model's f0 does not follow the Q setting, and model/passives.sp
+       returns a negative switch resistance at slow.
+     - moderate
+     - Comes with the f0 trim, which changes the same capacitance in the
+       model.
+     - Comes with the f0 trim, not built: the model bench at Q = 2 and 10
+       and a test of the switch measurement.
+   * - E-10
+     - Two tones at f0 +- 20 kHz of 200 mVpp each gave IM3 of -40.2 dBc at
+       tt and -37.5 dBc at slow, while HD3 reads far lower because the
+       bandpass cuts 3 f0.
+     - serious
+     - The OTAs make it (z2 reads within 0.5 dB of the pins). Five tail
+       units instead of four, a W=64 pair with Rs re-centred for the same
+       Gm, and narrower cascodes (doc/notes.rst).
+     - ``im3`` bench and own row im3: {IM3}.
+   * - E-11
+     - A tone at f0 comes within 1 dB only 7.6 to 9.3 us after release at
+       Q = 10.
+     - moderate
+     - Comes with the f0 trim: the logic wakes the filter at Q = 2 and
+       steps to the selected Q.
+     - Comes with the f0 trim, not built: the settle bench and its row.
+   * - E-12
+     - With a 0.75 V input common mode at slow, HD3 reads -51.5 dBc against
+       -76.9 dBc at 0.3 V, because the tap switch cuts off at the signal
+       peaks.
+     - minor
+     - Stays stated in the datasheet (``input_cm_range`` in
+       ``signoff/pending``).
+     - ``signoff sim signoff/misquad.toml hd3 --corner slow --samples 0
+       --at vincm=0.75``: {HD3CM}.
+   * - E-13
+     - The output common mode follows VDD (98 mV for a 180 mV droop), with
+       a 6.9 mV differential glitch at slow.
+     - minor
+     - Stated in the datasheet. The quiet vzref now holds the common mode
+       through a droop.
+     - ``supplystep`` bench of ``records/records.toml``: {STEP}.
+   * - E-14
+     - Power-on on a 1 us ramp at slow settles the output common mode 2.40
+       us from the start of the ramp (1.40 us after its end).
+     - minor
+     - Stated: the startup row counts from the end of the ramp.
+     - ``startup`` bench, poweron_cm_settle_us: {STARTUP}.
