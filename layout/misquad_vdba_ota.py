@@ -234,10 +234,14 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     resistor_top = resistor_y + longest + 2 * devices.RES_HEAD * devices.DBU
     trunks["VSS"] = [(snap(rail.center().y), [])]
 
-    # channel over the resistors
-    channel_nets = ("sp", "sn", "tp", "tn", "dp", "dn")
+    # channel over the resistors, dp and dn lower down over the shorter sink row
+    channel_nets = ("sp", "sn", "tp", "tn")
     channel = {net: snap(resistor_top + 0.5 + (len(channel_nets) - 1 - index) * TRACK_PITCH)
                for index, net in enumerate(channel_nets)}
+    sink_top = resistor_y + SINK_LENGTH + 2 * devices.RES_HEAD * devices.DBU
+    channel.update({net: snap(sink_top + 0.5 + index * TRACK_PITCH) for index, net in enumerate(("dn", "dp"))})
+    if channel["dp"] + TRACK_PITCH > channel["tn"]:
+        raise ValueError("dp and dn do not fit over the sink row under the channel")
     # input pair in two rows, A B B A under B A A B, gate bars facing a channel
     # between the rows. Each row's end gates land on the track nearest to it and
     # its middle gates on the next, so inp and inn land alike.
@@ -253,8 +257,8 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
 
     # resistor heads up to the channel, clear of the tail strips
     head_x = {}
-    for net in channel_nets:
-        head, y = heads[net], channel[net]
+    for net, y in channel.items():
+        head = heads[net]
         for shift in [0.0] + [sign * step * 0.1 for step in range(1, 6) for sign in (1, -1)]:
             x = snap(head.center().x + shift)
             reach = db.DBox(x - TRUNK / 2, head.top - 0.5, x + TRUNK / 2, y + VIA_REACH)
