@@ -246,7 +246,8 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     # between the rows. Each row's end gates land on the track nearest to it and
     # its middle gates on the next, so inp and inn land alike.
     pair_width = PAIR_W / PAIR_FINGERS
-    low_y = snap(channel["sp"] + TRACK_PITCH + 0.9 + 0.26)
+    # The ring's lower side carries no met1, so it may lie over the top channel track.
+    low_y = snap(channel["sp"] + TRACK_PITCH + 0.26)
     low = place("pair_low", device_left, low_y)
     gate_y = [snap(low.box.top + 0.3 + index * TRACK_PITCH) for index in range(4)]
     high_y = snap(gate_y[3] + 0.3 + 0.645)
