@@ -105,19 +105,20 @@ def unit_rows(board: Board, x: float, y: float, groups: list[tuple[int, float]])
     """Rows of unit segments side by side, each with its own end dummies and a substrate tap column between rows.
 
     The pins run on across the rows as if they were one row, so that a chain
-    counts its segments from the first row.
+    counts its segments from the first row, and "tap" holds the columns' met1.
     """
-    pins: dict[str, list[devices.Land]] = {"a": [], "b": [], "dummy": []}
+    pins: dict[str, list[devices.Land]] = {"a": [], "b": [], "dummy": [], "tap": []}
     box = None
     for index, (count, length) in enumerate(groups):
         row = devices.resistor_row(board.cell, x, y, UNIT_W, length, count, dummies=1, gap=UNIT_GAP)
-        for name in pins:
+        for name in ("a", "b", "dummy"):
             pins[name] += row.pins[name]
         box = row.box if box is None else box + row.box
         if index == len(groups) - 1:
             break
         column = snap(row.box.right + RESISTOR_CLEARANCE)
-        board.tap(column, snap(row.box.bottom - RESISTOR_CLEARANCE), snap(row.box.height() + 2 * RESISTOR_CLEARANCE), "VSS", vertical=True)
+        pins["tap"] += board.tap(column, snap(row.box.bottom - RESISTOR_CLEARANCE), snap(row.box.height() + 2 * RESISTOR_CLEARANCE),
+                                 "VSS", vertical=True).pins["tap"]
         x = snap(column + devices.TAP_WIDTH * devices.DBU + RESISTOR_CLEARANCE + devices.RES_RPM * devices.DBU)
         # The column's implant fills the gap to both rows, whose rpm carries psdm.
         devices.draw(board.cell, "psdm", db.DBox(row.box.right, row.box.bottom, x - devices.RES_RPM * devices.DBU, row.box.top))
@@ -248,9 +249,10 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     # met1, so it takes no mcon, which would crowd those of the columns.
     devices.ring(cell, units.box, "p", metal="", clearance=RESISTOR_CLEARANCE)
 
-    # dummies tied on a rail above the bottom heads
+    # dummies and the unit rows' tap columns tied on a rail above the bottom heads
     rail_y = snap(grounded.top + 0.5)
-    stops["VSS"].append((rail_y, centres(diode_dummies + unit_dummies)))
+    columns = [land.box for land in units.pins["tap"]]
+    stops["VSS"].append((rail_y, centres(diode_dummies + unit_dummies + columns)))
 
     # integrator over the unit row, top plate lifted at the end of the zero chain
     y_head = tops[ZERO_SEGMENTS - 1]
