@@ -30,10 +30,10 @@ xc2n cn VSS sky130_fd_pr__cap_mim_m3_1 w=39.7 l=39.7
 * differential DC level of the otherwise lossless output
 vprp zp rp 0
 vprn zn rn 0
-xr2pa rp r2p VSS sky130_fd_pr__res_high_po w=1.41 l=210.4
-xr2pb r2p vincm VSS sky130_fd_pr__res_high_po w=1.41 l=323.1
-xr2na rn r2n VSS sky130_fd_pr__res_high_po w=1.41 l=210.4
-xr2nb r2n vincm VSS sky130_fd_pr__res_high_po w=1.41 l=323.1
+xr2pa rp r2p VSS sky130_fd_pr__res_high_po w=1.41 l=233.5
+xr2pb r2p vincm VSS sky130_fd_pr__res_high_po w=1.41 l=358.6
+xr2na rn r2n VSS sky130_fd_pr__res_high_po w=1.41 l=233.5
+xr2nb r2n vincm VSS sky130_fd_pr__res_high_po w=1.41 l=358.6
 vcm vincm 0 0.5
 
 * pin loads

@@ -22,12 +22,12 @@ vz2p z2p z2p_src 0
 vz2n z2n z2n_src 0
 vref2p z2p_src 0 {19/29*vdd}
 vref2n z2n_src 0 {19/29*vdd}
-xr2pa z2p t2p VSS sky130_fd_pr__res_high_po w=1.41 l=210.4
-xr2pb t2p t5p VSS sky130_fd_pr__res_high_po w=1.41 l=323.1
-xr2pc t5p t10p VSS sky130_fd_pr__res_high_po w=1.41 l=540.2
-xr2na z2n t2n VSS sky130_fd_pr__res_high_po w=1.41 l=210.4
-xr2nb t2n t5n VSS sky130_fd_pr__res_high_po w=1.41 l=323.1
-xr2nc t5n t10n VSS sky130_fd_pr__res_high_po w=1.41 l=540.2
+xr2pa z2p t2p VSS sky130_fd_pr__res_high_po w=1.41 l=233.5
+xr2pb t2p t5p VSS sky130_fd_pr__res_high_po w=1.41 l=358.6
+xr2pc t5p t10p VSS sky130_fd_pr__res_high_po w=1.41 l=599.6
+xr2na z2n t2n VSS sky130_fd_pr__res_high_po w=1.41 l=233.5
+xr2nb t2n t5n VSS sky130_fd_pr__res_high_po w=1.41 l=358.6
+xr2nc t5n t10n VSS sky130_fd_pr__res_high_po w=1.41 l=599.6
 
 * z1 pair driven differentially at the z reference
 vz1p z1p 0 dc {19/29*vdd} ac 0.5

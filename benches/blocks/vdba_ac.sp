@@ -48,10 +48,10 @@ vr2 vr2 VSS {vin_cm}
 * R2 replicas at Q = 2 and 5, from the z reference to the input common mode
 er2 r2_top VSS vzref VSS 1
 vr2q2 r2_top r2q2 0
-xr2q2 r2q2 vr2 VSS sky130_fd_pr__res_high_po w=1.41 l=210.4
+xr2q2 r2q2 vr2 VSS sky130_fd_pr__res_high_po w=1.41 l=233.5
 vr2q5 r2_top r2q5 0
-xr2q5a r2q5 r2q5_mid VSS sky130_fd_pr__res_high_po w=1.41 l=210.4
-xr2q5b r2q5_mid vr2 VSS sky130_fd_pr__res_high_po w=1.41 l=323.1
+xr2q5a r2q5 r2q5_mid VSS sky130_fd_pr__res_high_po w=1.41 l=233.5
+xr2q5b r2q5_mid vr2 VSS sky130_fd_pr__res_high_po w=1.41 l=358.6
 
 * pin loads
 cwp wp VSS 1p

@@ -32,12 +32,12 @@ xc2na z2n VSS sky130_fd_pr__cap_mim_m3_1 w=39.7 l=39.7
 xc2nb z2n VSS sky130_fd_pr__cap_mim_m3_1 w=39.7 l=39.7
 
 * R2 strings
-xr2pa z2p t2p VSS sky130_fd_pr__res_high_po w=1.41 l=210.4
-xr2pb t2p t5p VSS sky130_fd_pr__res_high_po w=1.41 l=323.1
-xr2pc t5p t10p VSS sky130_fd_pr__res_high_po w=1.41 l=540.2
-xr2na z2n t2n VSS sky130_fd_pr__res_high_po w=1.41 l=210.4
-xr2nb t2n t5n VSS sky130_fd_pr__res_high_po w=1.41 l=323.1
-xr2nc t5n t10n VSS sky130_fd_pr__res_high_po w=1.41 l=540.2
+xr2pa z2p t2p VSS sky130_fd_pr__res_high_po w=1.41 l=233.5
+xr2pb t2p t5p VSS sky130_fd_pr__res_high_po w=1.41 l=358.6
+xr2pc t5p t10p VSS sky130_fd_pr__res_high_po w=1.41 l=599.6
+xr2na z2n t2n VSS sky130_fd_pr__res_high_po w=1.41 l=233.5
+xr2nb t2n t5n VSS sky130_fd_pr__res_high_po w=1.41 l=358.6
+xr2nc t5n t10n VSS sky130_fd_pr__res_high_po w=1.41 l=599.6
 
 * pin loads
 cbpp bpp VSS 1p

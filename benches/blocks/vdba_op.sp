@@ -30,10 +30,10 @@ xczpa zp VSS sky130_fd_pr__cap_mim_m3_1 w=39.7 l=39.7
 xczpb zp VSS sky130_fd_pr__cap_mim_m3_1 w=39.7 l=39.7
 xczna zn VSS sky130_fd_pr__cap_mim_m3_1 w=39.7 l=39.7
 xcznb zn VSS sky130_fd_pr__cap_mim_m3_1 w=39.7 l=39.7
-xr2pa zp r2p VSS sky130_fd_pr__res_high_po w=1.41 l=210.4
-xr2pb r2p vr2 VSS sky130_fd_pr__res_high_po w=1.41 l=323.1
-xr2na zn r2n VSS sky130_fd_pr__res_high_po w=1.41 l=210.4
-xr2nb r2n vr2 VSS sky130_fd_pr__res_high_po w=1.41 l=323.1
+xr2pa zp r2p VSS sky130_fd_pr__res_high_po w=1.41 l=233.5
+xr2pb r2p vr2 VSS sky130_fd_pr__res_high_po w=1.41 l=358.6
+xr2na zn r2n VSS sky130_fd_pr__res_high_po w=1.41 l=233.5
+xr2nb r2n vr2 VSS sky130_fd_pr__res_high_po w=1.41 l=358.6
 vr2 vr2 VSS {vin_cm}
 
 * pin loads
