@@ -81,7 +81,7 @@ Gain at the pins
 
 The bandpass transfer is unity at f0 at the z2 nodes, inside the loop. The
 pins see it through NMOS source followers, so the bandpass gain at f0 at the
-pins is 0.692 to 0.786, or -3.2 to -2.1 dB (ac.bp_peak_gain over every corner, Q setting and sample).
+pins is 0.651 to 0.799, or -3.7 to -2.0 dB (ac.bp_peak_gain over every corner, Q setting and sample).
 The lowpass gain at DC is the ratio of the two z swings and grows with Q.
 
 .. image:: misquad_response.png
@@ -96,7 +96,7 @@ not mean that a signal has reached its final amplitude. A tone present at
 release builds up with the filter's own envelope time constant 2Q/w0, about
 1.7 us at Q = 5 and 3.4 us at Q = 10, so at Q = 5 it is still short of its
 final amplitude 2 us after release. The differential output 2 us after
-release at Q = 10, with no input, reads 0.8 to 17.2 mV (wake.diff_residue_mv,
+release at Q = 10, with no input, reads at most 9.8 mV (wake.diff_residue_mv,
 with mismatch).
 
 .. image:: misquad_wake.png
@@ -140,23 +140,50 @@ the filter at 0.3 V at every corner. The tap switches are NMOS with their
 gates at VDD, so at the slow corner (1.62 V, -40 C) a switch passes an input
 only up to about 0.75 V instantaneous. There the common mode plus the signal
 peak must stay at or below 0.75 V. With a 0.75 V common mode at the slow
-corner, HD3 at the bandpass pins read -61.7 dBc at 200 mV peak and -49.6 dBc
-at 400 mVpp (first circuit, schematic, review run).
+corner, HD3 at the bandpass pins at 400 mVpp reads -52.3 dBc on the
+extracted cell without mismatch, against -53.4 to -55.4 dBc at the benches'
+0.5 V (``signoff sim signoff/misquad.toml hd3 --corner slow --samples 0 --at
+vincm=0.75``).
 
 Offset and supply rejection
 ---------------------------
 
-The differential DC offset is at most 12.1 mV at the bandpass pins and
-9.4 mV at the lowpass pins over every corner and 8 mismatch samples (own
-rows offset and offset_lp, limit 20 mV). The supply rejection at f0 reads
-31.7 to 53.7 dB over the corners and samples (offset.psrr_db), because the z reference is 19/29 of VDD and
-reaches the output common mode, and mismatch turns part of it differential.
+The differential DC offset is at most 9.6 mV at the bandpass pins and
+5.7 mV at the lowpass pins over every corner and 8 mismatch samples (own
+rows offset and offset_lp, limit 20 mV).
+
+The z reference is 19/29 of VDD, filtered by a resistor chain and two MIM
+units with a pole near 90 kHz, so the supply reaches the output common mode
+at f0 with a gain of only 0.043 to 0.066 (offset.supply_cm_gain), against
+0.58 with the bare divider. The differential PSRR at f0 reads 34.0 to
+49.8 dB over the corners and samples (own row psrr, limit 40 dB, not met
+and listed in ``signoff/pending``). On the schematic the same circuit reads
+about 10 dB more, so the drawn cell adds a supply path of its own that is
+not found yet.
+
+A 10 % supply droop in 100 ns moves the output common mode by 91 to 92 mV
+at tt (180 mV of droop), 75 to 78 mV at slow and 105 to 106 mV at fast,
+because the z common mode is set at 19/29 of VDD and follows it once the
+vzref filter has settled (about 1.8 us). The differential output moves by
+at most 2.3 mV with mismatch (``supplystep`` bench of records/records.toml at tt, slow and fast
+with 8 samples).
+
+In-band linearity
+-----------------
+
+HD3 at 3 f0 understates what a receiver sees in band, because the bandpass
+cuts 3 f0 by about 22 dB at Q = 5. Two tones at f0 - 20 kHz and f0 + 20 kHz
+of 200 mVpp each at the bandpass pins give IM3 of -42.2 dBc at worst (fast
+sample 2; -46.6 at tt and -45.9 at slow), that is an output intercept of
+2.2 to 3.5 Vpp differential (own row im3, limit -40 dBc, ``im3`` bench). z2
+reads within 0.5 dB of the pins, so the transconductors make it and the
+followers do not.
 
 Noise
 -----
 
 The integrated bandpass output noise over 0.5 to 2 MHz at Q = 5 reads
-302.7 uV at tt against the stretch goal of 300 uV. It is an estimate from
+309.6 uV at tt against the stretch goal of 300 uV. It is an estimate from
 ``.noise``, which ngspice can give because the filter is continuous-time.
 
 .. image:: misquad_noise.png
@@ -180,9 +207,12 @@ Behavioural model
 The real-number model (model/misquad.sv) takes its transconductance, excess
 phase, z-node resistance and capacitance, R2 and C, follower gain, clipping
 levels and wake-up time from block simulations at the corner of the run.
-Its Q at Q = 5 agrees with the whole filter within 0.61 % at tt (row
-model_q), and within 0.67 % over 1.62 to 1.98 V and -40 to 85 C
-(doc/records/summary.rst). The long records below use the model.
+Its Q at Q = 5 agrees with the whole filter within 0.43 % at tt (row
+model_q, run of ab7f876). The long records below were made with ``make
+records`` on the circuit of ef2b9a2, before the new error amplifier, the
+quiet vzref and the IM3 redesign, and have not been repeated since. There
+the model agreed within 0.67 % over 1.62 to 1.98 V and -40 to 85 C
+(doc/records/summary.rst).
 
 .. image:: misquad_model_f0.png
 
@@ -190,10 +220,8 @@ model_q), and within 0.67 % over 1.62 to 1.98 V and -40 to 85 C
 
 The model's HD3 at the bandpass pins at f0 and Q = 5 reads -70.5 dBc at
 400 mVpp and stays below -40 dBc up to about 880 mVpp, where the z swing
-clips. At 400 mVpp the whole filter reads -87.1 to -72.7 dBc over the tt
-mismatch samples (row hd3), so the model, which has no mismatch and takes
-its cubic term from a fit of the OTA's DC curve over 0 to 0.5 V, sits near
-the worst of them.
+clips (circuit of ef2b9a2). At 400 mVpp the present whole filter reads
+-66.7 to -62.2 dBc over the tt mismatch samples (row hd3).
 
 .. image:: misquad_model_hd3.png
 
@@ -201,9 +229,13 @@ Layout
 ------
 
 The one drawn cell, misquad_vdba, holds the OTA, its CMFB and its followers.
-It measures 150.6 x 58.2 um (8,772 um2). Its extraction serves both VDBA
-instances, and the 12.7 pF of MIM capacitors per z pair stay at the top
-level.
+It measures 162.0 x 60.8 um (9,855 um2), with a closed guard ring around
+the input pair and tails and around the PMOS devices. Its extraction serves
+both VDBA instances, and the 12.7 pF of MIM capacitors per z pair stay at
+the top level. On the extraction at tt the cell's transconductance into the
+z loads is 38.04 uS, a differential signal at z turns into common mode at
+-78.3 dB, and a common-mode input gives 0.0062 uS of differential output
+current (``vdba_gm`` bench of signoff/vdba.toml).
 
 .. image:: misquad_vdba.png
 
@@ -211,33 +243,32 @@ Open items
 ----------
 
 Every binding row of the specification is met at every corner with its
-mismatch samples, and the sign-off run named in the table ends SIGNOFF PASS.
-The stretch row on noise is missed by 0.9 %. These items stand in
-``signoff/pending``, with their figures:
+mismatch samples. These items stand in ``signoff/pending``, with their
+figures:
 
-- Noise (stretch): 302.7 uV against 300 uV at tt. Three recorded attempts on
-  the schematic read 417, 292 and 309 uV. The folding sources carry 44 % of
-  the noise, almost all thermal, and have no headroom left for more
-  degeneration.
+- PSRR (own row): 34.0 dB at worst against 40 dB, see Offset and supply
+  rejection.
+- Noise (stretch): 309.6 uV against 300 uV at tt. Four recorded attempts
+  on the schematic read 417, 292, 309 and 307 uV. The folding sources carry
+  about half of the noise, almost all thermal, and cannot lose current
+  without losing the wake-up at slow with a 0.3 V input.
+- Area: the drawn cell is 9,855 um2 against the 7,000 um2 aimed at.
 - Input common mode at the slow corner: see Input common-mode range.
 - Crossings of the ranges: the whole-circuit ac, wake, cmfb, startup and
-  hd3 benches were run at the crossings (slow and hot, fast and hot or cold
-  at 1.62 V, slow transistors with low passives, fast transistors with high
-  passives) without mismatch, and ac with 8 samples at the two passive
-  crossings. The offset, noise, ring and supply benches have not been run
-  there.
-- f0 at the extreme crossings reads 0.723 to 0.736 MHz (ff, high passives,
-  85 C) and 1.255 to 1.288 MHz (ss, low passives, -40 C) with 8 samples,
-  all inside 0.72 to 1.30 MHz but the lowest by only 0.4 %. A longer
-  mismatch run would put values outside, so this waits for an f0 trim.
+  hd3 benches were run at the crossings without mismatch, and ac with 8
+  samples at the two passive crossings, on the circuit before the new error
+  amplifier, the quiet vzref and the IM3 redesign. The offset, noise, ring
+  and supply benches have not been run there.
+- f0 at the extreme crossings read 0.723 to 0.736 MHz (ff, high passives,
+  85 C) and 1.255 to 1.288 MHz (ss, low passives, -40 C) with 8 samples on
+  that circuit, inside 0.72 to 1.30 MHz but the lowest by only 0.4 %. This
+  waits for the f0 trim.
 - Device margin at the hot crossings with a 1.62 V supply: the least
-  VDS - VDSAT of the z-node devices at the peaks of 400 mVpp reads -0.024 V
-  (slow and hot) and -0.052 V (fast and hot), where HD3 reads -54.7 and
-  -51.4 dBc, still well inside the -40 dBc limit.
-- The CMFB error amplifier is one degenerated PMOS pair after a resistive
-  average of the outputs, not a differential-difference amplifier, because
-  the average already forms the common mode and a second pair would add
-  offset, noise and a pole inside the loop.
+  VDS - VDSAT of the z-node devices at the peaks of 400 mVpp read -0.024 V
+  (slow and hot) and -0.052 V (fast and hot) on that circuit, where HD3
+  read -54.7 and -51.4 dBc.
+- The f0 trim and the highpass, bandstop and allpass responses are not
+  built.
 
 The crossing figures come from ``make crossings`` runs recorded in
 doc/crossings.rst.
@@ -251,16 +282,22 @@ Sources and runs
    * - Figures
      - Source
      - Run
-   * - Characteristics table, gain, offset, PSRR, noise, residue
+   * - Characteristics table, gain, offset, PSRR, IM3, noise, residue
      - whole filter with the extracted VDBA cell, corners and samples
      - ``signoff run`` of signoff/misquad.toml, margin.toml and vdba.toml
-       at commit 996e3d5
+       at commit ab7f876
    * - z_margin
      - schematic
-     - ``signoff run signoff/margin.toml`` at commit 996e3d5
+     - ``signoff run signoff/margin.toml`` at commit ab7f876
+   * - Cell transconductance and common-mode conversions
+     - extracted cell, tt
+     - ``signoff run signoff/vdba.toml`` at commit ab7f876
    * - Response, wake-up and noise plots
      - whole filter with the extracted VDBA cell, tt, no mismatch
-     - ``make plots`` at commit 996e3d5
+     - ``make plots`` at commit ab7f876
+   * - Supply droop
+     - whole filter with the extracted VDBA cell, corners and samples
+     - ``signoff sim records/records.toml supplystep`` at commit ab7f876
    * - Model Q against the transistors, f0 and Q against supply and
        temperature, HD3 against amplitude
      - model, with parameters from block simulations on the extracted cell
@@ -269,11 +306,12 @@ Sources and runs
      - whole filter with the extracted VDBA cell, tt, slow and fast
      - ``make records`` at commit ef2b9a2
    * - Input common mode at 0.75 V at the slow corner
-     - schematic, first circuit
-     - review run, doc/design_review.rst
+     - whole filter with the extracted VDBA cell, no mismatch
+     - ``signoff sim signoff/misquad.toml hd3 --corner slow --at
+       vincm=0.75`` at commit ab7f876
    * - Crossings
      - whole filter with the extracted VDBA cell, margin on the schematic
-     - ``make crossings``, doc/crossings.rst
+     - ``make crossings`` at commit 6d66667, doc/crossings.rst
    * - Layout picture
      - drawn cell
      - ``make picture``

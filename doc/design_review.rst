@@ -6,15 +6,18 @@ specification, the locked limits and the plan, and who worked failing cases
 by hand. A second reading of the plan later added cases S-1 to S-5. The first
 whole circuit was then run through cases that its own benches did not run
 (R-1 to R-8), and the plan for its current sources and the drawn cell was
-read once more (P-1 to P-5). The tables keep each finding, what was done
+read once more (P-1 to P-5). The plan for the trim, the other responses
+and the CMFB error amplifier was read next (T-1 to T-5), and the drawn
+circuit was run through cases of its own (E-1 to E-14). The tables keep each finding, what was done
 about it and the test or run that covers it. A finding whose test is not
 built yet says so, and its part stands in ``signoff/pending``.
 
-Figures quoted here without another source come from ``signoff run
-signoff/misquad.toml`` of commit 6d66667, with the extracted VDBA cell and
-the other blocks as schematics, at tt, slow and fast with 8 fixed mismatch
-samples each. Row z_margin comes from ``signoff/margin.toml`` of the same
-commit, on the schematic.
+Figures quoted in the first three tables without another source come from
+``signoff run signoff/misquad.toml`` of commit 6d66667, with the extracted
+VDBA cell and the other blocks as schematics, at tt, slow and fast with 8
+fixed mismatch samples each, and row z_margin from ``signoff/margin.toml``
+of the same commit, on the schematic. The last table's figures come from
+the runs of commit ab7f876 named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -394,8 +397,8 @@ Three readers ran cases that the benches did not run, on copies of the
 circuit with the extracted VDBA cell: large-signal and mode changes, noise,
 PSRR, spread and linearity, and the drawn cell's layout and extraction.
 Their figures are without mismatch unless stated. The figures in the last
-column come from the runs named in the README's results, unless the row
-names another run.
+column come from the sign-off runs of commit ab7f876, unless the row names
+another run.
 
 .. list-table::
    :header-rows: 1
@@ -415,7 +418,7 @@ names another run.
      - Every dummy of the pair, the tails and the cascodes is tied to a
        rail (VSS, or VDD for the PMOS cascodes).
      - The ``vdba_gm`` bench of ``signoff/vdba.toml`` prints cm_to_dm_us on
-       the extraction: {CMDM}.
+       the extraction: 0.0062 uS at tt.
    * - E-2
      - wp and wn had different neighbours (wp-g3 4.43 fF, wn-g3 0.27 fF), so
        a differential signal at z became common mode at -54.6 dB.
@@ -425,7 +428,7 @@ names another run.
        run between zp and zn, away from g3, and the followers and their
        sinks are interleaved.
      - The ``vdba_gm`` bench prints dm_to_cm_db on the extraction:
-       {DMCM}.
+       -78.3 dB at tt.
    * - E-3
      - No closed guard ring. The input pair sat 1.7 um from the PMOS
        cascodes' well with one shared tap strip, and the CMFB resistors and
@@ -433,7 +436,7 @@ names another run.
      - serious
      - A closed p-tap ring around the input pair and tails, closed n-tap
        rings around the folding sources and the PMOS cascodes, and p-tap
-       rings and columns around the CMFB resistor rows ({TAPREACH}). The MIM
+       rings and columns around the CMFB resistor rows (every CMFB unit segment within 6.8 um of a wired p-tap; the OTA's resistor rows are still up to 10.7 um from one). The MIM
        capacitors stay at the top level, which is not drawn yet.
      - DRC in the kit's KLayout deck and Magic's full rules and LVS of
        ``signoff/vdba.toml``; the rings are drawn by ``ring()`` in
@@ -454,7 +457,7 @@ names another run.
      - The device primitives are in the leaf module ``layout/devices.py``,
        the wiring in ``layout/wiring.py`` (which imports only the
        primitives), one script a region, and ``layout/misquad_vdba.py``
-       only assembles. The regions abut. {AREA}
+       only assembles. The regions abut. The cell measures 9,855 um2 against the 7,000 um2 aimed at, because the larger input pair, the second amplifier pair, the rings and the tap columns added area; it stands in ``signoff/pending`` as vdba_area_aim.
      - misquad_vdba.area_um2 of ``signoff/vdba.toml``;
        ``tests/test_layout_imports.py`` checks that no layout module
        imports a cell.
@@ -465,8 +468,8 @@ names another run.
      - serious
      - vzref is filtered by a resistor chain and MIM (a pole near 90 kHz)
        and precharged during the wake-up boost by a divider of the same
-       ratio. {PSRRFIX}
-     - Own row psrr: {PSRR}.
+       ratio. The remaining path at slow runs through vbp and vbcp. A cascoded bias core with its own sink line for vbp and vbcp read 40.7 dB on the schematic but 37.1 dB at worst on the extraction, and was not kept. The extraction reads about 10 dB below the schematic.
+     - Own row psrr: 34.0 dB at worst (slow), 15 of 24 samples below 40 dB, listed in ``signoff/pending``.
    * - E-7
      - With 32 samples at the extreme crossings, 7 of 64 samples put f0
        outside 0.72 to 1.30 MHz.
@@ -482,7 +485,7 @@ names another run.
      - A fourth recorded attempt, weighed with E-10 (doc/notes.rst). The
        folding sources carry about half the noise and their current cannot
        fall, so the row stays open.
-     - ``noise`` bench, stretch row noise: {NOISE}.
+     - ``noise`` bench, stretch row noise: 309.6 uV at tt, listed in ``signoff/pending``.
    * - E-9
      - The model's f0 does not follow the Q setting, and model/passives.sp
        returns a negative switch resistance at slow.
@@ -499,7 +502,7 @@ names another run.
      - The OTAs make it (z2 reads within 0.5 dB of the pins). Five tail
        units instead of four, a W=64 pair with Rs re-centred for the same
        Gm, and narrower cascodes (doc/notes.rst).
-     - ``im3`` bench and own row im3: {IM3}.
+     - ``im3`` bench and own row im3: -42.2 dBc at worst (fast), -46.6 at tt, -45.9 at slow, 8 samples each.
    * - E-11
      - A tone at f0 comes within 1 dB only 7.6 to 9.3 us after release at
        Q = 10.
@@ -515,17 +518,19 @@ names another run.
      - Stays stated in the datasheet (``input_cm_range`` in
        ``signoff/pending``).
      - ``signoff sim signoff/misquad.toml hd3 --corner slow --samples 0
-       --at vincm=0.75``: {HD3CM}.
+       --at vincm=0.75``: -52.3 dBc at 400 mVpp, against -53.4 to -55.4 dBc at 0.5 V.
    * - E-13
      - The output common mode follows VDD (98 mV for a 180 mV droop), with
        a 6.9 mV differential glitch at slow.
      - minor
-     - Stated in the datasheet. The quiet vzref now holds the common mode
-       through a droop.
-     - ``supplystep`` bench of ``records/records.toml``: {STEP}.
+     - Stated in the datasheet. The z common mode is set at 19/29 of VDD,
+       so it follows a droop once the vzref filter has settled.
+     - ``supplystep`` bench of ``records/records.toml``: ``signoff sim records/records.toml supplystep --corner tt,slow,fast
+       --samples 8``: the common mode moves 91 to 92 mV for a 180 mV droop
+       at tt, the differential output 2.3 mV at most (slow).
    * - E-14
      - Power-on on a 1 us ramp at slow settles the output common mode 2.40
        us from the start of the ramp (1.40 us after its end).
      - minor
      - Stated: the startup row counts from the end of the ramp.
-     - ``startup`` bench, poweron_cm_settle_us: {STARTUP}.
+     - ``startup`` bench, poweron_cm_settle_us: 0.94 us at worst from the end of the ramps (row startup).
