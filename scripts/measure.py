@@ -110,6 +110,17 @@ def uniform(time, values):
     return step
 
 
+def coherent_amplitude(time, values, frequency):
+    """Amplitude of one component by a DFT over samples that span whole periods of it."""
+    count = len(values)
+    mean = sum(values) / count
+    omega = 2 * math.pi * frequency
+    start = time[0]
+    real = sum((v - mean) * math.cos(omega * (t - start)) for t, v in zip(time, values))
+    imag = sum((v - mean) * math.sin(omega * (t - start)) for t, v in zip(time, values))
+    return 2 * math.hypot(real, imag) / count
+
+
 def harmonic_amplitude(time, values, frequency, order, periods):
     """Amplitude of one harmonic by a coherent DFT over the last whole `periods`."""
     step = uniform(time, values)
@@ -117,14 +128,7 @@ def harmonic_amplitude(time, values, frequency, order, periods):
     count = int(round(span / step))
     if count < 8 * order or count > len(values):
         raise MeasureError("the waveform is too short or too coarse for this harmonic")
-    t_end = time[-1]
-    window_t = time[-count:]
-    window_v = values[-count:]
-    mean = sum(window_v) / count
-    omega = 2 * math.pi * frequency * order
-    real = sum((v - mean) * math.cos(omega * (t - t_end)) for t, v in zip(window_t, window_v))
-    imag = sum((v - mean) * math.sin(omega * (t - t_end)) for t, v in zip(window_t, window_v))
-    return 2 * math.hypot(real, imag) / count
+    return coherent_amplitude(time[-count:], values[-count:], frequency * order)
 
 
 def harmonic_dbc(time, values, frequency, order=3, periods=10):
@@ -138,17 +142,6 @@ def harmonic_dbc(time, values, frequency, order=3, periods=10):
 
 
 # Two-tone intermodulation
-
-def coherent_amplitude(time, values, frequency):
-    """Amplitude of one component by a DFT over samples that span whole periods of it."""
-    count = len(values)
-    mean = sum(values) / count
-    omega = 2 * math.pi * frequency
-    start = time[0]
-    real = sum((v - mean) * math.cos(omega * (t - start)) for t, v in zip(time, values))
-    imag = sum((v - mean) * math.sin(omega * (t - start)) for t, v in zip(time, values))
-    return 2 * math.hypot(real, imag) / count
-
 
 def intermod(time, values, low, high, window):
     """Tones and third-order products of a two-tone signal over the last `window` seconds.
