@@ -282,36 +282,33 @@ def main(argv=None):
             band = args.tolerance * abs(final) if args.relative else args.tolerance
             if band <= 0:
                 raise MeasureError("the relative band is zero because the final value is zero")
-            result = settle_time(time, values, args.start, final, band) * 1e6
+            figures = [(args.name, settle_time(time, values, args.start, final, band) * 1e6)]
         elif args.measure == "harmonic":
             frequency = args.frequency
             if args.frequency_column:
                 frequency = constant_column(columns, args.frequency_column, args.file)
             if not frequency or frequency <= 0:
                 raise MeasureError("the tone frequency must be positive")
-            result = harmonic_dbc(time, values, frequency, args.order, args.periods)
+            figures = [(args.name, harmonic_dbc(time, values, frequency, args.order, args.periods))]
         elif args.measure == "intermod":
             low = constant_column(columns, args.low_column, args.file)
             high = constant_column(columns, args.high_column, args.file)
             tones = intermod(time, values, low, high, args.window)
             im3_dbc, oip3 = im3_figures(tones)
             figures = [
-                ("im3_dbc", im3_dbc),
-                ("oip3_vpp", 2 * oip3),
-                ("low_tone_vpp", 2 * tones[0]),
-                ("high_tone_vpp", 2 * tones[1]),
+                (args.prefix + "im3_dbc", im3_dbc),
+                (args.prefix + "oip3_vpp", 2 * oip3),
+                (args.prefix + "low_tone_vpp", 2 * tones[0]),
+                (args.prefix + "high_tone_vpp", 2 * tones[1]),
             ]
         else:
             final = tail_mean(time, values, args.tail)
-            result = decay_per_cycle(time, values, args.start, final)
+            figures = [(args.name, decay_per_cycle(time, values, args.start, final))]
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 2
-    if args.measure == "intermod":
-        for name, value in figures:
-            print(f"{args.prefix}{name} = {value:.6g}")
-    else:
-        print(f"{args.name} = {result:.6g}")
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
     return 0
 
 
