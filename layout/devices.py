@@ -50,6 +50,7 @@ MODELS = {
     "nfet_01v8": ("n", False),
     "nfet_01v8_lvt": ("n", True),
     "pfet_01v8": ("p", False),
+    "pfet_01v8_lvt": ("p", True),
 }
 
 # MOSFET rules, nm

@@ -38,6 +38,7 @@ REPLICA_W, REPLICA_L, REPLICA_FINGERS = 8, 0.5, 2
 PAIR_W, PAIR_L, PAIR_FINGERS = 4, 1, 1
 TAIL_W, TAIL_L = 2, 8
 REF_W, REF_L, REF_FINGERS = 24, 4, 6
+WINDUP_W, WINDUP_L = 2, 0.5            # xm_aw
 CAP_W, CAP_L = 25, 25
 
 # Bridge segments of both error pairs, left to right: a and b are the halves of
@@ -60,6 +61,7 @@ HEAD_PITCH = 0.50       # four jumpers within the 2.16 um head
 HEAD_LEVELS = 4
 
 WELL_GAP = 1.5          # separate nwells, 1.27 apart at least
+WINDUP_LIFT = 0.3       # xm_aw over the sink reference's bottom, its gate track clear of the cmc track
 CAPM_CLEARANCE = 1.6    # plate edge to the lifted top-plate via, whose met3 pad capm.11 keeps 1.34 from capm
 UNIT_GAP = 0.21
 TAP_SIDE = 0.84
@@ -398,19 +400,29 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
         pairs[name] = drawn
         cursor = snap(drawn.box.right + WELL_GAP)
     pmos_right = snap(cursor - WELL_GAP)
-    vdd_tap = ntap(board, tails.box, "top", "VDD")
-    ref_bottom = snap(vdd_tap.top + 0.25)
     ref_fingers = devices.arrange(["r"] * REF_FINGERS, {"r": ("VDD", "vbp", "cmc")})
-    ref = mos(board, snap(tails.box.center().x - measure_width(REF_W / REF_FINGERS, REF_L, ref_fingers) / 2),
-              ref_bottom, "pfet_01v8", REF_W / REF_FINGERS, REF_L, ref_fingers, "top")
+    ref_left = snap(tails.box.center().x - measure_width(REF_W / REF_FINGERS, REF_L, ref_fingers) / 2)
+    ref_right = snap(ref_left + measure_width(REF_W / REF_FINGERS, REF_L, ref_fingers))
+    # The tap over the tails ends at the sink reference's right edge, so that
+    # the anti-windup device beside the reference can drop x past it.
+    vdd_tap = ntap(board, db.DBox(tails.box.left, tails.box.bottom, ref_right, tails.box.top), "top", "VDD")
+    ref_bottom = snap(vdd_tap.top + 0.25)
+    ref = mos(board, ref_left, ref_bottom, "pfet_01v8", REF_W / REF_FINGERS, REF_L, ref_fingers, "top")
+    windup = mos(board, ref.box.right, snap(ref_bottom + WINDUP_LIFT), "pfet_01v8_lvt", WINDUP_W, WINDUP_L,
+                [("x", "cmc", "g3")], "top")
     devices.draw(cell, "nwell", db.DBox(tails.box.left, tails.box.top, tails.box.right, ref.box.bottom))
+    devices.draw(cell, "nwell", db.DBox(ref.box.right, tails.box.top, windup.box.right, windup.box.top))
     over_p = [snap(y0p + 0.5 + index * TRACK_PITCH) for index in range(6)]
 
     # sources to their tails, then x and g3 each with a free track below
     for level, (net, group) in ((0, ("ea", "eaa")), (0, ("fa", "eba")), (1, ("fb", "ebb")), (1, ("eb", "eab"))):
         stops[net].append((over_p[level], centres(strips(pairs[group], net) + strips(tails, net))))
-    stops["x"].append((over_p[3], centres(strips(pairs["eaa"], "x") + strips(pairs["eba"], "x"))))
-    stops["g3"].append((over_p[5], centres(strips(pairs["ebb"], "g3") + strips(pairs["eab"], "g3"))))
+    windup_x = [board.reach("x", strip, over_p[3]) for strip in strips(windup, "x")]
+    windup_g3 = [board.reach("g3", strip, over_p[5]) for strip in strips(windup, "g3")]
+    stops["x"].append((over_p[3], centres(strips(pairs["eaa"], "x") + strips(pairs["eba"], "x")) + windup_x))
+    stops["g3"].append((over_p[5], centres(strips(pairs["ebb"], "g3") + strips(pairs["eab"], "g3")) + windup_g3))
+    windup_bar = bars(windup, "cmc")[0]
+    stops["cmc"].append((snap(windup_bar.center().y), centres([windup_bar])))
     for strip in strips(tails, "VDD"):
         board.box("met1", db.DBox(strip.left, strip.top - 0.1, strip.right, vdd_tap.bottom + 0.1), "VDD")
     for strip in strips(ref, "VDD"):

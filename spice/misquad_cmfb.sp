@@ -127,6 +127,13 @@ xm_hx x hold g3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps
 xm_hsa sa hold sref VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ zero error while clamped
 xm_hsb sb hold sref VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xm_hsa
 
+* anti-windup
+* While z slews up after the clamps open, cmc sits at its floor and the
+* amplifier's whole current would drive x on towards VDD and charge xc_int far
+* past its final level. Once x stands a threshold above cmc, xm_aw steers that
+* current into the load diode instead, so g3 stays up and the mirror holds x.
+xm_aw g3 cmc x VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold to act at the slow corner, 0.4 V or more from conducting at balance
+
 * power-down
 xm_off cmc en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, only parks cmc
 
