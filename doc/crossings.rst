@@ -2,7 +2,9 @@ Crossings
 =========
 
 The benches run in CI at tt, slow (ss, 1.62 V, -40 C, R and C high) and fast
-(ff, 1.98 V, 85 C, R and C low). The crossings of the specification's ranges
+(ff, 1.98 V, 85 C, R and C low). The rows that every corner runs, and own
+row wake_cm_slow_high_supply with 8 samples, also run at the own corner
+slow_high_supply (ss, 1.98 V, -40 C, R and C high). The crossings of the specification's ranges
 were run once outside CI with ``make crossings``, which runs the ``ac``,
 ``wake``, ``cmfb``, ``startup`` and ``hd3`` benches through
 ``crossings/crossings.toml`` with the extracted VDBA cell, and the
