@@ -1,14 +1,16 @@
-* Misquad cmfb bench: common-mode loop gain of each VDBA by a series voltage injection
+* Misquad cmfb bench: common-mode loop gain of each VDBA by double injection
 .include ../spice/misquad.sp
 .include ../build/bench/misquad_probe.sp
 .include fixture.sp
 
-* The loop is broken where the CMFB output meets the OTA sink gates. That
-* load is a gate, so one series voltage source reads the loop gain, as long
-* as the gate capacitance stays light against the CMFB output. Above about
-* 10 MHz it does not, and the reading rises again, well past the crossover.
-.param inject1=1 inject2=0
-xdut VDD VSS inp inn pd qsel0 qsel1 bpp bpn lpp lpn misquad_probe inject1={inject1} inject2={inject2}
+* The loop is broken where the CMFB output cmc meets the OTA sink gates. cmc
+* is a degenerated diode of tens of kOhm, and with the sink gates it makes a
+* pole only about ten times above the crossover, so a series voltage source
+* alone reads the margin several degrees high. A voltage and a current
+* injection at the same break are combined by measure.py loop.
+.param inject1=0 inject2=0 current1=0 current2=0
+xdut VDD VSS inp inn pd qsel0 qsel1 bpp bpn lpp lpn misquad_probe
++ inject1={inject1} inject2={inject2} current1={current1} current2={current2}
 
 vpd pd_src 0 0
 vq0 q0_src 0 0
@@ -19,14 +21,13 @@ vinn inn_src 0 {vincm}
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 foreach vdba 1 2
-  if $vdba = 1
-    alterparam inject1=1
-    alterparam inject2=0
-  else
-    alterparam inject1=0
-    alterparam inject2=1
-  end
+  alterparam inject1=0
+  alterparam inject2=0
+  alterparam current1=0
+  alterparam current2=0
   reset
   op
   let ibias_ua = -v(xdut.xbias.rb)*i(vcal)*1e6
@@ -36,23 +37,26 @@ foreach vdba 1 2
   if live < 0.9
     echo "not measured: bias-good is low at the operating point, so the part is not live"
   else
-  ac dec 50 10 1g
-  if $vdba = 1
-    let loop = -v(xdut.cmc1)/v(xdut.cmc1_ota)
-  else
-    let loop = -v(xdut.cmc2)/v(xdut.cmc2_ota)
-  end
-  let loop_db = db(loop)
-  let loop_deg = cph(loop)*180/pi
-  meas ac unity_hz when loop_db=0 fall=1
-  meas ac phase_deg find loop_deg at=$&unity_hz
-  let start_deg = loop_deg[0]
-  let turns = floor(start_deg/360 + 0.5)
-  let pm_deg = 180 + phase_deg - 360*turns
-  let unity_mhz = unity_hz/1e6
-  echo "vdba = $vdba"
-  echo "unity_mhz = $&unity_mhz"
-  echo "pm_deg = $&pm_deg"
+    * series voltage: tv = -v(cmc) / v(cmc_ota)
+    alterparam inject{$vdba}=1
+    reset
+    ac dec 50 10 1g
+    let tv = -v(xdut.cmc{$vdba})/v(xdut.cmc{$vdba}_ota)
+    set voltage_plot = $curplot
+
+    * 1 A into cmc: ti = i(into the CMFB output) / i(into the sink gates)
+    alterparam inject{$vdba}=0
+    alterparam current{$vdba}=1
+    reset
+    ac dec 50 10 1g
+    let into_load = -i(v.xdut.vinject{$vdba})
+    let ti = (1 - into_load)/into_load
+    let tv_re = real({$voltage_plot}.tv)
+    let tv_im = imag({$voltage_plot}.tv)
+    let ti_re = real(ti)
+    let ti_im = imag(ti)
+    echo "vdba = $vdba"
+    wrdata cmfb_vdba{$vdba}.dat tv_re tv_im ti_re ti_im
   end
 end
 .endc

@@ -1,14 +1,15 @@
 #!/usr/bin/env python3
 """Waveform measurements for the Misquad benches.
 
-Each bench writes its waveforms with ngspice's wrdata (one shared time column,
-vector names on the first line) into its run folder, and this script turns
+Each bench writes its waveforms with ngspice's wrdata (one shared time or
+frequency column, vector names on the first line) into its run folder, and this script turns
 them into the figures that the bench prints as `name = value`. Any missing
 file, missing column, unparsed line or undecided measurement is an error with
 a non-zero exit, so a run that cannot be measured never reads as a pass.
 """
 
 import argparse
+import cmath
 import math
 import os
 import sys
@@ -20,7 +21,7 @@ class MeasureError(Exception):
 
 # Reading wrdata files
 
-def read_wrdata(path):
+def read_wrdata(path, scale="time"):
     """Return {name: [values]} from an ngspice wrdata file with wr_vecnames and wr_singlescale."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such waveform file")
@@ -29,8 +30,8 @@ def read_wrdata(path):
     if len(lines) < 3:
         raise MeasureError(f"{path}: fewer than two samples")
     names = lines[0].split()
-    if not names or names[0] != "time":
-        raise MeasureError(f"{path}: first line must name the columns, starting with time")
+    if not names or names[0] != scale:
+        raise MeasureError(f"{path}: first line must name the columns, starting with {scale}")
     columns = {name: [] for name in names}
     if len(columns) != len(names):
         raise MeasureError(f"{path}: a column name repeats")
@@ -46,9 +47,9 @@ def read_wrdata(path):
             if not math.isfinite(value):
                 raise MeasureError(f"{path}:{number}: {name} is not finite")
             columns[name].append(value)
-    time = columns["time"]
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise MeasureError(f"{path}: time does not increase")
+    steps = columns[scale]
+    if any(later <= earlier for earlier, later in zip(steps, steps[1:])):
+        raise MeasureError(f"{path}: {scale} does not increase")
     return columns
 
 
@@ -231,7 +232,108 @@ def decay_per_cycle(time, values, start, final, floor_fraction=0.02):
     return sum(ratios) / len(ratios)
 
 
+# Loop gain by double injection
+
+def middlebrook(voltage_ratio, current_ratio):
+    """Loop gain from a voltage and a current injection at one break.
+
+    voltage_ratio is -v(driver side) / v(load side) with a series voltage
+    source, current_ratio is i(into the driver) / i(into the load) with a
+    current injected at the same node. Where the driving impedance is not
+    negligible against the load, neither alone is the loop gain.
+    """
+    denominator = voltage_ratio + current_ratio + 2
+    if denominator == 0:
+        raise MeasureError("the injections give no loop gain (Tv + Ti = -2)")
+    return (voltage_ratio * current_ratio - 1) / denominator
+
+
+def unwrapped_degrees(gains):
+    """Phase in degrees, continuous from the first point, which lies within 180 of zero."""
+    phases = []
+    for gain in gains:
+        phase = math.degrees(cmath.phase(gain))
+        if phases:
+            phase += 360 * round((phases[-1] - phase) / 360)
+        phases.append(phase)
+    return phases
+
+
+def phase_margin(frequency, gains):
+    """(unity frequency in Hz, phase margin in degrees) at the first fall of |gain| through 1.
+
+    The crossing and the phase there are interpolated linearly in log frequency.
+    """
+    if len(frequency) != len(gains) or len(gains) < 2:
+        raise MeasureError("the loop gain needs two points at least")
+    if any(later <= earlier for earlier, later in zip(frequency, frequency[1:])) or frequency[0] <= 0:
+        raise MeasureError("the frequencies must be positive and rising")
+    if any(gain == 0 for gain in gains):
+        raise MeasureError("the loop gain is zero at some frequency")
+    if abs(gains[0]) <= 1:
+        raise MeasureError("the loop gain is not above 1 at the lowest frequency")
+    magnitudes = [20 * math.log10(abs(gain)) for gain in gains]
+    phases = unwrapped_degrees(gains)
+    if abs(phases[0]) >= 90:
+        raise MeasureError("the loop is not negative feedback at the lowest frequency")
+    for index in range(len(gains) - 1):
+        if magnitudes[index] > 0 >= magnitudes[index + 1]:
+            fraction = magnitudes[index] / (magnitudes[index] - magnitudes[index + 1])
+            low, high = math.log10(frequency[index]), math.log10(frequency[index + 1])
+            unity = 10 ** (low + fraction * (high - low))
+            phase = phases[index] + fraction * (phases[index + 1] - phases[index])
+            return unity, 180 + phase
+    raise MeasureError("the loop gain never falls through 1")
+
+
+def complex_column(columns, name, path):
+    return [complex(real, imag) for real, imag in
+            zip(column(columns, name + "_re", path), column(columns, name + "_im", path))]
+
+
 # Command line
+
+def loop_figures(path):
+    columns = read_wrdata(path, scale="frequency")
+    frequency = columns["frequency"]
+    voltage = complex_column(columns, "tv", path)
+    current = complex_column(columns, "ti", path)
+    unity, margin = phase_margin(frequency, [middlebrook(v, i) for v, i in zip(voltage, current)])
+    _, voltage_margin = phase_margin(frequency, voltage)
+    return [("unity_mhz", unity / 1e6), ("pm_deg", margin), ("voltage_pm_deg", voltage_margin)]
+
+
+def waveform_figures(args):
+    columns = read_wrdata(args.file)
+    time = columns["time"]
+    values = column(columns, args.column, args.file)
+    if args.measure == "settle":
+        final = args.final if args.final is not None else tail_mean(time, values, args.tail)
+        band = args.tolerance * abs(final) if args.relative else args.tolerance
+        if band <= 0:
+            raise MeasureError("the relative band is zero because the final value is zero")
+        return [(args.name, settle_time(time, values, args.start, final, band) * 1e6)]
+    if args.measure == "harmonic":
+        frequency = args.frequency
+        if args.frequency_column:
+            frequency = constant_column(columns, args.frequency_column, args.file)
+        if not frequency or frequency <= 0:
+            raise MeasureError("the tone frequency must be positive")
+        return [(args.name, harmonic_dbc(time, values, frequency, args.order, args.periods))]
+    if args.measure == "intermod":
+        low = constant_column(columns, args.low_column, args.file)
+        high = constant_column(columns, args.high_column, args.file)
+        tones = intermod(time, values, low, high, args.window)
+        im3_dbc, oip3 = im3_figures(tones)
+        return [
+            (args.prefix + "im3_dbc", im3_dbc),
+            (args.prefix + "oip3_vpp", 2 * oip3),
+            (args.prefix + "low_tone_vpp", 2 * tones[0]),
+            (args.prefix + "high_tone_vpp", 2 * tones[1]),
+        ]
+    final = tail_mean(time, values, args.tail)
+    return [(args.name, decay_per_cycle(time, values, args.start, final))]
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
@@ -272,38 +374,15 @@ def main(argv=None):
     ring.add_argument("--tail", type=float, default=1e-6)
     ring.add_argument("--name", required=True)
 
+    loop = sub.add_parser("loop", help="unity frequency and phase margin by double injection")
+    loop.add_argument("file", help="frequency, tv_re, tv_im, ti_re and ti_im")
+
     args = parser.parse_args(argv)
     try:
-        columns = read_wrdata(args.file)
-        time = columns["time"]
-        values = column(columns, args.column, args.file)
-        if args.measure == "settle":
-            final = args.final if args.final is not None else tail_mean(time, values, args.tail)
-            band = args.tolerance * abs(final) if args.relative else args.tolerance
-            if band <= 0:
-                raise MeasureError("the relative band is zero because the final value is zero")
-            figures = [(args.name, settle_time(time, values, args.start, final, band) * 1e6)]
-        elif args.measure == "harmonic":
-            frequency = args.frequency
-            if args.frequency_column:
-                frequency = constant_column(columns, args.frequency_column, args.file)
-            if not frequency or frequency <= 0:
-                raise MeasureError("the tone frequency must be positive")
-            figures = [(args.name, harmonic_dbc(time, values, frequency, args.order, args.periods))]
-        elif args.measure == "intermod":
-            low = constant_column(columns, args.low_column, args.file)
-            high = constant_column(columns, args.high_column, args.file)
-            tones = intermod(time, values, low, high, args.window)
-            im3_dbc, oip3 = im3_figures(tones)
-            figures = [
-                (args.prefix + "im3_dbc", im3_dbc),
-                (args.prefix + "oip3_vpp", 2 * oip3),
-                (args.prefix + "low_tone_vpp", 2 * tones[0]),
-                (args.prefix + "high_tone_vpp", 2 * tones[1]),
-            ]
+        if args.measure == "loop":
+            figures = loop_figures(args.file)
         else:
-            final = tail_mean(time, values, args.tail)
-            figures = [(args.name, decay_per_cycle(time, values, args.start, final))]
+            figures = waveform_figures(args)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 2

@@ -5,9 +5,10 @@ The copy renames misquad to misquad_probe. Each misquad_vdba instance has its
 cmc port (the CMFB output) and its cmc_ota port (the OTA sink gates) on one
 net N at the top level. In the copy, cmc_ota moves to a new net N_ota, and a
 voltage source joins N_ota to N with an AC magnitude taken from the parameter
-inject1 or inject2. The VDBA cell itself is not copied, so the loop is broken
-outside it, and the copy follows the product netlist, schematic or extracted,
-at every build.
+inject1 or inject2. A current source into N, with its AC magnitude from
+current1 or current2, gives the current injection at the same break. The VDBA
+cell itself is not copied, so the loop is broken outside it, and the copy
+follows the product netlist, schematic or extracted, at every build.
 """
 
 import argparse
@@ -76,7 +77,7 @@ def probe_top(top, vdba_ports):
     out = list(top)
     words = out[0].split()
     words[1] = "misquad_probe"
-    out[0] = " ".join(words) + " inject1=0 inject2=0"
+    out[0] = " ".join(words) + " inject1=0 inject2=0 current1=0 current2=0"
     out[-1] = ".ends misquad_probe"
 
     # insert from the bottom so that the earlier indices stay valid
@@ -91,6 +92,7 @@ def probe_top(top, vdba_ports):
         nodes[ota_at] = f"{net}_ota"
         out[index] = " ".join([words[0]] + nodes + [words[-1]])
         out.insert(index + 1, f"vinject{number} {net}_ota {net} dc 0 ac {{inject{number}}}")
+        out.insert(index + 2, f"iinject{number} 0 {net} dc 0 ac {{current{number}}}")
     return out
 
 

@@ -256,5 +256,118 @@ class InputTest(unittest.TestCase):
         self.check_fails(os.path.join(CASES, "short_row.dat"), column="v(zz)")
 
 
+def driven_loop(frequency, gain=1e4, pole=1e3, load_pole=1e7):
+    """Tv and Ti at the break of a loop whose driver has a real output resistance.
+
+    The driver is an amplifier -A(s), A = gain / (1 + s / pole), behind a
+    resistance Rd, and the load is a capacitance Cl, with 1 / (2 pi Rd Cl) at
+    load_pole. Then Tv = A + s Rd Cl and Ti = (1 + A) / (s Rd Cl), while the
+    loop gain is A / (1 + s Rd Cl): the series source alone misses the pole.
+    """
+    s = 2j * math.pi * frequency
+    amplifier = gain / (1 + s / (2 * math.pi * pole))
+    load = s / (2 * math.pi * load_pole)
+    return amplifier + load, (1 + amplifier) / load
+
+
+def two_pole_answer(gain=1e4, pole=1e3, load_pole=1e7):
+    """Unity frequency and phase margin of gain / ((1 + s/p1)(1 + s/p2)), in closed form."""
+    a = 1 / (pole ** 2 * load_pole ** 2)
+    b = 1 / pole ** 2 + 1 / load_pole ** 2
+    c = 1 - gain ** 2
+    unity = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    return unity, 180 - math.degrees(math.atan(unity / pole)) - math.degrees(math.atan(unity / load_pole))
+
+
+def log_grid(start, stop, per_decade=50):
+    count = int(round(math.log10(stop / start) * per_decade)) + 1
+    return [start * 10 ** (index / per_decade) for index in range(count)]
+
+
+def write_loop(path, frequency, pairs):
+    with open(path, "w") as handle:
+        handle.write("frequency tv_re tv_im ti_re ti_im\n")
+        for when, (voltage, current) in zip(frequency, pairs):
+            row = [when, voltage.real, voltage.imag, current.real, current.imag]
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+class LoopTest(unittest.TestCase):
+    def test_known_two_pole_loop(self):
+        # 7.8615 MHz and 51.84 deg from the closed form; the series source alone reads near 90 deg
+        unity, margin = two_pole_answer()
+        self.assertAlmostEqual(unity / 1e6, 7.8615, delta=0.001)
+        frequency = log_grid(10, 1e9)
+        gains = [measure.middlebrook(*driven_loop(f)) for f in frequency]
+        found_unity, found_margin = measure.phase_margin(frequency, gains)
+        self.assertAlmostEqual(found_unity / unity, 1.0, delta=0.005)
+        self.assertAlmostEqual(found_margin, margin, delta=0.2)
+        _, voltage_margin = measure.phase_margin(frequency, [driven_loop(f)[0] for f in frequency])
+        self.assertGreater(voltage_margin, 85)
+
+    def test_combination_is_the_loop_gain(self):
+        for frequency in (1e3, 1e6, 3e7):
+            voltage, current = driven_loop(frequency)
+            s = 2j * math.pi * frequency
+            expected = (1e4 / (1 + s / (2 * math.pi * 1e3))) / (1 + s / (2 * math.pi * 1e7))
+            found = measure.middlebrook(voltage, current)
+            self.assertAlmostEqual(abs(found / expected - 1), 0, delta=1e-9)
+
+    def test_lower_load_pole_lowers_the_margin(self):
+        frequency = log_grid(10, 1e9)
+        margins = []
+        for load_pole in (4e7, 1e7):
+            gains = [measure.middlebrook(*driven_loop(f, load_pole=load_pole)) for f in frequency]
+            margins.append(measure.phase_margin(frequency, gains)[1])
+            self.assertAlmostEqual(margins[-1], two_pole_answer(load_pole=load_pole)[1], delta=0.2)
+        self.assertGreater(margins[0] - margins[1], 20)
+
+    def test_command_line(self):
+        frequency = log_grid(10, 1e9)
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "cmfb_vdba1.dat")
+            write_loop(path, frequency, [driven_loop(f) for f in frequency])
+            done = run_cli("loop", path)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+        unity, margin = two_pole_answer()
+        self.assertAlmostEqual(float(figures["unity_mhz"]), unity / 1e6, delta=0.04)
+        self.assertAlmostEqual(float(figures["pm_deg"]), margin, delta=0.2)
+        self.assertGreater(float(figures["voltage_pm_deg"]), 85)
+
+    def test_positive_feedback_fails(self):
+        frequency = log_grid(10, 1e9)
+        with self.assertRaises(measure.MeasureError):
+            measure.phase_margin(frequency, [-measure.middlebrook(*driven_loop(f)) for f in frequency])
+
+    def test_no_crossing_fails(self):
+        frequency = log_grid(10, 1e5)
+        with self.assertRaises(measure.MeasureError):
+            measure.phase_margin(frequency, [measure.middlebrook(*driven_loop(f)) for f in frequency])
+
+    def check_fails(self, text):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "cmfb_vdba1.dat")
+            if text is not None:
+                with open(path, "w") as handle:
+                    handle.write(text)
+            done = run_cli("loop", path)
+        self.assertEqual(done.returncode, 2)
+        self.assertIn("measure:", done.stderr)
+        self.assertEqual(done.stdout, "")
+
+    def test_missing_file_fails(self):
+        self.check_fails(None)
+
+    def test_garbled_line_fails(self):
+        self.check_fails("frequency tv_re tv_im ti_re ti_im\n10 100 0 1 0\n100 1e2 x 1 0\n1e3 0.1 0 1 0\n")
+
+    def test_missing_current_columns_fail(self):
+        self.check_fails("frequency tv_re tv_im\n10 100 0\n100 10 -5\n1e3 0.1 -1\n")
+
+    def test_time_scale_fails(self):
+        self.check_fails("time tv_re tv_im ti_re ti_im\n10 100 0 1 0\n100 10 -5 1 0\n1e3 0.1 -1 1 0\n")
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -24,11 +24,13 @@ class ProbeNetlistTest(unittest.TestCase):
             self.assertEqual(done.returncode, 0, done.stderr)
             lines = [line for line in open(output).read().splitlines() if line and not line.startswith("*")]
         self.assertEqual(lines, [
-            ".subckt misquad_probe VDD VSS a b inject1=0 inject2=0",
+            ".subckt misquad_probe VDD VSS a b inject1=0 inject2=0 current1=0 current2=0",
             "xvdba1 a b c d k1 k1_ota VDD VSS misquad_vdba",
             "vinject1 k1_ota k1 dc 0 ac {inject1}",
+            "iinject1 0 k1 dc 0 ac {current1}",
             "xvdba2 c d a b k2 k2_ota VDD VSS misquad_vdba",
             "vinject2 k2_ota k2 dc 0 ac {inject2}",
+            "iinject2 0 k2 dc 0 ac {current2}",
             "rload a VSS 1k",
             ".ends misquad_probe",
         ])
