@@ -24,7 +24,7 @@ UNIT_W, UNIT_L = 0.35, 20.64           # loads and bridges
 ZERO_L, ZERO_SEGMENTS = 25.8, 8
 SENSE_L, SENSE_SEGMENTS = 10.32, 4      # sense and reference chains
 DIODE_W, DIODE_L, DIODE_SEGMENTS = 1.41, 10.58, 15
-LC_L = 6.7
+LC_L, LC_SEGMENTS = 5.0, 2
 LOAD_W, LOAD_L = 8, 1
 HOLD_W, HOLD_L = 2, 0.5
 VI_W, VI_L, VI_FINGERS = 2, 0.5, 1
@@ -279,10 +279,12 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
     bias_bottom = snap(channel_d["VSS"] + 0.5)
 
     # bias devices: V to I source resistor, V to I device, power-down switch and sink diode
-    lc = devices.resistor_row(cell, snap(device_left + 0.2), snap(channel_d["lc"] - 1.0), UNIT_W, LC_L, 1)
-    lc_bottom, lc_top = lc.pins["a"][0].box, lc.pins["b"][0].box
-    board.shapes["met1"] += [(lc_bottom, "lc"), (lc_top, "VSS")]
-    stops["VSS"].append((snap(lc_top.center().y), [snap(lc_top.center().x)]))
+    # Two segments joined at the top, so that both ends meet the channel below.
+    lc = devices.resistor_row(cell, snap(device_left + 0.2), snap(channel_d["lc"] - 1.0), UNIT_W, LC_L, LC_SEGMENTS)
+    lc_bottom, lc_ground = lc.pins["a"][0].box, lc.pins["a"][-1].box
+    lc_tops = [land.box for land in lc.pins["b"]]
+    board.shapes["met1"] += [(lc_bottom, "lc"), (lc_ground, "VSS")] + [(top, "r_lc_1") for top in lc_tops]
+    wiring.link(board, lc_tops, 0, 1, "r_lc_1", at_level(0))
     bias = Row(board, snap(lc.box.right + 1.0), bias_bottom)
     vi_width = VI_W / VI_FINGERS
     vi, off, dio = bias.group([
@@ -299,7 +301,7 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
                 + [board.reach("lc", strip, channel_d["lc"]) for strip in strips(vi, "lc")])
     stops["cmc"].append((channel_d["cmc"], [board.reach("cmc", strip, channel_d["cmc"])
                                             for drawn in (vi, off, dio) for strip in strips(drawn, "cmc")]))
-    stops["VSS"].append((channel_d["VSS"], [board.reach("VSS", box, channel_d["VSS"]) for box in strips(off, "VSS") + bias.taps]))
+    stops["VSS"].append((channel_d["VSS"], [board.reach("VSS", box, channel_d["VSS"]) for box in strips(off, "VSS") + bias.taps + [lc_ground]]))
     for drawn, net in ((off, "en_b"), (vi, "x")):
         bar = bars(drawn, net)[0]
         stops[net].append((snap(bar.center().y), [snap(bar.center().x)]))

@@ -80,7 +80,8 @@ xr_lb2 r_lb_1 r_lb_2 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
 xr_lb3 r_lb_2 r_lb_3 VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
 xr_lb4 r_lb_3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20.64
 xm_vi cmc x lc VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ smallest gate, because the pole at x sets the phase margin
-xr_lc lc VSS VSS sky130_fd_pr__res_high_po w=0.35 l=6.7 $ 8.6k, one short segment, halves the V to I gain against the two pairs
+xr_lc1 lc r_lc_1 VSS sky130_fd_pr__res_high_po w=0.35 l=5.0 $ 2 x 5.9k, keeps the crossover far enough under the cmc pole at ff and -40 C
+xr_lc2 r_lc_1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=5.0
 
 * integrator
 * xc_int returns to g3, not to VSS. It is empty while held, and when the bias
