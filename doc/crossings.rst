@@ -2,9 +2,10 @@ Crossings
 =========
 
 The benches run in CI at tt, slow (ss, 1.62 V, -40 C, R and C high) and fast
-(ff, 1.98 V, 85 C, R and C low). The rows that every corner runs, and own
-row wake_cm_slow_high_supply with 8 samples, also run at the own corner
-slow_high_supply (ss, 1.98 V, -40 C, R and C high). The crossings of the specification's ranges
+(ff, 1.98 V, 85 C, R and C low). The rows that every corner runs also run at
+the own corners slow_high_supply (ss, 1.98 V, -40 C, R and C high), with own
+row wake_cm_slow_high_supply, and fast_cold (ff, 1.98 V, -40 C, R and C
+low), with own row cmfb_pm_fast_cold, each with 8 samples. The crossings of the specification's ranges
 were run once outside CI with ``make crossings``, which runs the ``ac``,
 ``wake``, ``cmfb``, ``startup`` and ``hd3`` benches through
 ``crossings/crossings.toml`` with the extracted VDBA cell, and the
@@ -16,7 +17,9 @@ at the two crossings that set the f0 range. The ``offset``, ``noise``,
 ``ring`` and ``supply`` benches and the block benches in ``benches/blocks``
 were not run at the crossings.
 
-The figures below are from commit 6d66667.
+The figures below are from commit 6d66667. Their CMFB margins were read by a
+series voltage source alone, which reads 3.6 to 11.9 deg above the double
+injection that the ``cmfb`` bench now uses (runs of commit e988121).
 
 .. list-table::
    :header-rows: 1

@@ -81,7 +81,7 @@ Gain at the pins
 
 The bandpass transfer is unity at f0 at the z2 nodes, inside the loop. The
 pins see it through NMOS source followers, so the bandpass gain at f0 at the
-pins is 0.650 to 0.799, or -3.7 to -2.0 dB (ac.bp_peak_gain over every corner, Q setting and sample).
+pins is 0.652 to 0.799, or -3.7 to -2.0 dB (ac.bp_peak_gain over every corner, Q setting and sample).
 The lowpass gain at DC is the ratio of the two z swings and grows with Q.
 
 .. image:: misquad_response.png
@@ -97,8 +97,8 @@ not mean that a signal has reached its final amplitude. A tone present at
 release builds up with the filter's own envelope time constant 2Q/w0, about
 1.7 us at Q = 5 and 3.4 us at Q = 10, so at Q = 5 it is still short of its
 final amplitude 2 us after release. The differential output 2 us after
-release at Q = 10, with no input, reads at most 18.2 mV (wake.diff_residue_mv,
-with mismatch, tt sample 1).
+release at Q = 10, with no input, reads at most 16.0 mV (wake.diff_residue_mv,
+with mismatch, tt sample 5).
 
 .. image:: misquad_wake.png
 
@@ -141,23 +141,23 @@ the filter at 0.3 V at every corner. The tap switches are NMOS with their
 gates at VDD, so at the slow corner (1.62 V, -40 C) a switch passes an input
 only up to about 0.75 V instantaneous. There the common mode plus the signal
 peak must stay at or below 0.75 V. With a 0.75 V common mode at the slow
-corner, HD3 at the bandpass pins at 400 mVpp reads -52.3 dBc on the
+corner, HD3 at the bandpass pins at 400 mVpp reads -52.8 dBc on the
 extracted cell without mismatch (``signoff sim signoff/misquad.toml hd3
---corner slow --samples 0 --at vincm=0.75``), against -53.1 to -56.6 dBc
+--corner slow --samples 0 --at vincm=0.75``), against -54.1 to -56.2 dBc
 over the slow samples at the benches' 0.5 V (row hd3).
 
 Offset and supply rejection
 ---------------------------
 
-The differential DC offset is at most 14.8 mV at the bandpass pins and
-7.9 mV at the lowpass pins over every corner and 8 mismatch samples (own
+The differential DC offset is at most 11.2 mV at the bandpass pins and
+11.8 mV at the lowpass pins over every corner and 8 mismatch samples (own
 rows offset and offset_lp, limit 20 mV).
 
 The z reference is 19/29 of VDD, filtered by a resistor chain and two MIM
 units with a pole near 90 kHz, so the supply reaches the output common mode
-at f0 with a gain of only 0.043 to 0.065 (offset.supply_cm_gain), against
-0.58 with the bare divider. The differential PSRR at f0 reads 35.5 to
-52.8 dB over the corners and samples (own row psrr, limit 40 dB, not met
+at f0 with a gain of only 0.045 to 0.057 (offset.supply_cm_gain), against
+0.58 with the bare divider. The differential PSRR at f0 reads 31.9 to
+48.1 dB over the corners and samples (own row psrr, limit 40 dB, not met
 and listed in ``signoff/pending``). On the schematic the same circuit reads
 about 10 dB more, so the drawn cell adds a supply path of its own that is
 not found yet.
@@ -174,9 +174,9 @@ In-band linearity
 
 HD3 at 3 f0 understates what a receiver sees in band, because the bandpass
 cuts 3 f0 by about 22 dB at Q = 5. Two tones at f0 - 20 kHz and f0 + 20 kHz
-of 200 mVpp each at the bandpass pins give IM3 of -41.2 dBc at worst (fast
-sample 2; -46.0 at tt and -45.7 at slow), that is an output intercept of
-2.1 to 3.3 Vpp differential (own row im3, limit -40 dBc, ``im3`` bench). z2
+of 200 mVpp each at the bandpass pins give IM3 of -41.4 dBc at worst (fast
+sample 2; -46.0 at tt and -45.6 at slow), that is an output intercept of
+2.1 to 3.4 Vpp differential (own row im3, limit -40 dBc, ``im3`` bench). z2
 reads within 0.5 dB of the pins, so the transconductors make it and the
 followers do not.
 
@@ -194,10 +194,13 @@ Characteristics
 
 The table below is generated from the sign-off runs named in its first
 line. The corners are tt (tt, 1.8 V, 27 C), slow (ss, 1.62 V, -40 C, R and C
-high) and fast (ff, 1.98 V, 85 C, R and C low). The own corner
-slow_high_supply (ss, 1.98 V, -40 C, R and C high) is where z rises furthest
-after release, and holds the wake-up at Q = 2 with a 0.3 V input, together
-with the rows that every corner runs. Rows judged with mismatch run 8
+high) and fast (ff, 1.98 V, 85 C, R and C low). Two own corners run the
+rows that every corner runs and one row of their own each: slow_high_supply
+(ss, 1.98 V, -40 C, R and C high), where z rises furthest after release,
+holds the wake-up at Q = 2 with a 0.3 V input, and fast_cold (ff, 1.98 V,
+-40 C, R and C low), where the CMFB crosses over highest, holds its phase
+margin. The CMFB margin is read by double injection at the break between
+cmc and the sink gates. Rows judged with mismatch run 8
 fixed-seed samples at each corner. "Extracted misquad_vdba" means both
 VDBA instances are the C-only extraction of the drawn cell, while the bias,
 the switches, the passives and the routed control logic are their
@@ -212,10 +215,10 @@ The real-number model (model/misquad.sv) takes its transconductance, excess
 phase, z-node resistance and capacitance, R2 and C, follower gain, clipping
 levels and wake-up time from block simulations at the corner of the run.
 Its Q at Q = 5 agrees with the whole filter within 0.43 % at tt (row
-model_q, run of 93a3c92). The long records below were made with ``make
+model_q, run of e988121). The long records below were made with ``make
 records`` on the circuit of ef2b9a2, before the new error amplifier, the
-quiet vzref, the IM3 redesign and the CMFB anti-windup device, and have not
-been repeated since. There
+quiet vzref, the IM3 redesign and the CMFB changes, and have not been
+repeated since. There
 the model agreed within 0.67 % over 1.62 to 1.98 V and -40 to 85 C
 (doc/records/summary.rst).
 
@@ -226,7 +229,7 @@ the model agreed within 0.67 % over 1.62 to 1.98 V and -40 to 85 C
 The model's HD3 at the bandpass pins at f0 and Q = 5 reads -70.5 dBc at
 400 mVpp and stays below -40 dBc up to about 880 mVpp, where the z swing
 clips (circuit of ef2b9a2). At 400 mVpp the present whole filter reads
--68.1 to -62.7 dBc over the tt mismatch samples (row hd3).
+-67.4 to -62.9 dBc over the tt mismatch samples (row hd3).
 
 .. image:: misquad_model_hd3.png
 
@@ -239,7 +242,7 @@ the input pair and tails and around the PMOS devices. Its extraction serves
 both VDBA instances, and the 12.7 pF of MIM capacitors per z pair stay at
 the top level. On the extraction at tt the cell's transconductance into the
 z loads is 38.04 uS, a differential signal at z turns into common mode at
--78.1 dB, and a common-mode input gives 0.0062 uS of differential output
+-74.3 dB, and a common-mode input gives 0.0063 uS of differential output
 current (``vdba_gm`` bench of signoff/vdba.toml).
 
 .. image:: misquad_vdba.png
@@ -251,7 +254,7 @@ Every binding row of the specification is met at every corner with its
 mismatch samples. These items stand in ``signoff/pending``, with their
 figures:
 
-- PSRR (own row): 35.5 dB at worst against 40 dB, see Offset and supply
+- PSRR (own row): 31.9 dB at worst against 40 dB, see Offset and supply
   rejection.
 - Noise (stretch): 309.6 uV against 300 uV at tt. Four recorded attempts
   on the schematic read 417, 292, 309 and 307 uV. The folding sources carry
@@ -262,8 +265,7 @@ figures:
 - Crossings of the ranges: the whole-circuit ac, wake, cmfb, startup and
   hd3 benches were run at the crossings without mismatch, and ac with 8
   samples at the two passive crossings, on the circuit before the new error
-  amplifier, the quiet vzref, the IM3 redesign and the CMFB anti-windup
-  device. The offset, noise, ring
+  amplifier, the quiet vzref, the IM3 redesign and the CMFB changes. The offset, noise, ring
   and supply benches have not been run there.
 - f0 at the extreme crossings read 0.723 to 0.736 MHz (ff, high passives,
   85 C) and 1.255 to 1.288 MHz (ss, low passives, -40 C) with 8 samples on
@@ -291,16 +293,16 @@ Sources and runs
    * - Characteristics table, gain, offset, PSRR, IM3, noise, residue
      - whole filter with the extracted VDBA cell, corners and samples
      - ``signoff run`` of signoff/misquad.toml, margin.toml and vdba.toml
-       at commit 93a3c92
+       at commit e988121
    * - z_margin
      - schematic
-     - ``signoff run signoff/margin.toml`` at commit 93a3c92
+     - ``signoff run signoff/margin.toml`` at commit e988121
    * - Cell transconductance and common-mode conversions
      - extracted cell, tt
-     - ``signoff run signoff/vdba.toml`` at commit 93a3c92
+     - ``signoff run signoff/vdba.toml`` at commit e988121
    * - Response, wake-up and noise plots
      - whole filter with the extracted VDBA cell, tt, no mismatch
-     - ``make plots`` at commit 93a3c92
+     - ``make plots`` at commit e988121
    * - Supply droop
      - whole filter with the extracted VDBA cell, corners and samples
      - ``signoff sim records/records.toml supplystep`` at commit ab7f876
@@ -314,7 +316,7 @@ Sources and runs
    * - Input common mode at 0.75 V at the slow corner
      - whole filter with the extracted VDBA cell, no mismatch
      - ``signoff sim signoff/misquad.toml hd3 --corner slow --at
-       vincm=0.75`` at commit 93a3c92
+       vincm=0.75`` at commit e988121
    * - Crossings
      - whole filter with the extracted VDBA cell, margin on the schematic
      - ``make crossings`` at commit 6d66667, doc/crossings.rst

@@ -8,7 +8,7 @@ whole circuit was then run through cases that its own benches did not run
 (R-1 to R-8), and the plan for its current sources and the drawn cell was
 read once more (P-1 to P-5). The plan for the trim, the other responses
 and the CMFB error amplifier was read next (T-1 to T-5), and the drawn
-circuit was run through cases of its own (E-1 to E-15). The tables keep each finding, what was done
+circuit was run through cases of its own (E-1 to E-16). The tables keep each finding, what was done
 about it and the test or run that covers it. A finding whose test is not
 built yet says so, and its part stands in ``signoff/pending``.
 
@@ -17,7 +17,7 @@ Figures quoted in the first three tables without another source come from
 VDBA cell and the other blocks as schematics, at tt, slow and fast with 8
 fixed mismatch samples each, and row z_margin from ``signoff/margin.toml``
 of the same commit, on the schematic. The last table's figures come from
-the runs of commit 93a3c92 named in the README.
+the runs of commit e988121 named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -85,9 +85,10 @@ the runs of commit 93a3c92 named in the README.
      - Three CMFB poles at 4x the unity gain give 48 deg, not 65 deg.
      - minor
      - Every non-dominant pole well above the crossover. The crossover was
-       later raised to meet the wake-up time (S-2) and now reads 2.2 to
-       4.0 MHz, and the cmc pole sits near 43 MHz (P-2). The margin reads
-       59.0 deg or more over the corners and samples.
+       later raised to meet the wake-up time (S-2). In the runs of commit
+       e988121 it reads 2.3 to 4.7 MHz, the cmc pole 15 to 32 MHz (P-2), and
+       the margin by double injection 58.8 deg or more over the corners and
+       samples.
      - ``cmfb`` bench, row cmfb_pm with 8 samples, and its unity-gain
        frequency.
    * - DR-8
@@ -286,12 +287,15 @@ hand calculation before the current sources were redesigned.
      - A degenerated cmc diode drops the cmc pole to the CMFB crossover.
      - serious
      - The diode runs through the same degeneration as the sinks, with three
-       fingers against nine in each OTA, and the sinks are short (L = 0.6) to
-       keep the gate load on cmc small. The cmc pole sits near 43 MHz, about
-       ten times the crossover at the fast corner.
-     - ``cmfb`` bench, rows cmfb_pm (59.0 deg) and cmfb_pm_input_cm_low
-       (59.2 deg), unity_mhz 2.2 to 4.0 MHz. The drawn cell's wiring at
-       the error amplifier output first cost 1.9 deg (doc/notes.rst).
+       fingers against nine in each OTA. Read from the two injections as
+       (1 + Tv)/(1 + Ti), the cmc pole lies at 15 to 32 MHz, lowest for
+       VDBA2 at Q = 2 with a 0.3 V input, and the V-to-I degeneration of
+       2 x 5.9 kOhm keeps the crossover 4.4 to 10.6 times below it.
+     - ``cmfb`` bench by double injection, runs of commit e988121: rows
+       cmfb_pm (60.0 deg), cmfb_pm_fast_cold (58.8 deg) and
+       cmfb_pm_input_cm_low (58.8 deg), unity_mhz 2.3 to 4.7 MHz. The
+       drawn cell's wiring at the error amplifier output first cost 1.9 deg
+       (doc/notes.rst).
    * - P-3
      - Device probes in the whole-circuit benches end in an error on a flat
        extraction.
@@ -397,7 +401,7 @@ Three readers ran cases that the benches did not run, on copies of the
 circuit with the extracted VDBA cell: large-signal and mode changes, noise,
 PSRR, spread and linearity, and the drawn cell's layout and extraction.
 Their figures are without mismatch unless stated. The figures in the last
-column come from the sign-off runs of commit 93a3c92, unless the row names
+column come from the sign-off runs of commit e988121, unless the row names
 another run.
 
 .. list-table::
@@ -418,7 +422,7 @@ another run.
      - Every dummy of the pair, the tails and the cascodes is tied to a
        rail (VSS, or VDD for the PMOS cascodes).
      - The ``vdba_gm`` bench of ``signoff/vdba.toml`` prints cm_to_dm_us on
-       the extraction: 0.0062 uS at tt.
+       the extraction: 0.0063 uS at tt.
    * - E-2
      - wp and wn had different neighbours (wp-g3 4.43 fF, wn-g3 0.27 fF), so
        a differential signal at z became common mode at -54.6 dB.
@@ -428,7 +432,7 @@ another run.
        run between zp and zn, away from g3, and the followers and their
        sinks are interleaved.
      - The ``vdba_gm`` bench prints dm_to_cm_db on the extraction:
-       -78.1 dB at tt.
+       -74.3 dB at tt.
    * - E-3
      - No closed guard ring. The input pair sat 1.7 um from the PMOS
        cascodes' well with one shared tap strip, and the CMFB resistors and
@@ -469,7 +473,7 @@ another run.
      - vzref is filtered by a resistor chain and MIM (a pole near 90 kHz)
        and precharged during the wake-up boost by a divider of the same
        ratio. The remaining path at slow runs through vbp and vbcp. A cascoded bias core with its own sink line for vbp and vbcp read 40.7 dB on the schematic but 37.1 dB at worst on the extraction, and was not kept. The extraction reads about 10 dB below the schematic.
-     - Own row psrr: 35.5 dB at worst (slow), 10 of 24 samples below 40 dB, listed in ``signoff/pending``.
+     - Own row psrr: 31.9 dB at worst (slow), 19 of 24 samples below 40 dB, listed in ``signoff/pending``.
    * - E-7
      - With 32 samples at the extreme crossings, 7 of 64 samples put f0
        outside 0.72 to 1.30 MHz.
@@ -502,7 +506,7 @@ another run.
      - The OTAs make it (z2 reads within 0.5 dB of the pins). Five tail
        units instead of four, a W=64 pair with Rs re-centred for the same
        Gm, and narrower cascodes (doc/notes.rst).
-     - ``im3`` bench and own row im3: -41.2 dBc at worst (fast), -46.0 at tt, -45.7 at slow, 8 samples each.
+     - ``im3`` bench and own row im3: -41.4 dBc at worst (fast), -46.0 at tt, -45.6 at slow, 8 samples each.
    * - E-11
      - A tone at f0 comes within 1 dB only 7.6 to 9.3 us after release at
        Q = 10.
@@ -518,7 +522,7 @@ another run.
      - Stays stated in the datasheet (``input_cm_range`` in
        ``signoff/pending``).
      - ``signoff sim signoff/misquad.toml hd3 --corner slow --samples 0
-       --at vincm=0.75``: -52.3 dBc at 400 mVpp, against -53.1 to -56.6 dBc over the slow samples at 0.5 V.
+       --at vincm=0.75``: -52.8 dBc at 400 mVpp, against -54.1 to -56.2 dBc over the slow samples at 0.5 V.
    * - E-13
      - The output common mode follows VDD (98 mV for a 180 mV droop), with
        a 6.9 mV differential glitch at slow.
@@ -533,10 +537,16 @@ another run.
        us from the start of the ramp (1.40 us after its end).
      - minor
      - Stated: the startup row counts from the end of the ramp.
-     - ``startup`` bench, poweron_cm_settle_us: 3.75 us at worst (fast) from the end of the 1 us ramp, while row startup reads 0.95 us.
+     - ``startup`` bench, poweron_cm_settle_us: 3.76 us at worst (fast) from the end of the 1 us ramp, while row startup reads 0.92 us.
    * - E-15
      - ss, 1.98 V, -40 C, Q = 2, 0.3 V input: the CMFB integrator winds up
        while z slews after the clamps open, and wake_cm reads 2.12 us.
      - serious
      - A low-threshold PMOS feeds g3 from x while cmc sits at its floor.
-     - Own row wake_cm_slow_high_supply, 8 samples: 1.420 us.
+     - Own row wake_cm_slow_high_supply, 8 samples: 1.407 us.
+   * - E-16
+     - ff, 1.98 V, -40 C: double injection reads 53.9 deg, and 51.6 deg for
+       VDBA2 with a 0.3 V input, where the series source read 62 to 66 deg.
+     - serious
+     - V-to-I degeneration from 7.6k to 2 x 5.9k lowers the crossover 22 %.
+     - Own row cmfb_pm_fast_cold, 8 samples: 58.8 deg.
