@@ -35,7 +35,8 @@ injection that the ``cmfb`` bench now uses (runs of commit e988121).
      - Least z margin, schematic (V)
    * - slow_hot
      - ss, 1.62 V, 85 C, high
-     - 0.731 to 0.737
+     - On the present circuit f0 at slow_hot falls below 0.72 MHz at every
+       Q setting, failing the f0 row.
      - 4.83
      - 0.85
      - 1.48
@@ -87,7 +88,9 @@ supply on the 1 ms ramp. With the input common mode at 0.3 V and at 0.75 V,
 the slow_low_passives crossing gave the same f0, Q and shift as at 0.5 V
 within 0.1 %.
 
-With 8 mismatch samples, f0 at slow_low_passives reads 1.255 to 1.288 MHz,
+On the present circuit f0 at slow_hot falls below 0.72 MHz at every Q
+setting, failing the f0 row. With 8 mismatch samples, f0 at
+slow_low_passives reads 1.255 to 1.288 MHz,
 and at fast_high_passives 0.723 to 0.736 MHz, so all 48 values lie inside
 0.72 to 1.30 MHz, the lowest by 0.4 %. The whole spread is x1.780 against
 the window's x1.806, and the sample sigma of f0 is about 0.8 % at the upper

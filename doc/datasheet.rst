@@ -31,7 +31,9 @@ Pins
    * - inp, inn
      - input
      - Differential input, driven through 1 kOhm per side. Common mode 0.3
-       to 0.75 V (see Input common-mode range).
+       to 0.75 V (see Input common-mode range). The driver must sink R2's
+       DC current, which flows out of each input pin (most at Q = 2 with a
+       0.3 V common mode), so the input must be DC-coupled.
    * - pd
      - input
      - Power-down, active high.
@@ -149,9 +151,10 @@ over the slow samples at the benches' 0.5 V (row hd3).
 Offset and supply rejection
 ---------------------------
 
-The differential DC offset is at most 11.2 mV at the bandpass pins and
-11.8 mV at the lowpass pins over every corner and 8 mismatch samples (own
-rows offset and offset_lp, limit 20 mV).
+Over the 8 mismatch samples at tt, slow and fast, the largest differential
+DC offset read 11.2 mV at the bandpass pins and 11.8 mV at the lowpass
+pins. It is set by mismatch, so other parts can read more (own rows offset
+and offset_lp, limit 20 mV).
 
 The z reference is 19/29 of VDD, filtered by a resistor chain and two MIM
 units with a pole near 90 kHz, so the supply reaches the output common mode
@@ -250,9 +253,10 @@ current (``vdba_gm`` bench of signoff/vdba.toml).
 Open items
 ----------
 
-Every binding row of the specification is met at every corner with its
-mismatch samples. These items stand in ``signoff/pending``, with their
-figures:
+Every binding row of the specification is met at tt, slow and fast with
+their mismatch samples. At slow_hot (ss, 1.62 V, 85 C) f0 falls below
+0.72 MHz on the present circuit, failing the f0 row. These items stand in
+``signoff/pending``, with their figures:
 
 - PSRR (own row): 31.9 dB at worst against 40 dB, see Offset and supply
   rejection.
@@ -269,8 +273,9 @@ figures:
   and supply benches have not been run there.
 - f0 at the extreme crossings read 0.723 to 0.736 MHz (ff, high passives,
   85 C) and 1.255 to 1.288 MHz (ss, low passives, -40 C) with 8 samples on
-  that circuit, inside 0.72 to 1.30 MHz but the lowest by only 0.4 %. This
-  waits for the f0 trim.
+  that circuit, inside 0.72 to 1.30 MHz but the lowest by only 0.4 %. At
+  slow_hot (ss, 1.62 V, 85 C) f0 falls below 0.72 MHz on the present
+  circuit, failing the f0 row. This waits for the f0 trim.
 - Device margin at the hot crossings with a 1.62 V supply: the least
   VDS - VDSAT of the z-node devices at the peaks of 400 mVpp read -0.024 V
   (slow and hot) and -0.052 V (fast and hot) on that circuit, where HD3

@@ -48,7 +48,7 @@ The datasheet is doc/datasheet.rst. Its table of every row, doc/datasheet_table.
 | noise (stretch, tt) | at most 300 uV | 309.6 uV, missed |
 | vdba_area (stretch) | reported | 9,855 um2 |
 
-The same run prints figures that no row judges. The pin gain at f0 (ac.bp_peak_gain) reads 0.652 to 0.799, the CMFB crossover (cmfb.unity_mhz) 2.3 to 3.9 MHz, the supply's gain into the output common mode at f0 (offset.supply_cm_gain) 0.045 to 0.057, and bias-good comes 0.29 to 0.53 us after release (wake.ready_us), at tt, slow and fast. The cmfb bench also prints the margin that its series source alone would read (cmfb.voltage_pm_deg, 64.7 to 79.1 deg), 3.6 to 8.3 deg above the double injection that the rows judge in the same runs. The vdba_gm bench on the cell alone prints its differential to common-mode conversion at z (-74.3 dB) and its common-mode to differential transconductance (0.0063 uS) at tt. The crossings of the specification's ranges are in doc/crossings.rst, and the model's long records in doc/records/summary.rst.
+The same run prints figures that no row judges. The pin gain at f0 (ac.bp_peak_gain) reads 0.652 to 0.799, the CMFB crossover (cmfb.unity_mhz) 2.3 to 3.9 MHz, the supply's gain into the output common mode at f0 (offset.supply_cm_gain) 0.045 to 0.057, and bias-good comes 0.29 to 0.53 us after release (wake.ready_us), at tt, slow and fast. The cmfb bench also prints the margin that its series source alone would read (cmfb.voltage_pm_deg, 64.7 to 79.1 deg), 3.6 to 8.3 deg above the double injection that the rows judge in the same runs. The vdba_gm bench on the cell alone prints its differential to common-mode conversion at z (-74.3 dB) and its common-mode to differential transconductance (0.0063 uS) at tt. The crossings of the specification's ranges are in doc/crossings.rst (f0 fails at slow_hot), and the model's long records in doc/records/summary.rst.
 
 The ctrl_flow rows come from the control logic placed and routed by OpenROAD-flow-scripts in a 40 x 40 um die, each corner timed with its library alone, a 10 ns virtual clock, 0.25 pF on every output and a 5% derate. No port has a flow buffer: each qsel pin drives its NOR2 alone, which the bench checks. The whole-circuit benches simulate the routed netlist.
 
@@ -84,7 +84,7 @@ Every dummy is tied to a rail. Each size is a named constant at the top of its r
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| inp, inn | input | differential input, driven through 1 kOhm per side, common mode 0.3 to 0.75 V (at the slow corner the common mode plus the signal peak must stay at or below 0.75 V, where a tap switch reads 278 Ohm) |
+| inp, inn | input | differential input, driven through 1 kOhm per side, common mode 0.3 to 0.75 V (at the slow corner the common mode plus the signal peak must stay at or below 0.75 V, where a tap switch reads 278 Ohm). The driver must sink R2's DC current, which flows out of each input pin (most at Q = 2 with a 0.3 V common mode), so the input must be DC-coupled. |
 | pd | input | power-down, active high |
 | qsel0, qsel1 | input | 00 selects Q = 2, 01 selects Q = 5, 10 and 11 select Q = 10; may float while pd is high |
 | bpp, bpn | output | bandpass output, for 1 pF and 100 kOhm to VSS per side |
