@@ -155,7 +155,7 @@ It then sweeps the model in Icarus (model/misquad_model_bench.sv) and prints q_e
 
 ## Datasheet table
 
-`make table` writes doc/datasheet_table.rst with scripts/datasheet_table.py from build/signoff/NAME/spec/values.csv of the last `signoff run` of misquad, margin and vdba, and stops with the name of any file that is missing or of a run that was not whole. Each row gives its limit, Min and Max over every corner and sample, Typ at tt, the corner and sample of the worst value and the netlists it was measured on. report.json does not record the commit, so TABLE_RUN names the runs, for example `make table TABLE_RUN="signoff runs of commit 1577024"`. The table in doc/ comes from `signoff run signoff/misquad.toml` of commit 1577024 alone, so z_margin and vdba_gm read "not in this run" there.
+`make table` writes doc/datasheet_table.rst with scripts/datasheet_table.py from build/signoff/NAME/spec/values.csv of the last `signoff run` of misquad, margin and vdba, and stops with the name of any file that is missing or of a run that was not whole. Each row gives its limit, Min and Max over every corner and sample, Typ at tt, the corner and sample of the worst value and the netlists it was measured on. report.json does not record the commit, so TABLE_RUN names the runs, for example `make table TABLE_RUN="signoff runs of commit 1577024"`. The table in doc/ comes from the runs named in its first line.
 
 ## Use
 
