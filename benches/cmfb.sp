@@ -5,7 +5,7 @@
 
 * The loop is broken where the CMFB output cmc meets the OTA sink gates. cmc
 * is a degenerated diode of tens of kOhm, and with the sink gates it makes a
-* pole only about ten times above the crossover, so a series voltage source
+* pole only 4 to 11 times above the crossover, so a series voltage source
 * alone reads the margin several degrees high. A voltage and a current
 * injection at the same break are combined by measure.py loop.
 .param inject1=0 inject2=0 current1=0 current2=0

@@ -403,8 +403,9 @@ def draw(layout: db.Layout) -> tuple[db.Cell, dict[str, db.DBox]]:
         cursor = snap(drawn.box.right + WELL_GAP)
     pmos_right = snap(cursor - WELL_GAP)
     ref_fingers = devices.arrange(["r"] * REF_FINGERS, {"r": ("VDD", "vbp", "cmc")})
-    ref_left = snap(tails.box.center().x - measure_width(REF_W / REF_FINGERS, REF_L, ref_fingers) / 2)
-    ref_right = snap(ref_left + measure_width(REF_W / REF_FINGERS, REF_L, ref_fingers))
+    ref_width = measure_width(REF_W / REF_FINGERS, REF_L, ref_fingers)
+    ref_left = snap(tails.box.center().x - ref_width / 2)
+    ref_right = snap(ref_left + ref_width)
     # The tap over the tails ends at the sink reference's right edge, so that
     # the anti-windup device beside the reference can drop x past it.
     vdd_tap = ntap(board, db.DBox(tails.box.left, tails.box.bottom, ref_right, tails.box.top), "top", "VDD")
